@@ -1,0 +1,127 @@
+outbuf bench: ideal tank drive, duty, power, and the gate opened and closed at 32 phases
+* Tank drive: 3.2 GHz sine, 1.0 V differential peak (0.5 V a side), CM 0.9 V, 100 Ohm a side.
+* Load: 200 fF on each of CLKOUTP and CLKOUTN (the specification's output load).
+* GATE = VGA + VGB (two sources in series, never high together):
+*   VGA: high from 2 ns (the converter's self-bias settled) to 8 ns: steady running, power from
+*        3.75 to 7.5 ns (12 cycles);
+*   VGB: from 10 ns, high for 5 cycles every 10 + 1/32 cycles, 32 times: its rising and its
+*        falling edges each step by T/32 against the clock, so the gate opens at 32 phases and
+*        closes at 32 phases spread over one period (64 events in one transient).
+* Figures: duty_err_ps (mean CLKOUTP high time minus T/2, every pulse after 1.5 ns),
+* min_pulse_pct (narrowest high or low pulse of either output at VDD/2, in % of T; 0 if any
+* partial pulse crosses 10 % or 90 % of VDD without crossing VDD/2), power_mw (VDD supply while
+* running), n_pulses (CLKOUTP pulses counted; ~19 + 32 x 4..5 expected), pn_pulse_diff (CLKOUTP
+* pulses minus CLKOUTN pulses: 0 when the two outputs open and close on the same cycle).
+.param tper = 312.5p
+V1 VDD 0 {vdd}
+VP vp 0 sin(0.9 0.5 3.2g 0 0 0)
+VN vn 0 sin(0.9 0.5 3.2g 0 0 180)
+RP vp VCOP 100
+RN vn VCON 100
+VGA ga 0 pwl(0 0 2n 0 2.02n {vdd} 8n {vdd} 8.02n 0)
+VGB GATE ga pulse(0 {vdd} 10n 20p 20p {5*tper-20p} {10*tper+tper/32})
+XB VCOP VCON GATE CLKOUTP CLKOUTN VDD 0 outbuf
+CLP CLKOUTP 0 200f
+CLN CLKOUTN 0 200f
+.option method=trap
+.control
+set num_threads=1
+save v(clkoutp) v(clkoutn) i(v1) v(vdd)
+* 200 steps a cycle: edges are read to the ps
+tran 1.5p 111n 0 1.5p
+let tp = 312.5e-12
+let vdd_v = mean(v(vdd))
+let vh = vdd_v/2
+let vlo = 0.1*vdd_v
+let vhi = 0.9*vdd_v
+* crossings of each output at 10 %, 50 % and 90 % of VDD (rising), counted on the samples
+let hp5 = v(clkoutp) gt vh
+let hp1 = v(clkoutp) gt vlo
+let hp9 = v(clkoutp) gt vhi
+let hn5 = v(clkoutn) gt vh
+let hn1 = v(clkoutn) gt vlo
+let hn9 = v(clkoutn) gt vhi
+let np = length(hp5)
+let m = np - 1
+* edges counted after 1.5 ns: the first ns is start-up (the converter's op is mid-rail and the
+* latch's state arbitrary until GATE low has passed the flip-flops); every meas below uses td
+let tw = time[1,m] gt 1.5e-9
+let nrp = mean(((hp5[1,m] - hp5[0,m-1]) gt 0)*tw)*m
+let nfp = mean(((hp5[1,m] - hp5[0,m-1]) lt 0)*tw)*m
+let nrp1 = mean(((hp1[1,m] - hp1[0,m-1]) gt 0)*tw)*m
+let nrp9 = mean(((hp9[1,m] - hp9[0,m-1]) gt 0)*tw)*m
+let nrn = mean(((hn5[1,m] - hn5[0,m-1]) gt 0)*tw)*m
+let nfn = mean(((hn5[1,m] - hn5[0,m-1]) lt 0)*tw)*m
+let nrn1 = mean(((hn1[1,m] - hn1[0,m-1]) gt 0)*tw)*m
+let nrn9 = mean(((hn9[1,m] - hn9[0,m-1]) gt 0)*tw)*m
+echo "edges P rise $&nrp fall $&nfp (10%: $&nrp1, 90%: $&nrp9); N rise $&nrn fall $&nfn (10%: $&nrn1, 90%: $&nrn9)"
+* power while running: 12 whole cycles inside the first open window
+meas tran ivdd avg i(v1) from=3.75n to=7.5n > meas.out
+let pw_mw = -ivdd*vdd_v*1e3
+* every pulse after 1.5 ns: P starts low (first edge rises), N starts high (first edge falls); the run ends
+* with the gate closed, so each output has as many rising as falling edges
+let wmin = tp
+let hsum = 0
+let k = 1
+while k le nrp
+  meas tran w trig v(clkoutp) val=$&vh td=1.5n rise=$&k targ v(clkoutp) val=$&vh td=1.5n fall=$&k > meas.out
+  let hsum = hsum + w
+  if w lt wmin
+    let wmin = w
+  end
+  if k lt nrp
+    let k1 = k + 1
+    meas tran w trig v(clkoutp) val=$&vh td=1.5n fall=$&k targ v(clkoutp) val=$&vh td=1.5n rise=$&k1 > meas.out
+    if w lt wmin
+      let wmin = w
+    end
+  end
+  let k = k + 1
+end
+let k = 1
+while k le nfn
+  meas tran w trig v(clkoutn) val=$&vh td=1.5n fall=$&k targ v(clkoutn) val=$&vh td=1.5n rise=$&k > meas.out
+  if w lt wmin
+    let wmin = w
+  end
+  if k lt nfn
+    let k1 = k + 1
+    meas tran w trig v(clkoutn) val=$&vh td=1.5n rise=$&k targ v(clkoutn) val=$&vh td=1.5n fall=$&k1 > meas.out
+    if w lt wmin
+      let wmin = w
+    end
+  end
+  let k = k + 1
+end
+let minpct = 100*wmin/tp
+* a partial pulse (crosses 10 % or 90 % but not 50 %) is a runt: narrowest pulse 0
+if nrp1 ne nrp
+  let minpct = 0
+end
+if nrp9 ne nrp
+  let minpct = 0
+end
+if nrn1 ne nrn
+  let minpct = 0
+end
+if nrn9 ne nrn
+  let minpct = 0
+end
+let duty_ps = (hsum/nrp - tp/2)*1e12
+* CLKOUTP and CLKOUTN complementary: as many pulses on each (a gate event that opens or closes
+* one output a cycle before the other is printed here and listed by the lead's checks)
+let pn_diff = nrp - nrn
+* figures only from a run that counted the expected pulses
+if nrp ge 140
+  if nrp eq nfp
+    if nrn eq nfn
+      echo "duty_err_ps = $&duty_ps"
+      echo "min_pulse_pct = $&minpct"
+      echo "power_mw = $&pw_mw"
+      echo "n_pulses = $&nrp"
+      echo "pn_pulse_diff = $&pn_diff"
+    end
+  end
+end
+.endc
+.end

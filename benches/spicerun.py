@@ -1,0 +1,126 @@
+"""Deck writing and ngspice runs for the command benches (vco, loop, settle).
+
+A command bench writes its own decks in $SIGNOFF_DIR: the corner's header ($SIGNOFF_HEADER),
+the listed cells ($SIGNOFF_NETLIST), then the parents it needs from top/, then its own body.
+Each run is one ngspice process with one thread; a run that fails raises, so the bench exits
+non-zero (a failed simulation is never a figure).
+"""
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner's settings, as signoff sets them for a command bench."""
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise SimError("not run by signoff: %s unset" % ", ".join(missing))
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": os.environ["SIGNOFF_DIR"],
+    }
+
+
+def write_deck(name, body, parents=(), title=None):
+    """Write DIR/name.sp: header, cells, parents from top/, body. Returns the path."""
+    c = corner()
+    lines = ["* " + (title or name), ".include %s" % c["header"], ".include %s" % c["netlist"]]
+    for p in parents:
+        lines.append(".include %s" % os.path.join(ROOT, "top", p))
+    lines.append(body.rstrip())
+    lines.append(".end")
+    path = os.path.join(c["dir"], name + ".sp")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return path
+
+
+_ERR = re.compile(r"^Error|simulation\(s\) aborted|[Tt]imestep too small|could not find|"
+                  r"unknown subckt|no such vector|no such node|Transient op failed", re.M)
+
+
+def run(path):
+    """Run one deck in batch mode; return its output. Raise on any failure. The output goes to
+    DECK.log as it comes, so a long run's progress can be read there."""
+    log = path[:-3] + ".log"
+    with open(log, "w") as f:
+        p = subprocess.run(["ngspice", "-b", path], cwd=os.path.dirname(path),
+                           stdout=f, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as f:
+        text = f.read()
+    if p.returncode != 0:
+        raise SimError("%s: ngspice exit %d (log %s)" % (os.path.basename(path), p.returncode, log))
+    m = _ERR.search(text)
+    if m:
+        raise SimError("%s: %r in the log (%s)" % (os.path.basename(path), m.group(0), log))
+    return text
+
+
+_VAL = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_\[\]]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
+
+
+def values(text):
+    """name = number lines of a log, as a dict (a later line wins)."""
+    return {k.lower(): float(v) for k, v in _VAL.findall(text)}
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file (pairs of time, value), as lists of floats."""
+    rows = []
+    with open(path) as f:
+        for line in f:
+            parts = line.split()
+            if parts:
+                rows.append([float(x) for x in parts])
+    return list(map(list, zip(*rows))) if rows else []
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file (one real plot), as numpy arrays by lower-case name."""
+    import numpy as np
+    with open(path, "rb") as f:
+        data = f.read()
+    head_end = data.index(b"Binary:\n") + len(b"Binary:\n")
+    head = data[:head_end].decode("latin-1").splitlines()
+    nvar = npts = None
+    names = []
+    it = iter(head)
+    for line in it:
+        if line.startswith("No. Variables:"):
+            nvar = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npts = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise SimError("%s: complex data, expected a transient" % path)
+        elif line.startswith("Variables:"):
+            for _ in range(nvar):
+                names.append(next(it).split()[1].lower())
+    if nvar is None or npts is None or len(names) != nvar:
+        raise SimError("%s: unreadable raw header" % path)
+    arr = np.frombuffer(data, dtype="<f8", offset=head_end)
+    npts = min(npts, arr.size // nvar)
+    arr = arr[: npts * nvar].reshape(npts, nvar)
+    return {n: arr[:, i] for i, n in enumerate(names)}
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level (linear interpolation), rising or falling."""
+    import numpy as np
+    s = v - level
+    if rising:
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
