@@ -24,7 +24,6 @@ the sampler's delay, is not an error), and power_mw: the supply's mean power ove
 every transistor block included.
 """
 import math
-import sys
 import time
 
 import numpy as np
@@ -223,8 +222,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except spicerun.SimError as e:
-        print("loop bench: %s" % e, file=sys.stderr)
-        sys.exit(1)
+    spicerun.bench_main(main, "loop bench")

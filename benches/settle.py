@@ -187,8 +187,4 @@ write {c['dir']}/settle.raw
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except spicerun.SimError as e:
-        print("settle bench: %s" % e, file=sys.stderr)
-        sys.exit(1)
+    spicerun.bench_main(main, "settle bench")

@@ -8,6 +8,7 @@ non-zero (a failed simulation is never a figure).
 import os
 import re
 import subprocess
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -124,3 +125,13 @@ def crossings(t, v, level, rising=True):
     else:
         idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
     return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def bench_main(main, name):
+    """Run a command bench's main(): its return code, or 1 with the message when a simulation
+    failed (signoff reads a non-zero exit as a failed run)."""
+    try:
+        sys.exit(main())
+    except SimError as e:
+        print("%s: %s" % (name, e), file=sys.stderr)
+        sys.exit(1)
