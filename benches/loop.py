@@ -5,7 +5,11 @@ At its corner (every leaf is transistors, wired by top/doubler.spice and top/pll
     oscillator, coil and estimated tank loads) pick the band nearest 3.2 GHz at 0.9 V and give
     K_vco and a first VCTRL;
  2. the doubler's duty-cycle loop settled from reset at 50 % crystal duty (pllruns.doubler_state),
-    kept as the corrector's settled value;
+    kept as the corrector's settled value; the oscillator's slow nodes (tail mirror, tail,
+    varactor taps and gates, bank switches) at their oscillating steady state, from a 600 ns run
+    of the oscillator with the bias block (vco_state), once at the first VCTRL for the phase run
+    and once at the corrected VCTRL for the lock runs: they take some 500 ns to settle after
+    start-up, and the frequency moves 6.7 MHz meanwhile (docs/failures/vco-slow-start-in-loop.md);
  3. a phase run of the whole pll, crystal running, sampling loop off: the tank's frequency with
     its real loads (VCTRL is then moved by the difference over K_vco), its phase, and the
     detector's held voltage at REF's edges, which gives the sampling instant;
@@ -24,6 +28,7 @@ the sampler's delay, is not an error), and power_mw: the supply's mean power ove
 every transistor block included.
 """
 import math
+import os
 import time
 
 import numpy as np
@@ -45,11 +50,86 @@ def kick(td):
     return "Ik VCON VCOP PULSE(0 20m %.6e 20p 20p 120p 1)" % td
 
 
-def pll_run(name, code, vctrl, state, td, ss_en, t_end):
+T_VCO = 600e-9             # the oscillator's slow nodes settle within ~500 ns of start-up
+T_AVG = 3.125e-9           # their means over the last ten cycles
+
+
+def vco_nodes():
+    """The oscillator's internal nodes, read from blocks/vco.spice (ports excluded)."""
+    nodes, ports = set(), set()
+    with open(os.path.join(spicerun.ROOT, "blocks", "vco.spice")) as f:
+        for line in f:
+            tok = line.split("$")[0].split(";")[0].split()
+            if not tok or tok[0].startswith("*"):
+                continue
+            if tok[0].lower() == ".subckt":
+                ports = {t.lower() for t in tok[2:]}
+                continue
+            if tok[0].startswith(".") or tok[0].startswith("+"):
+                continue
+            k = tok[0][0].upper()
+            if k == "X":
+                n = next((i for i, t in enumerate(tok) if "=" in t), len(tok))
+                nodes.update(t.lower() for t in tok[1:n - 1])
+            elif k in "CR":
+                nodes.update(t.lower() for t in tok[1:3])
+    return sorted(nodes - ports - {"0"})
+
+
+def vco_state(code, vctrl, tag):
+    """Mean levels of the oscillator's internal nodes over its last ten cycles of a T_VCO run
+    (oscillator, coil, the tank's estimated loads, IB_VCO from the bias block at this corner)."""
+    c = spicerun.corner()
+    vdd = c["vdd"]
+    b3, b2, b1, b0 = pllruns.bits(code)
+    v = lambda x: vdd if x else 0.0
+    nodes = vco_nodes()
+    meas = "\n".join("meas tran m_%s avg v(xvco.%s) from=%.5e to=%.5e"
+                      % (n, n, T_VCO - T_AVG, T_VCO) for n in nodes)
+    echo = "\n".join("echo \"ic_%s = $&m_%s\"" % (n, n) for n in nodes)
+    body = f"""
+Vdd VDD 0 {vdd}
+Ven EN 0 {vdd}
+Vps1 PSEL1 0 0
+Vps0 PSEL0 0 0
+xbias EN PSEL1 PSEL0 IB_VCO ibd ibi ibc ibf VHALF VPRE VDD 0 bias
+* the bias outputs that this run does not use sink into diode-like 0.7 V stand-ins
+Vibd ibd 0 0.7
+Vibi ibi 0 0.7
+Vibc ibc 0 0.7
+Vibf ibf 0 0.7
+Vct VCTRL 0 {vctrl:.6f}
+Vb3 B3 0 {v(b3)}
+Vb2 B2 0 {v(b2)}
+Vb1 B1 0 {v(b1)}
+Vb0 B0 0 {v(b0)}
+xvco VCOP VCON VCTRL B3 B2 B1 B0 IB_VCO EN VDD 0 vco
+xcoil VCOP VCON 0 coil
+Clp VCOP 0 {vco.LOAD_F:.4e}
+Cln VCON 0 {vco.LOAD_F:.4e}
+{kick(T_KICK)}
+.option method=trap
+.control
+set num_threads=1
+tran 5p {T_VCO:.4e} {T_VCO - T_AVG - 1e-9:.4e} 5p
+{meas}
+{echo}
+.endc
+"""
+    deck = spicerun.write_deck(tag, body, title="the oscillator's slow nodes at steady state")
+    vals = spicerun.values(spicerun.run(deck))
+    missing = [n for n in nodes if "ic_" + n not in vals]
+    if missing:
+        raise spicerun.SimError("%s: no mean for %s" % (tag, ", ".join(missing)))
+    return {n: vals["ic_" + n] for n in nodes}
+
+
+def pll_run(name, code, vctrl, state, td, ss_en, t_end, vstate):
     c = spicerun.corner()
     vdd = c["vdd"]
     ics = ["v(VCTRL)=%.6f" % vctrl, "v(xpll.xcore.xlpf.nz)=%.6f" % vctrl]
     ics += ["v(xpll.xdbl.%s)=%.6f" % (n, v) for n, v in sorted(state.items())]
+    ics += ["v(xpll.xvco.%s)=%.6f" % (n, v) for n, v in sorted(vstate.items())]
     ic_lines = "\n".join(".ic " + s for s in ics)
     body = f"""
 Vdd VDD 0 {vdd}
@@ -67,7 +147,10 @@ write {c['dir']}/{name}.raw
 .endc
 """
     deck = spicerun.write_deck(name, body, parents=("doubler.spice", "pll.spice"))
-    spicerun.run(deck)
+    # the start in lock is the .ic above: a run whose operating point needed ngspice's transient
+    # operating point, which drops them, would not start in lock (ff_cold and fs_cold:
+    # docs/failures/loop-operating-point-ff-cold.md), so it fails at once
+    spicerun.run(deck, refuse=r"Transient op started")
     return spicerun.read_raw("%s/%s.raw" % (c["dir"], name))
 
 
@@ -129,9 +212,12 @@ def main():
     v_est = solve_vctrl(coef, pllruns.F_TARGET)
     state = pllruns.doubler_state()
     log("doubler settled: %d nodes kept" % len(state))
+    vst = vco_state(code, v_est, "vcostate1")
+    log("oscillator's slow nodes at %.4f V: %d kept" % (v_est, len(vst)))
 
     # 3. phase run: the sampling loop off
-    raw = pll_run("phase", code, v_est, state, T_KICK, ss_en=0, t_end=FIRST_EDGE + 3.2 * 10e-9)
+    raw = pll_run("phase", code, v_est, state, T_KICK, ss_en=0, t_end=FIRST_EDGE + 3.2 * 10e-9,
+                  vstate=vst)
     t = raw["time"]
     vd = raw["v(vcop)"] - raw["v(vcon)"]
     ref = spicerun.crossings(t, raw["v(xpll.ref)"], c["vdd"] / 2)
@@ -166,7 +252,9 @@ def main():
         % (v_lock, kvco / 1e6, delta * 1e12))
 
     # 4. first lock run: where the held voltage is zero, and the frequency at the real VCTRL
-    raw = pll_run("lock1", code, v_lock, state, td, ss_en=1, t_end=FIRST_EDGE + 5.2 * 10e-9)
+    vst = vco_state(code, v_lock, "vcostate2")
+    raw = pll_run("lock1", code, v_lock, state, td, ss_en=1, t_end=FIRST_EDGE + 5.2 * 10e-9,
+                  vstate=vst)
     t = raw["time"]
     ref = spicerun.crossings(t, raw["v(xpll.ref)"], c["vdd"] / 2)
     vd = raw["v(vcop)"] - raw["v(vcon)"]
@@ -194,7 +282,8 @@ def main():
            v_lock, v_lock2, shift * 1e12))
 
     # 5. the lock run
-    raw = pll_run("lock", code, v_lock2, state, td2, ss_en=1, t_end=FIRST_EDGE + (CYCLES - 0.8) * 10e-9)
+    raw = pll_run("lock", code, v_lock2, state, td2, ss_en=1, t_end=FIRST_EDGE + (CYCLES - 0.8) * 10e-9,
+                  vstate=vst)
     t = raw["time"]
     ref = spicerun.crossings(t, raw["v(xpll.ref)"], c["vdd"] / 2)
     if len(ref) < CYCLES:

@@ -52,13 +52,29 @@ _ERR = re.compile(r"^Error|simulation\(s\) aborted|[Tt]imestep too small|could n
                   r"unknown subckt|no such vector|no such node|Transient op failed", re.M)
 
 
-def run(path):
+def run(path, refuse=None):
     """Run one deck in batch mode; return its output. Raise on any failure. The output goes to
-    DECK.log as it comes, so a long run's progress can be read there."""
+    DECK.log as it comes, so a long run's progress can be read there. `refuse` (a regex): if the
+    log shows it, the run is stopped and fails at once (the loop bench refuses ngspice's
+    transient operating point, which drops the deck's .ic)."""
     log = path[:-3] + ".log"
     with open(log, "w") as f:
-        p = subprocess.run(["ngspice", "-b", path], cwd=os.path.dirname(path),
-                           stdout=f, stderr=subprocess.STDOUT)
+        p = subprocess.Popen(["ngspice", "-b", path], cwd=os.path.dirname(path),
+                             stdout=f, stderr=subprocess.STDOUT)
+        while True:
+            try:
+                p.wait(timeout=5)
+                break
+            except subprocess.TimeoutExpired:
+                pass
+            if refuse:
+                with open(log, errors="replace") as g:
+                    hit = re.search(refuse, g.read())
+                if hit:
+                    p.kill()
+                    p.wait()
+                    raise SimError("%s: %r in the log (%s)"
+                                   % (os.path.basename(path), hit.group(0), log))
     with open(log, errors="replace") as f:
         text = f.read()
     if p.returncode != 0:

@@ -35,15 +35,17 @@ datasheet are still to come (`signoff/pending`).
 ## The two loop benches
 
 - `loop` (`make loop`): at its corner it picks the band nearest 3.2 GHz and a first VCTRL from
-  the oscillator bench's own runs, settles the doubler's duty-cycle loop from reset (1 us, crystal
-  at 50 %), then runs the whole transistor `pll` three times: a phase run with the sampling loop
-  off (the tank's frequency with its real loads, and the sampling instant), a first lock run of
-  five reference cycles (the timing error at which the detector's held voltage is zero, and the
-  frequency at the real VCTRL), and the lock run that the rows read: started in lock (`.ic` on
-  VCTRL, the filter and every doubler node; the tank's start-up kick placed on that timing
-  error), sampling loop on, DCC_HOLD low, FLL off, gate open into 200 fF per output, ten
-  reference cycles. `phase_spread_ps` is the spread of the oscillator's timing error at REF's
-  rising edges over cycles 5-10, `power_mw` the supply's mean power over the same cycles.
+  the oscillator bench's own runs, settles the doubler's duty-cycle loop from reset (1 us,
+  crystal at 50 %) and the oscillator's slow bias nodes (a 600 ns run of the oscillator with the
+  bias block: they take some 500 ns to settle after start-up), then runs the whole transistor
+  `pll` three times: a phase run with the sampling loop off (the tank's frequency with its real
+  loads, and the sampling instant), a first lock run of five reference cycles (the timing error
+  at which the detector's held voltage is zero, and the frequency at the real VCTRL), and the
+  lock run that the rows read: started in lock (`.ic` on VCTRL, the filter, every doubler node
+  and the oscillator's internal nodes; the tank's start-up kick placed on that timing error),
+  sampling loop on, DCC_HOLD low, FLL off, gate open into 200 fF per output, ten reference
+  cycles. `phase_spread_ps` is the spread of the oscillator's timing error at REF's rising edges
+  over cycles 5-10, `power_mw` the supply's mean power over the same cycles.
 - `settle` (`make settle`): the loop's transistor blocks (`pll_core`: bias, detector, pump,
   filter, PFD, dead-zone pump) with the behavioural oscillator of `model/vco_ph.va`, fitted in the
   same run to that corner's transistor oscillator (band table and tuning curve from the

@@ -1,4 +1,4 @@
-# Oscillator: frequency drifts for the first 100 ns after start-up (open)
+# Oscillator: frequency drifts for the first 500 ns after start-up
 
 **Seen.** Loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`), the lock run: at a
 constant VCTRL (0.547 V falling 6 mV) the tank's frequency rose from 3.1992 GHz (5-15 ns after
@@ -18,7 +18,15 @@ swing with it, and the varactors' mean capacitance with the swing. The oscillato
 each point 5-10 ns after its kick, so its band table and K_vco are of the early state, about
 6.5 MHz below the settled frequency at tt.
 
-**Next.** Start the loop bench's oscillator at its oscillating steady state (the slow nodes'
-mean levels from a 600 ns run of the oscillator with the bias block, as `.ic`; the mirror's gate
-depends on the corner's IB_VCO), and read the oscillator bench after the slow nodes have settled; then look at whether the slow bias also converts amplitude noise into
-phase noise (it couples amplitude and frequency: about 65 MHz per volt of peak here).
+**Fix (loop bench).** The loop bench now starts the oscillator's internal nodes at their
+oscillating steady state: their means over the last ten cycles of a 600 ns run of the oscillator
+with the bias block (so the tail mirror's gate sees this corner's IB_VCO) go in as `.ic`, once at
+the first VCTRL for the phase run and once at the corrected VCTRL for the lock runs. At tt the
+phase run then read 3.2143 GHz at 0.657 V (3.2085 GHz before), and the lock run's timing errors
+over cycles 5-10 stayed within 141.5-145.4 ps: phase_spread_ps = 3.98 (18.5 before), VCTRL moved
+0.5 mV (`signoff sim signoff/pll.toml loop --corner tt`).
+
+**Still open.** The oscillator bench reads each point 5-10 ns after its kick, so its band table
+and K_vco are of the early state, about 6.5 MHz low at tt; the settle bench fits its behavioural
+oscillator to those runs. The slow bias also couples amplitude and frequency (about 65 MHz per
+volt of peak here), a path for amplitude noise into phase noise that the noise budget must show.
