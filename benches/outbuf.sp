@@ -109,7 +109,7 @@ if nrn9 ne nrn
 end
 let duty_ps = (hsum/nrp - tp/2)*1e12
 * CLKOUTP and CLKOUTN complementary: as many pulses on each (a gate event that opens or closes
-* one output a cycle before the other is printed here and listed by the lead's checks)
+* one output a cycle before the other shows as pn_pulse_diff, printed here; no row reads it yet)
 let pn_diff = nrp - nrn
 * figures only from a run that counted the expected pulses
 if nrp ge 140

@@ -30,7 +30,37 @@ datasheet are still to come (`signoff/pending`).
 
 ## Results
 
-@RESULTS@
+Schematic figures (no block is drawn yet). Each names its run: `signoff sim signoff/pll.toml
+BENCH --corner CORNER` (what `make bench B=BENCH CORNER=...` and `make loop` call), of the code as
+committed; `make check` (CI) repeats them all at every corner, and its report
+(`build/signoff/pll/report.json`) is the reference.
+
+| row (specification) | limit | tt | other corners | run | state |
+|---|---|---|---|---|---|
+| in_lock `loop.phase_spread_ps` | <= 20 ps | 3.98 ps | ss_hot 9.53 ps | `loop` | met at tt and ss_hot; @INLOCK@ |
+| power `loop.power_mw` | <= 36 mW | 18.69 mW | (tt only) | `loop` | met |
+| lock `settle.lock_us` | <= 10 us | 3.005 us | sf_hot 3.115, ff_cold 3.645 us; ss_hot: no lock | `settle` | missed at ss_hot (pending) |
+| tuning_low `vco.f_low_ghz` | <= 3.12 GHz | 2.878 GHz | 3.040 GHz at ff_cold, the highest | `vco` | met |
+| tuning_high `vco.f_high_ghz` | >= 3.28 GHz | 3.532 GHz | 3.372 GHz at ss_hot, the lowest | `vco` | met |
+| band_overlap `vco.overlap_pct` | >= 30 % | 78.9 % | 61.7 % at ss_hot, the least | `vco` | met |
+| adjacent_period `doubler.dt_ps` | +-10 ps, duty 0.45-0.55 | 1.4 ps (0.45) | -3.6 to 2.7 ps over all corners and duties | `doubler` | met |
+| adjacent_period_mismatch | 3 sigma within +-10 ps | -67.7 / +61.6 ps (0.45, 20 samples) | (tt only) | `doubler` | missed (pending) |
+| gate_pulse `outbuf.min_pulse_pct` | >= 40 % | 46.9 % | 44.1 % at sf_hot, the least | `outbuf` | met |
+| indz_covers_dead_zone (project row, case 3) | 0 cycles | 0 | 0 at every corner | `fll` | met |
+| dcc_loss_release (project row, case 2) | +-10 ps | 5417 ps | - | `dblloss` | missed (pending) |
+| spurs, jitter, bandwidth, peaking, relock, model_agreement, logic and flow rows | | | | | not built yet (pending) |
+
+Block figures at tt, from the same benches: the oscillator's K_vco 76.3 MHz/V on band 6 at 0.9 V,
+1.06 V differential peak, 7.24 mW (`vco`; read 5-10 ns after start-up, about 6.5 MHz below the
+settled frequency, docs/failures/vco-slow-start-in-loop.md); the sampling instant 151.7 ps after
+REF's rising edge and 1.39 V/rad (`sspd`); K_d 3.24 / 4.26 / 5.24 / 6.23 uA/rad for G = 00..11
+(`sscp`); div32 toggles up to at least 5.25 GHz at every corner, the dead zone 421-741 ps and
+INDZ's threshold 530-950 ps over the corners, I_dz ~0.40 mA (`fll`, `fll_div32`); IB_VCO 99.8 uA,
+VHALF 0.902 V, 0.49 mW (`bias`); outbuf 9.51 mW, duty error within +-7 ps (`outbuf`); the doubler
+1.51 mW (`doubler`). In the loop at tt the sampling instant is 147.8 ps after REF and the loop
+sits at a static offset of 143 ps (a static offset, not an error); VCTRL 0.467 V on band 6.
+The behavioural loop (`make model-sweep`, HOLD 128) locks from all 12 starting states, the
+latest at 3.655 us.
 
 ## The two loop benches
 
@@ -123,4 +153,23 @@ the second review of the plan:
 
 ## Bench wall times (one corner, tt)
 
-@WALL@
+Wall time of `signoff sim signoff/pll.toml BENCH --corner tt` (one run, one thread; the loop and
+settle runs shared the 8 cores with up to seven other runs):
+
+| bench | wall time at tt | what one run simulates |
+|---|---|---|
+| vco | 39 s | 16 bands x 2 VCTRL, 10 ns each, 5 ps steps |
+| doubler | ~150 s a duty | 1.6 us of the doubler from reset (20 mismatch samples at two duties in `make check`) |
+| dblloss | ~330 s | 2.2 us: settle, 0.2 us crystal stop, release |
+| sspd | 76 s | detector with the tank, gain and sampling instant |
+| sscp | 129 s | pump gain for the four G codes, ripple, leakage |
+| fll | 105 s | PFD and dead-zone pump over an offset sweep |
+| fll_div32 | 109 s | div32's highest toggle frequency |
+| bias | 66 s | currents, VHALF, VPRE, start-up |
+| outbuf | 90-127 s | the gate at 32 phases of the clock |
+| loop | 1591 s (26.5 min) | band search, 1 us doubler, 2 x 600 ns oscillator, 37 + 57 + 97 ns of the whole pll |
+| settle | 2132 s (35.5 min) | oscillator fit, then 3.0 us from handover to lock |
+
+The whole of `make check` in CI: @CIWALL@. Finding R12 asks the plan to fit CI: the settle bench
+(a minute or more of CPU for each 0.1 us of transistor blocks at 3.2 GHz) and the loop bench set
+it; see docs/review.md.

@@ -1,16 +1,17 @@
 # Review table
 
-One row per finding of the plan's design review (R1-R12, in the project's copy of the review's
-findings), with the test or run that shows it, its figure now and its state: shown, missed, or
-not built yet (with the issue that builds it). Figures name the run that made them.
+One row per finding R1-R12 of "nepheline: design review of the plan", with the test or run that
+shows it, its figure now and its state: shown, missed, or not built yet (with the issue that
+builds it). Figures name the run that made them.
 
-Cases from the second review of the plan (the person-filed issue of cases) follow as C1-C3.
+The cases of the second review of the plan (the issue "Cases from a second review of the plan")
+follow as C1-C3.
 
 | finding | what must be shown | test or run | figure now | state |
 |---|---|---|---|---|
 | R1 corrector drift in lock | VC droop over a 200 us hold at ss_hot; dt after release | doubler bench with a long hold | - | not built yet: comes with the logic issue (DCC_HOLD sequence) |
 | R2 band search lands short | overlap at every corner; nearest-band landing | `make bench B=vco CORNER=tt` (signoff row band_overlap) | overlap 78.9 % at tt (band_overlap >= 30), 61.7 % at ss_hot, the least; range 2.878-3.532 GHz at tt | shown |
-| R3 FLL strength, INDZ handover | lock from handover, FLL then sampling loop | `make settle CORNER=tt` (signoff row lock) | @SETTLE@ | @SETTLES@ |
+| R3 FLL strength, INDZ handover | lock from handover, FLL then sampling loop | `make settle CORNER=tt` (signoff row lock) | lock_us 3.005 at tt (handover 2.419 us), 3.115 at sf_hot, 3.645 at ff_cold; ss_hot: no lock by the run's end at 6.40 us (the sampling loop slips after the handover) | shown at tt; missed at ss_hot (pending row lock, docs/failures/settle-ss-hot-slips.md) |
 | R4 loss drains VCTRL | relock after 10 us and 1 ms losses | model bench | - | not built yet: model and logic issues; pump leakage is measured now (sscp bench leak_na, fll bench leak_na) |
 | R5 filter and loop-gain trim | R 8 kOhm, C1 80 pF, C2 4 pF in blocks/lpf.spice; G steps x0.75/1/1.25/1.5 in blocks/sscp.spice | `make bench B=sscp CORNER=tt` | R 8 kOhm, C1 80 pF, C2 4 pF in blocks/lpf.spice; K_d 3.24/4.26/5.24/6.23 uA/rad for G = 00..11 at tt (x0.76/1/1.23/1.46); K_d moves -19 to +8 % over the corners | shown at tt (values and steps); holding K_d K_vco within 12.5 % over corners is the logic's trim (logic issue), from K_vco counted at each corner |
 | R6 loss detector sampling the crystal | false losses with CKDIV swept +-1 ns | logic bench | - | not built yet: logic issue |

@@ -27,5 +27,6 @@ code 0 at VCTRL 0.4 and 1.4 V, code 7 at 0.9 V, code 15 at 0.4 and 1.4 V).
 **Left open.** At VCTRL 0.4 V in the highest band the top section's gate sits up to 1.82 V
 above its channel in steady oscillation at tt, 1.94 V at ff_cold (VDD 1.89 V); a lower VB3
 trades that for range at the top of VCTRL. The kit's quasi-static BSIM4 shows the varactors'
-Q as ~400; the channel's resistance, estimated by hand, gives ~40 in inversion, which the
+Q as ~400; the channel's resistance, estimated from the sheet resistance of the inverted channel (a
+calculation, not a simulation), gives ~40 in inversion, which the
 simulation does not see.
