@@ -37,17 +37,17 @@ committed; `make check` (CI) repeats them all at every corner, and its report
 
 | row (specification) | limit | tt | other corners | run | state |
 |---|---|---|---|---|---|
-| in_lock `loop.phase_spread_ps` | <= 20 ps | 3.98 ps | ss_hot 9.53 ps | `loop` | met at tt and ss_hot; @INLOCK@ |
+| in_lock `loop.phase_spread_ps` | <= 20 ps | 3.98 ps | ss_hot 9.53, sf_hot 4.45, ff_cold 3.01, fs_cold 7.90 ps | `loop` (`make check`) | met |
 | power `loop.power_mw` | <= 36 mW | 18.69 mW | (tt only) | `loop` | met |
 | lock `settle.lock_us` | <= 10 us | 3.005 us | sf_hot 3.115, ff_cold 3.645 us; ss_hot: no lock | `settle` | missed at ss_hot (pending) |
 | tuning_low `vco.f_low_ghz` | <= 3.12 GHz | 2.878 GHz | 3.040 GHz at ff_cold, the highest | `vco` | met |
 | tuning_high `vco.f_high_ghz` | >= 3.28 GHz | 3.532 GHz | 3.372 GHz at ss_hot, the lowest | `vco` | met |
 | band_overlap `vco.overlap_pct` | >= 30 % | 78.9 % | 61.7 % at ss_hot, the least | `vco` | met |
-| adjacent_period `doubler.dt_ps` | +-10 ps, duty 0.45-0.55 | 1.4 ps (0.45) | -3.6 to 2.7 ps over all corners and duties | `doubler` | met |
+| adjacent_period `doubler.dt_ps` | +-10 ps, duty 0.45-0.55 | 1.2-1.4 ps | -3.6 to 2.7 ps over all corners and duties | `doubler` (`make check`) | met |
 | adjacent_period_mismatch | 3 sigma within +-10 ps | -67.7 / +61.6 ps (0.45, 20 samples) | (tt only) | `doubler` | missed (pending) |
 | gate_pulse `outbuf.min_pulse_pct` | >= 40 % | 46.9 % | 44.1 % at sf_hot, the least | `outbuf` | met |
 | indz_covers_dead_zone (project row, case 3) | 0 cycles | 0 | 0 at every corner | `fll` | met |
-| dcc_loss_release (project row, case 2) | +-10 ps | 5417 ps | - | `dblloss` | missed (pending) |
+| dcc_loss_release (project row, case 2) | +-10 ps | 5417 ps | 4275-7728 ps; fs_cold: REF does not come back | `dblloss` (`make check`) | missed (pending) |
 | spurs, jitter, bandwidth, peaking, relock, model_agreement, logic and flow rows | | | | | not built yet (pending) |
 
 Block figures at tt, from the same benches: the oscillator's K_vco 76.3 MHz/V on band 6 at 0.9 V,
@@ -170,6 +170,10 @@ settle runs shared the 8 cores with up to seven other runs):
 | loop | 1591 s (26.5 min) | band search, 1 us doubler, 2 x 600 ns oscillator, 37 + 57 + 97 ns of the whole pll |
 | settle | 2132 s (35.5 min) | oscillator fit, then 3.0 us from handover to lock |
 
-The whole of `make check` in CI: @CIWALL@. Finding R12 asks the plan to fit CI: the settle bench
+The whole of `make check` in CI (`.ci/run` on a fresh clone, 8 cores, started 15:36 on 2026-12-20): the
+doubler's 55 runs and the loop bench at five corners were done after 61 minutes, the dblloss runs
+after about 80; the settle bench at a corner that does not lock runs on to 6.4 us, about 70 minutes, and the
+last of those began only after the loop runs, so the whole run exceeds 100 minutes (@CIEND@),
+far over the 45-minute target. Finding R12 asks the plan to fit CI: the settle bench
 (a minute or more of CPU for each 0.1 us of transistor blocks at 3.2 GHz) and the loop bench set
 it; see docs/review.md.

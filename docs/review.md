@@ -18,9 +18,9 @@ follow as C1-C3.
 | R7 GATE synchronised, one writer | narrowest output pulse over 32 gate phases, every corner | `make bench B=outbuf CORNER=tt` (signoff row gate_pulse) | min_pulse_pct 46.9 % at tt, 44.1 % at sf_hot, the least (limit 40) | shown |
 | R8 sampling on REF's rising edge | sampling instant against REF's rising edge | `make bench B=sspd CORNER=tt` (sample_delay_ps) | sample_delay_ps 151.7 at tt (122-191 over the corners): the sampling instant after REF's rising edge, a static offset; kpd 1.39 V/rad | shown |
 | R9 toggle skew | dt_ps and T's high-minus-low at sf_hot and fs_cold, duty 0.45/0.55 | `make doubler DUTY=0.45 CORNER=sf` (signoff row adjacent_period) | dt_ps 1.4 (duty 0.45) at tt; -3.6..1.8 at sf_hot and -2.0..2.7 at fs_cold over duty 0.45-0.55; T's high minus low time -336 ps (tt), -392 ps (sf_hot), corrected by the loop | shown (signoff sim ... doubler at each corner, 2026-12-20) |
-| R10 integrator runs on in a loss | 0.2 us crystal gap and release | doubler loss bench (dblloss) | dt_worst_ps 5417 at tt (MISS after 16.2 ns, VC steps 75 mV at the release) | missed: row dcc_loss_release on signoff/pending (case C2) |
+| R10 integrator runs on in a loss | 0.2 us crystal gap and release | doubler loss bench (dblloss) | dt_worst_ps 5417 at tt (MISS after 16.2 ns, VC steps 75 mV at the release); 4275-7728 ps at the other corners, and at fs_cold REF does not come back within the run (make check) | missed: row dcc_loss_release on signoff/pending (case C2) |
 | R11 lock window N=31 vs 32 | oscillator forced to 3.1 GHz: no LOCK | model bench | - | not built yet: logic and model issues |
-| R12 simulation plan fits CI | each bench's wall time at one corner; the whole CI run | README's bench table; `.ci/run` | @WALL@ | @WALLS@ |
+| R12 simulation plan fits CI | each bench's wall time at one corner; the whole CI run | README's bench table; `.ci/run` | loop 26.5 min and settle 35.5 min at tt, each block bench 1-6 min; the whole CI run over 100 minutes (the settle runs that do not lock go on to 6.4 us, ~70 min each) | missed: the target is 45 minutes; next, end a settle run early once it slips, and cut the loop bench's three pll runs |
 
 ## Cases of the second review
 
