@@ -32,8 +32,10 @@ datasheet are still to come (`signoff/pending`).
 
 Schematic figures (no block is drawn yet). Each names its run: `signoff sim signoff/pll.toml
 BENCH --corner CORNER` (what `make bench B=BENCH CORNER=...` and `make loop` call), of the code as
-committed; `make check` (CI) repeats them all at every corner, and its report
-(`build/signoff/pll/report.json`) is the reference.
+committed. `make check` (CI) repeats, at every corner, the benches that a row reads (vco,
+doubler, dblloss, fll, outbuf, loop, settle), and its report (`build/signoff/pll/report.json`)
+is the reference; sspd, sscp, fll_div32 and bias have no row of their own yet and run by
+`make bench`.
 
 | row (specification) | limit | tt | other corners | run | state |
 |---|---|---|---|---|---|
