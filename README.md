@@ -175,7 +175,8 @@ settle runs shared the 8 cores with up to seven other runs):
 The whole of `make check` in CI (`.ci/run` on a fresh clone, 8 cores, started 15:36 on 2026-12-20): the
 doubler's 55 runs and the loop bench at five corners were done after 61 minutes, the dblloss runs
 after about 80; the settle bench at a corner that does not lock runs on to 6.4 us, about 70 minutes, and the
-last of those began only after the loop runs, so the whole run exceeds 100 minutes (@CIEND@),
+last of those began only after the loop runs, so the whole run exceeds 100 minutes (at 17:15, 99 minutes in, only the settle run at fs_cold was
+still going),
 far over the 45-minute target. Finding R12 asks the plan to fit CI: the settle bench
 (a minute or more of CPU for each 0.1 us of transistor blocks at 3.2 GHz) and the loop bench set
 it; see docs/review.md.
