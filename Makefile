@@ -8,7 +8,8 @@
 #   make model [CORNER=tt]           the phase-domain loop model: bandwidth, peaking, relock, cold start
 #   make logic-bench                 the logic's bench (Icarus) and its sky130hd mapping (Yosys)
 #   make budget                      the jitter budget at tt, docs/plots/phase_noise.png
-#   make check                       the tests: signoff run signoff/pll.toml (what .ci/run calls)
+#   make layout                      the drawn detector and pump: build/gds/sspd_cp.gds, its PNG
+#   make check                       the tests: signoff run on every signoff/*.toml (what .ci/run calls)
 #
 # CORNER takes the limits file's names (tt ss_hot ff_cold sf_hot fs_cold) or the short ss, ff,
 # sf, fs. Only SIGNOFF PASS on `make check` is signed off.
@@ -36,8 +37,16 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	touch $@
 
-check: venv unit
-	signoff run signoff/pll.toml
+# every configuration in signoff/ (the limits files are included by them), at once, each with its
+# own log under build/check/; the cell's short run beside the loop's long one
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+check: venv unit layout
+	@mkdir -p build/check; rc=0; pids=(); \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  signoff run $$c > build/check/$$n.log 2>&1 & pids+=($$!); done; \
+	for p in "$${pids[@]}"; do wait $$p || rc=1; done; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/check/$$n.log; done; exit $$rc
 
 # the measurement code's own tests (tests/test_*.py, unittest)
 unit: venv
@@ -90,8 +99,15 @@ budget: venv
 	mkdir -p docs/plots
 	cp build/budget/spec/budget/tt/phase_noise.png docs/plots/phase_noise.png
 
+# The drawn detector and pump (layout/sspd_cp.py, klayout.db in $(PYTHON_EXE)): the GDS under
+# build/gds (never committed) and its picture, docs/plots/sspd_cp_layout.png.
+PYTHON_EXE ?= python3
+layout:
+	mkdir -p build/gds docs/plots
+	$(PYTHON_EXE) layout/sspd_cp.py build/gds/sspd_cp.gds docs/plots/sspd_cp_layout.png
+
 # Targets of the specification that are not built yet (each is on signoff/pending).
-layout datasheet:
+datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
 
 clean:

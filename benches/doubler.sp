@@ -28,7 +28,7 @@ Vrst RSTN 0 PWL(0 0 1n 0 1.1n {vdd})
 Vhold HOLD 0 0
 Vir irst 0 {rstv}
 xdbl XTAL RSTN HOLD irst 0 ibdbl ibint VHALF REF MISS VDD 0 doubler
-* REF's load: sspd and pfd inputs and a 30 fF route
+* REF's load: sspd_cp and pfd inputs and a 30 fF route
 Cref REF 0 80f
 
 * ---- the start: every node of the integrator and the corrector (EP, EN, VC, fo first) and VHALF

@@ -3,19 +3,20 @@ lockdet bench: the window's thresholds about the pump's balance point, PHOK's ti
 * lockdet.sp -- phase-lock flag bench: window, balance point, timing, power
 * ------------------------------------------------------------------------------------------
 * Run by `signoff sim signoff/pll.toml lockdet --corner CORNER`; signoff supplies the models,
-* the corner's vdd and temperature, and the cells (lockdet, sspd, sscp).
+* the corner's vdd and temperature, and the cells (lockdet, sspd_cp).
 *
-* SP/SN as the sspd leaves them: each REF cycle holds SP - SN = d (SP, SN = 0.9 V +- d/2).
-* Between holds they track a 3.2 GHz sine (0.9 V +- 0.5 V, antiphase) phased, as the tank in
-* lock, to fall through the next cycle's d at the hold instant; the source settles on d from
-* REF's ideal rise + 0.1..0.2 ns, and ideal switches (100 ohm) into 15 fF a side (the sspd's
-* hold) open from + 0.29 ns to REF's fall + 0.21 ns, so SP/SN float in the hold and take the
-* kicks of their loads: the lockdet and the pump (sscp: G1G0 = 01, IB an ideal 20 uA, VCTRL
-* held at 0.9 V, the middle of the lock range, through Vm). PULSE comes from an sspd on REF
-* with its tank inputs still at 0.9 V. REF: an ideal 100 MHz pulse through two inverters sized
-* like the doubler's output stage, into 60 fF; high 2.4 ns (the doubler's shortest) unless
-* stated. The held d of each cycle is read 2.2 ns after REF's rise (at the lockdet's pins),
-* PHOK 9 ns after it.
+* SP/SN as the cell's own sampler holds them: its tank inputs are levels, VCOP, VCON =
+* 0.9 V +- d/2, each through 100 ohm (half the tank's R_p), stepped over 100 ps to the next
+* cycle's d 7 ns after each REF rise (in the track, after the longest hold). The sampler
+* tracks them while REF is low and holds from REF's rise, so SP/SN float in the hold and take
+* the kicks of the switches and of their loads: the lockdet and the cell's pump (G1G0 = 01,
+* IB an ideal 20 uA, VCTRL held at 0.9 V, the middle of the lock range, through Vm). REF: an
+* ideal 100 MHz pulse through two inverters sized like the doubler's output stage, into 60 fF;
+* high 2.4 ns (the doubler's shortest) unless stated. The held d of each cycle is read 2.2 ns
+* after REF's rise (at the lockdet's pins), PHOK 9 ns after it; every figure is in the held d,
+* not in the levels'. Levels, not the tank's sine, so that the held d follows the level alone,
+* not the sampling instant: with the sine (an exploratory run at tt) the pump's balance point
+* read within 4 mV of this bench's.
 *
 * 1. Coarse: one cycle at the window's centre (-13 mV), then d steps 35 mV a cycle over
 *    -250..-5 mV (8 cycles) and +30..+275 mV (8 cycles). PHOK must rise once over the first
@@ -31,12 +32,12 @@ lockdet bench: the window's thresholds about the pump's balance point, PHOK's ti
 *    phok_delay_min_ns, _max_ns: the earliest and latest PHOK change after the preceding REF
 *    rise (both at VDD/2, at the lockdet's pins) over the fine run; power_mw: the lockdet's own
 *    supply over the fine run's first eleven cycles.
-* 3. AC at 3.2 GHz, REF low, SP = SN = 0.9 V: the lockdet's load on SP and on SN, its input
-*    current over the pin's voltage (cin_sp_ff, cin_sn_ff).
+* 3. AC at 3.2 GHz, REF low (the sampler tracks), SP = SN = 0.9 V: the lockdet's load on SP
+*    and on SN, its input current over the pin's voltage (cin_sp_ff, cin_sn_ff).
 * Figures: balance_mv thr_lo_mv thr_hi_mv thr_lo_rad thr_hi_rad win_inner_rad win_outer_rad
 * phok_delay_min_ns phok_delay_max_ns power_mw cin_sp_ff cin_sn_ff.
 .options method=trap
-.param fref=100e6 tdr=2n amp=0.5 thl=2.4n thh=4.1n run=1
+.param fref=100e6 tdr=2n thl=2.4n thh=4.1n run=1
 .param dcen=-0.013 dl0c=-0.250 du0c=0.030 dstc=0.035 vct=0.9
 .param dl0={dl0c} du0={du0c} dst={dstc} nl=8 nu=8
 .csparam vddc={vdd}
@@ -55,7 +56,6 @@ XN2 OUT m VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1
 .ends refdrv
 
 V1 VDD 0 {vdd}
-V2 VDDC 0 {vdd}
 V3 VDDI 0 {vdd}
 V4 VDDL 0 {vdd}
 
@@ -67,42 +67,32 @@ Bri ri 0 V = max(0, min(1, min(v(tcy)/60p, (v(thv) - v(tcy))/60p)))*({run*vdd})
 XR ri REF VDDI 0 refdrv
 Cr REF 0 60f
 
-* ---- held level d of cycle k (dd, from REF's rise); the tracked sine falls through the next
-* ---- cycle's d at its hold instant, as the tank does in lock, so SP/SN run continuously into
-* ---- the hold: its phase follows dn, whose index moves on 1 ns after each REF rise (in the hold)
-Bd dd 0 V = (v(kk) < 0.5) ? ({dcen}) : (v(kk) < ({nl+0.5})) ? ({dl0}) + (v(kk) - 1)*({dst})
-+ : (v(kk) < ({nl+nu+0.5})) ? ({du0}) + (v(kk) - ({nl+1}))*({dst})
-+ : (abs(v(kk) - ({nl+nu+1}) - 4*floor((v(kk) - ({nl+nu+0.5}))/4) - 1) < 0.5) ? -0.55
-+ : (abs(v(kk) - ({nl+nu+1}) - 4*floor((v(kk) - ({nl+nu+0.5}))/4) - 3) < 0.5) ? 0.45 : ({dcen})
-Bk2 k2 0 V = floor((time - ({tdr}) - 1n)*({fref})) + 1
-Bdn dn 0 V = (v(k2) < 0.5) ? ({dcen}) : (v(k2) < ({nl+0.5})) ? ({dl0}) + (v(k2) - 1)*({dst})
-+ : (v(k2) < ({nl+nu+0.5})) ? ({du0}) + (v(k2) - ({nl+1}))*({dst})
-+ : (abs(v(k2) - ({nl+nu+1}) - 4*floor((v(k2) - ({nl+nu+0.5}))/4) - 1) < 0.5) ? -0.55
-+ : (abs(v(k2) - ({nl+nu+1}) - 4*floor((v(k2) - ({nl+nu+0.5}))/4) - 3) < 0.5) ? 0.45 : ({dcen})
-Bw ww 0 V = 1 - max(0, min(1, (v(tcy) - 100p)/100p)) + max(0, min(1, (v(tcy) - v(thv) - 200p)/20p))
-Bws wsw 0 V = 1 - max(0, min(1, (v(tcy) - 280p)/20p)) + max(0, min(1, (v(tcy) - v(thv) - 200p)/20p))
-Bph ph 0 V = 2*pi*({32*fref})*(time - ({tdr}) - v(k2)/({fref}) - 150p) + pi - asin(v(dn)/(2*({amp})))
-Bsp spx 0 V = 0.9 + (v(ww)*({amp})*sin(v(ph)) + (1 - v(ww))*v(dd)/2)*({run})
-Bsn snx 0 V = 0.9 - (v(ww)*({amp})*sin(v(ph)) + (1 - v(ww))*v(dd)/2)*({run})
+* ---- the tank's levels: d of the cycle kn to be held (dn) from 7 ns after the rise before
+* ---- it, ramped over 100 ps (fr) from the last cycle's (dp)
+Bkn kn 0 V = floor((time - ({tdr}) - 7n)*({fref})) + 1
+Bkp kp 0 V = v(kn) - 1
+Bfr fr 0 V = min(1, ((time - ({tdr}) - 7n)*({fref}) - v(kn) + 1)/(100p*({fref})))
+Bdn dn 0 V = (v(kn) < 0.5) ? ({dcen}) : (v(kn) < ({nl+0.5})) ? ({dl0}) + (v(kn) - 1)*({dst})
++ : (v(kn) < ({nl+nu+0.5})) ? ({du0}) + (v(kn) - ({nl+1}))*({dst})
++ : (abs(v(kn) - ({nl+nu+1}) - 4*floor((v(kn) - ({nl+nu+0.5}))/4) - 1) < 0.5) ? -0.55
++ : (abs(v(kn) - ({nl+nu+1}) - 4*floor((v(kn) - ({nl+nu+0.5}))/4) - 3) < 0.5) ? 0.45 : ({dcen})
+Bdp dp 0 V = (v(kp) < 0.5) ? ({dcen}) : (v(kp) < ({nl+0.5})) ? ({dl0}) + (v(kp) - 1)*({dst})
++ : (v(kp) < ({nl+nu+0.5})) ? ({du0}) + (v(kp) - ({nl+1}))*({dst})
++ : (abs(v(kp) - ({nl+nu+1}) - 4*floor((v(kp) - ({nl+nu+0.5}))/4) - 1) < 0.5) ? -0.55
++ : (abs(v(kp) - ({nl+nu+1}) - 4*floor((v(kp) - ({nl+nu+0.5}))/4) - 3) < 0.5) ? 0.45 : ({dcen})
+Bsp spx 0 V = 0.9 + (v(dp) + v(fr)*(v(dn) - v(dp)))/2*({run})
+Bsn snx 0 V = 0.9 - (v(dp) + v(fr)*(v(dn) - v(dp)))/2*({run})
 Vsp spx spa DC 0 AC 1
 Vsn snx sna DC 0 AC 0
-* the sampler's switches, open from 0.29 ns after REF's ideal rise (the source settled at d)
-* to 0.21 ns after its fall, and its hold capacitors: SP/SN float in the hold, as in the sspd
-Ssp spa SP wsw 0 swh
-Ssn sna SN wsw 0 swh
-.model swh sw(vt=0.5 vh=0 ron=100 roff=1e12)
-Chp SP 0 15f
-Chn SN 0 15f
+Rsp spa VCOP 100
+Rsn sna VCON 100
 
-* ---- pump and its PULSE; the lockdet
-Vt VCOP 0 0.9
-Vtn VCON 0 0.9
+* ---- the detector and pump, its VCTRL through Vm; the lockdet
 Ven EN 0 {vdd*run}
 Vg1 G1 0 0
 Vg0 G0 0 {vdd}
 Iib VDDI IB 20u
-XD VCOP VCON REF EN spd snd PULSE VDDI 0 sspd
-XP SP SN PULSE EN G1 G0 IB VCP VDDC 0 sscp
+XD VCOP VCON REF EN G1 G0 IB VCP SP SN PULSE VDD 0 sspd_cp
 Vm VCP VCTRL 0
 Vc VCTRL 0 {vct}
 * the lockdet, through 0 V sources that read its input current

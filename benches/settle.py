@@ -1,15 +1,16 @@
 # ------------------------------------------------------------------------------------------
 # settle.py -- lock from kept codes, and the reference phase step against the model
 # ------------------------------------------------------------------------------------------
-# Transistor blocks: pll_core (bias, sspd, sscp, lpf, pfd, dzcp, lockdet). The oscillator is
+# Transistor blocks: pll_core (bias, sspd_cp, lpf, pfd, dzcp, lockdet). The oscillator is
 # model/vco_ph.va fitted at the corner to the oscillator bench's runs (vco.measure); the logic
 # is pll_ctrl through d_cosim (benches/pll_ctrl_cosim.sv, START=1).
 #
 # Where the time goes (150 ns of the lock run at tt, 85.6 s of CPU: 76 % device load, 10 %
 # factor, 3 % solve, 4.3 iterations a point): the blocks' devices, by the CPU saved with one
 # block at a time replaced by a stub or its model/blocks_bhv.spice stand-in: lockdet 40 s,
-# dzcp 22 s, sspd 17 s, bias 15 s, pfd 12 s, sscp 7 s; the logic (d_cosim), the REF driver,
-# the CKDIV B-source and the oscillator each within the machine's run-to-run noise (+-10 %).
+# sspd_cp 24 s (its detector 17 s, its pump 7 s), dzcp 22 s, bias 15 s, pfd 12 s; the logic
+# (d_cosim), the REF driver, the CKDIV B-source and the oscillator each within the machine's
+# run-to-run noise (+-10 %).
 #
 # Shortcuts, each with its measured effect (ngspice's rusage counts, runs at tt):
 # - CKDIV an exact divide-by-32 of the oscillator's phase state (a B-source), not the XSPICE
@@ -54,9 +55,9 @@ F_TARGET = 32 * F_REF
 T0 = 5e-9                 # the ideal source's first rising edge
 T_HIGH = 3.0e-9           # REF high (the doubler's 3.1 ns at tt)
 MAXSTEP = 40e-12
-BOUND_REF = 330           # no LOCK by here (3.3 us) fails: the logic's back-to-back 0.8 us
-                          # windows give LOCK at 2.385 us at the earliest, 3.185 us after one
-                          # failed window
+BOUND_REF = 410           # no LOCK by here (4.1 us) fails: the logic's back-to-back 0.8 us
+                          # windows give LOCK at 2.385 us at the earliest, 3.985 us after two
+                          # failed windows; the run stops at LOCK, so the bound costs only a miss
 F_OFFSET = 1e6            # VCTRL's start: this far above the locked frequency
 PHASE_ERR = 100e-12       # the oscillator's start: this far ahead of the lock point
 PULL_TOL = 7.5e-12        # pulled in: within 0.15 rad of the lock point (lockdet's half-width)

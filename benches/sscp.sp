@@ -1,12 +1,12 @@
 sscp bench: pump gain K_d for each G code, ripple on the real filter, leakage, power; lpf preset
 * Run by `signoff sim signoff/pll.toml sscp --corner CORNER`; signoff supplies the models,
-* the corner's vdd and temperature, and the cells (sspd, sscp, lpf).
+* the corner's vdd and temperature, and the cells (sspd_cp, lpf).
 *
-* sspd + sscp driven as in lock: the tank is two ideal sines, 0.9 V +- 0.5 V in antiphase,
-* each through 100 ohm; REF 100 MHz, high 2.5 ns, 60 ps edges; IB an ideal 20 uA (from its own
-* supply, V3: the bias block's power). The pump's output reaches VCTRL through Vm (its current);
-* VCTRL is held by an ideal source through Rsrc = 1 mohm (rsrc), or left on the real lpf
-* (rsrc = 1 Tohm, lpf state set by .ic).
+* The detector and pump (sspd_cp) driven as in lock: the tank is two ideal sines, 0.9 V +- 0.5 V
+* in antiphase, each through 100 ohm; REF 100 MHz, high 2.5 ns, 60 ps edges; IB an ideal 20 uA
+* (from its own supply, V3: the bias block's power). The pump's output reaches VCTRL through Vm
+* (its current); VCTRL is held by an ideal source through Rsrc = 1 mohm (rsrc), or left on the
+* real lpf (rsrc = 1 Tohm, lpf state set by .ic).
 *
 * 1. Coarse: G1G0 = 01, VCTRL 0.9 V, the oscillator fref/8 above 32*fref, so its phase at REF's
 *    edges steps 45 degrees a cycle; the pump's charge per cycle falls through zero near the
@@ -31,7 +31,7 @@ sscp bench: pump gain K_d for each G code, ripple on the real filter, leakage, p
 * sspd bench's, at 1.5 ps.
 * Figures: kd_ua_per_rad_g0 .. _g3, kd_ua_per_rad_g1_0v4, kd_ua_per_rad_g1_1v4, pump_ripple_mv,
 * pump_ripple_pp_mv, pump_drift_mv,
-* leak_na, lpf_leak_na, preset_us, power_mw (the sscp's own supply, in lock).
+* leak_na, lpf_leak_na, preset_us, power_mw (the cell's one supply, detector and pump, in lock).
 .options method=trap
 .param fref=100e6 fofs={fref/8} fosc={32*fref + fofs} phd=0 tdr=2n thi=2.5n
 .param g1=0 g0=1 vct=0.9 rsrc=1m en=1 amp=0.5 refon=1 pron=0 vpre=0.9
@@ -40,7 +40,6 @@ sscp bench: pump gain K_d for each G code, ripple on the real filter, leakage, p
 .csparam tdr_c={tdr}
 
 V1 VDD 0 {vdd}
-V2 VDDC 0 {vdd}
 V3 VDDI 0 {vdd}
 Vop tp 0 DC 0.9 sin(0.9 {amp} {fosc} 0 0 {phd})
 Von tn 0 DC 0.9 sin(0.9 {-amp} {fosc} 0 0 {phd})
@@ -51,8 +50,7 @@ Ven EN 0 {vdd*en}
 Vg1 G1 0 {vdd*g1}
 Vg0 G0 0 {vdd*g0}
 Iib VDDI IB 20u
-XD VCOP VCON REF EN SP SN PULSE VDD 0 sspd
-XP SP SN PULSE EN G1 G0 IB VCP VDDC 0 sscp
+XD VCOP VCON REF EN G1 G0 IB VCP SP SN PULSE VDD 0 sspd_cp
 Vm VCP VCTRL 0
 Rsrc VCTRL vsrc {rsrc}
 Vc vsrc 0 {vct}
@@ -160,7 +158,7 @@ while ic < 6
   if ic eq 1
     let tx = $s_t0 + $s_T
     let ty = $s_t0 + 4*$s_T
-    meas tran ipw avg i(v2) from=$&tx to=$&ty > /dev/null
+    meas tran ipw avg i(v1) from=$&tx to=$&ty > /dev/null
     set s_ipw = "$&ipw"
   end
   setplot const

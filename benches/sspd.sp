@@ -1,11 +1,12 @@
 sspd bench: sampling instant, detector gain, tank load change, pump pulse and power
 * Run by `signoff sim signoff/pll.toml sspd --corner CORNER`; signoff supplies the models,
-* the corner's vdd and temperature, and the cells (sspd, with sscp as SP/SN's load).
+* the corner's vdd and temperature, and the cell (sspd_cp, the detector and pump).
 *
 * Tank: two ideal sines, 0.9 V +- 0.5 V in antiphase (1.0 V differential peak), each through
 * 100 ohm (half the tank's 200 ohm R_p). REF: 100 MHz, high 2.5 ns, 60 ps edges.
-* The pump (sscp: ideal 20 uA into IB, G1G0 = 01, VCTRL held at 0.9 V) is SP/SN's real load;
-* its supply V2 is kept out of power_mw.
+* The cell's pump (ideal 20 uA into IB from its own supply V3, G1G0 = 01, VCTRL held at
+* 0.9 V) is SP/SN's real load; the cell has one supply, so power_mw is the detector's and
+* the pump's together.
 *
 * 1. Coarse turn: the oscillator fref/8 above 32*fref, so its phase at REF's rising edges
 *    steps 45 degrees a cycle (one warm-up cycle, then nine, 3 ps steps). The held SP - SN,
@@ -14,9 +15,9 @@ sspd bench: sampling instant, detector gain, tank load change, pump pulse and po
 * 2. Fine: the oscillator fref/64 above 32*fref (5.6 degrees a cycle), phased so that seven
 *    cycles after a warm-up span the coarse lock point +- 17 degrees, 1.5 ps steps (200 a
 *    period). sample_delay_ps is the time from REF's rising edge (at VDD/2) to the instant at
-*    which VCOP - VCON (at the sspd's pins) falls through zero at the interpolated lock point,
+*    which VCOP - VCON (at the cell's pins) falls through zero at the interpolated lock point,
 *    and kpd_v_per_rad the held SP - SN's slope there, per radian that the oscillator lags
-*    (finding R8). PULSE's width and place in REF's high time, and the sspd's power (over the
+*    (finding R8). PULSE's width and place in REF's high time, and the cell's power (over the
 *    seven cycles), come from the same run.
 * 3. AC at 3.2 GHz with REF held low (track) and high (hold), with the tank at three points
 *    of its swing (VCOP, VCON = 0.9 V +- 0, 0.25, 0.5 V, so each side sees 0.4 to 1.4 V): the
@@ -36,7 +37,6 @@ sspd bench: sampling instant, detector gain, tank load change, pump pulse and po
 .csparam tdr_c={tdr}
 
 V1 VDD 0 {vdd}
-V2 VDDC 0 {vdd}
 V3 VDDI 0 {vdd}
 Vop tp 0 DC {0.9+lev} AC 1 sin(0.9 0.5 {fosc} 0 0 {phd})
 Von tn 0 DC {0.9-lev} AC 1 180 sin(0.9 -0.5 {fosc} 0 0 {phd})
@@ -48,8 +48,7 @@ Ven EN 0 {vdd}
 Vg1 G1 0 0
 Vg0 G0 0 {vdd}
 Iib VDDI IB 20u
-XD VCOP VCON REF EN SP SN PULSE VDD 0 sspd
-XP SP SN PULSE EN G1 G0 IB VCTRL VDDC 0 sscp
+XD VCOP VCON REF EN G1 G0 IB VCTRL SP SN PULSE VDD 0 sspd_cp
 Vc VCTRL 0 0.9
 
 .control
@@ -136,7 +135,7 @@ let pulse_end_ns = (tpf - tr3)*1e9
 let pulse_margin_ns = (tf3 - tpf)*1e9
 let tmid = (tpr + tpf)/2 - tr3
 
-* ---- power of the sspd over cycles 1 .. 7
+* ---- power of the cell over cycles 1 .. 7
 let ta = t0 + T - 1n
 let tb = t0 + 8*T - 1n
 meas tran i1 avg i(v1) from=$&ta to=$&tb > /dev/null
@@ -179,7 +178,7 @@ let ph = $s_ff*t0 + js/64 + $s_phf/360
 let ph = ph - floor(ph)
 let dsrc = (0.5 - ph)/$s_ff
 * zero crossings repeat every oscillator period: take the one within half a period of the
-* instant the main NMOS switches' gate (xd.ckn, the sspd's clock) falls through VDD/2
+* instant the main NMOS switches' gate (xd.ckn, the detector's clock) falls through VDD/2
 meas tran tck when v(xd.ckn)=$&half fall=3 > /dev/null
 let clock_delay_ps = (tck - tr3)*1e12
 * the pins lag the ideal sources by the 100 ohm and the sampler's load: measure it in track

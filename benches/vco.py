@@ -46,7 +46,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun  # noqa: E402
 
-LOAD_F = 60e-15 + 60e-15     # per side: route (top/pll.spice) + estimated sspd/div32/outbuf inputs
+LOAD_F = 60e-15 + 60e-15     # per side: route (top/pll.spice) + estimated sspd_cp/div32/outbuf inputs
 IB_VCO = 100e-6              # nominal IB_VCO from the bias block
 F_TARGET = 3.2e9
 BAND_LO, BAND_HI = 3.12e9, 3.28e9   # the specification's output range

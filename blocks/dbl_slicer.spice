@@ -49,7 +49,7 @@ Cw_d3 d3 VSS 3f $ * wire load
 
 * ---- four inverters to CMOS: each restores the edge, so REF's edge has the same shape after
 * ---- either crystal crossing (the first stage's common mode moves differently at the two); REF
-* ---- drives the toggle, sspd, pfd and a 30 fF route (about 80 fF)
+* ---- drives the toggle, detector, pfd and a 30 fF route (about 80 fF)
 XI1p n1 o2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1      $ first inverter, small load on o2
 XI1n n1 o2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1  $ other half of the gate above
 XI2p n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1  $ second inverter, same size as the first

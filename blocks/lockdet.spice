@@ -2,14 +2,14 @@
 * lockdet.spice -- phase-lock flag: clocked window comparator
 * ------------------------------------------------------------------------------------------
 * PHOK is high when the held SP - SN lies within Vc +- Vw. Two differential-difference
-* preamps compare SP - SN with a reference difference while REF is high (the sspd holds SP/SN
-* and PULSE runs), a track-and-hold on their outputs holds from REF's fall, before the sspd
+* preamps compare SP - SN with a reference difference while REF is high (the detector holds SP/SN
+* and PULSE runs), a track-and-hold on their outputs holds from REF's fall, before the detector
 * tracks the tank again, and two latches decide on the held outputs; a flip-flop takes the
 * window's verdict once both have decided, so PHOK changes 3-5 ns after REF's rising edge,
 * once a cycle.
 * Window: centre Vc = -13 mV, half-width Vw = 185 mV (0.21 rad at the in-loop 0.9 V/rad):
 * PHOK is high for SP - SN from -198 to +172 mV at 1.8 V. The centre is the middle of the
-* pump's balance point over the corners (the held SP - SN at which the sscp's gm*(SP - SN)
+* pump's balance point over the corners (the held SP - SN at which the pump's gm*(SP - SN)
 * cancels its fixed switching charge, at VCTRL 0.9 V: -76 mV at fs_cold to +56 mV at sf_hot,
 * -10 mV at tt; lockdet bench, balance_mv); the width keeps 0.1 rad on each side of it at
 * every corner and stays inside 0.3 rad (the preamps put the upper edge ~8 mV low). The
@@ -37,7 +37,7 @@ XR4 t1 t2 VSS sky130_fd_pr__res_xhigh_po W=1 L=2.5
 XR5 t2 VSS VSS sky130_fd_pr__res_xhigh_po W=1 L=151.25
 
 * ---- preamps: a signal pair on SP/SN and a reference pair on the taps, the same degenerated
-* ---- low-Vt pairs (like the sscp's input), into shared loads: ob - oa = 2 (R_L/R_deg) *
+* ---- low-Vt pairs (like the pump's input), into shared loads: ob - oa = 2 (R_L/R_deg) *
 * ---- ((SP - SN) - (r1 - r2)). Identical pairs at one common mode, so the threshold is the
 * ---- taps' difference, not a gain or W ratio. R_deg = 200 kohm: linear to +-0.6 V with 3 uA
 * ---- tails (+-0.4 V at ss_cold, where the tails give ~2 uA), beyond the lower edge's 0.2 V,
@@ -73,7 +73,7 @@ XLRA VDD loa VSS sky130_fd_pr__res_xhigh_po W=0.35 L=17
 XLRB VDD lob VSS sky130_fd_pr__res_xhigh_po W=0.35 L=17
 
 * ---- track-and-hold on the preamps' outputs: PMOS (outputs near 1.2 V), on while REF is
-* ---- high, off one gate after REF falls; the sspd's switches close three gates after it.
+* ---- high, off one gate after REF falls; the detector's switches close three gates after it.
 * ---- The held nodes are the latches' gates alone: kickback and injection are common mode
 XHU1 uoa a uha VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1
 XHU2 uob a uhb VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1

@@ -553,9 +553,8 @@ def detector(lp, vcm, workdir, log):
         "V1 VDD 0 %g" % c["vdd"],
         "VREF REF 0 0", "VEN EN 0 %g" % c["vdd"],
         "VP VCOP 0 dc %g ac 1" % vcm, "VN VCON 0 dc %g" % vcm,
-        "XD VCOP VCON REF EN SP SN PULSE VDD 0 sspd",
         "IIB VDD IB 20u", "VG1 G1 0 0", "VG0 G0 0 0", "VCT VCTRL 0 %g" % lp["vctrl_v"],
-        "XP SP SN PULSE EN G1 G0 IB VCTRL VDD 0 sscp"])
+        "XD VCOP VCON REF EN G1 G0 IB VCTRL SP SN PULSE VDD 0 sspd_cp"])
     raw = _noise_plots(workdir, "noise_sspd", body, [([], "v(SP,SN)", "VP", "dec 10 1e3 1e12")])[0]
     f = raw["frequency"]
     var = integrate(f, raw["onoise_spectrum"] ** 2, (f[0], f[-1]))
@@ -564,7 +563,9 @@ def detector(lp, vcm, workdir, log):
 
 
 def pump(lp, vcm, workdir, log):
-    """Output current PSD (A^2/Hz) of the pump during PULSE, inputs balanced."""
+    """Output current PSD (A^2/Hz) of the pump during PULSE, inputs balanced: SP, SN and PULSE
+    held from outside (REF low, so the samplers track, their inputs on SP and SN; the cell's
+    own PULSE driver, low at DC, gives its current to VPU)."""
     c = spicerun.corner()
     g = int(lp["g_code"])
     body = "\n".join([
@@ -573,7 +574,7 @@ def pump(lp, vcm, workdir, log):
         "VPU PULSE 0 %g" % c["vdd"], "VEN EN 0 %g" % c["vdd"],
         "VG1 G1 0 %g" % (c["vdd"] * ((g >> 1) & 1)), "VG0 G0 0 %g" % (c["vdd"] * (g & 1)),
         "VCT VCTRL 0 %g" % lp["vctrl_v"],
-        "XP SP SN PULSE EN G1 G0 IB VCTRL VDD 0 sscp",
+        "XP SP SN 0 EN G1 G0 IB VCTRL SP SN PULSE VDD 0 sspd_cp",
         "HO io 0 VCT 1"])
     raw = _noise_plots(workdir, "noise_sscp", body, [([], "v(io)", "VSP", "dec 10 1e3 1e10")])[0]
     s = raw["onoise_spectrum"] ** 2

@@ -92,15 +92,20 @@ C_LOADS = 60e-15 + 20e-15   # per side, beside the detector: the route, the divi
                             # output buffer's inputs (the oscillator bench's estimate less the
                             # detector's own ~40 fF, which is simulated here)
 G_CM = 20e-3            # S a side: the cross-coupled pair holds the tank's common mode
+KD_VCTRL = 0.9          # V: the filter's start (the specification's detector_gain row)
 
 
-def bias_currents(log):
+def bias_currents(log, fll=True):
     """IB_CP and IB_FLL of the bias block at the corner, each into its block's input (the pump
     enabled, its pulse low; the dead-zone pump enabled, UP and DN low), from one operating
     point. The K_d and FLL runs feed those inputs with these currents: the bias block is DC
-    there, and its devices took a third of their transients' time."""
+    there, and its devices took a third of their transients' time. With fll False, IB_CP
+    alone (IB_FLL into a 0.7 V stand-in, no dzcp needed)."""
     c = spicerun.corner()
     vdd = c["vdd"]
+    zcp = """Vup UP 0 0
+Vdn DN 0 0
+XZ UP DN EN IB_FLL INDZ VC VDD 0 dzcp""" if fll else "Vibf IB_FLL 0 0.7"
     body = f"""
 Vdd VDD 0 {vdd}
 Ven EN 0 {vdd}
@@ -110,16 +115,15 @@ Vibd ibd 0 0.7
 Vibi ibi 0 0.7
 Vmcp ibcx IB_CP 0
 Vmfl ibfx IB_FLL 0
+* the pump's inputs held: REF low, so the samplers track, their inputs on SP and SN
 Vsp SP 0 0.9
 Vsn SN 0 0.9
 Vpu PULSE 0 0
 Vg1 G1 0 0
 Vg0 G0 0 {vdd}
 Vvc VC 0 0.9
-XP SP SN PULSE EN G1 G0 IB_CP VC VDD 0 sscp
-Vup UP 0 0
-Vdn DN 0 0
-XZ UP DN EN IB_FLL INDZ VC VDD 0 dzcp
+XP SP SN 0 EN G1 G0 IB_CP VC SP SN PULSE VDD 0 sspd_cp
+{zcp}
 .control
 set num_threads=1
 op
@@ -131,8 +135,11 @@ echo "ib_fll = $&ifl"
 """
     path = spicerun.write_deck("bias", body, title="model fit: bias currents")
     v = spicerun.values(spicerun.run(path))
-    if not (v.get("ib_cp", 0) > 0 and v.get("ib_fll", 0) > 0):
-        raise spicerun.SimError("bias: no current into IB_CP or IB_FLL")
+    if not (v.get("ib_cp", 0) > 0 and (v.get("ib_fll", 0) > 0 or not fll)):
+        raise spicerun.SimError("bias: no current into IB_CP%s" % (" or IB_FLL" if fll else ""))
+    if not fll:
+        log("bias: IB_CP %.3f uA into the pump" % (v["ib_cp"] * 1e6))
+        return {"ib_cp": v["ib_cp"]}
     log("bias: IB_CP %.3f uA, IB_FLL %.3f uA into the pump and the dead-zone pump"
         % (v["ib_cp"] * 1e6, v["ib_fll"] * 1e6))
     return {"ib_cp": v["ib_cp"], "ib_fll": v["ib_fll"]}
@@ -158,10 +165,12 @@ def _kd_body(osc, vdd, runs, i0, g_pattern, ib_cp):
         "Bcn VCON 0 I = %g*(0.5*(v(VCOP) + v(VCON)) - %.5f)" % (G_CM, osc["vcm"]),
         "Cw_p VCOP 0 %.4e" % C_LOADS,
         "Cw_n VCON 0 %.4e" % C_LOADS,
-        "xsspd VCOP VCON REF EN SP SN PULSE VDD 0 sspd",
-        "xsscp SP SN PULSE EN G1 G0 IB_CP VCP VDD 0 sscp",
+        "xsspd_cp VCOP VCON REF EN G1 G0 IB_CP VCP SP SN PULSE VDD 0 sspd_cp",
+        "* VCTRL: the loop filter, PRESET low, from KD_VCTRL; Vm reads the pump's current",
         "Vm VCP VCTRL 0",
-        "Vct VCTRL 0 0.9",
+        "xlpf VCTRL 0 VPRE 0 lpf",
+        "Vpre VPRE 0 %g" % KD_VCTRL,
+        ".ic v(VCTRL)=%g" % KD_VCTRL,
         "Vg1 G1 0 PWL(%s)" % g_pattern[0],
         "Vg0 G0 0 PWL(%s)" % g_pattern[1],
         "* REF: an ideal pulse through the doubler's output stage (its last inverter's sizes)",
@@ -248,7 +257,8 @@ def kd(log, osc, swing=None, bias=None):
     and a sine current drive (Norton) at 32 fref plus an offset, so that its phase at REF's
     edges steps by a set amount. The sampler's kick thus
     lands on the tank's capacitance as in the loop, not on an ideal source's resistance. REF is
-    an ideal pulse through the doubler's output stage; VCTRL an ideal 0.9 V through Vm.
+    an ideal pulse through the doubler's output stage; VCTRL the loop filter (lpf, PRESET low)
+    from KD_VCTRL at the start, the pump's current read through Vm in series.
 
     Runs (an ngspice process each): calibration (3 cycles: the drive for the swing); coarse turn
     (fref/16 offset, G = 01, 16 cycles); fine (fref/128 offset, 12 cycles centred on the coarse
@@ -431,7 +441,7 @@ Vpb pa 0 0.9
 * VCTRL in a loss: pump and dead-zone pump off, preset low, the oscillator's varactors
 Vl VL 0 {v_lock:.5f}
 Voff OFF 0 0
-XP SP SN PULSE OFF 0 0 IB_CP VL VDD 0 sscp
+XP SP SN 0 OFF 0 0 IB_CP VL SP SN PULSE VDD 0 sspd_cp
 Vsp SP 0 0.9
 Vsn SN 0 0.9
 Vpu PULSE 0 0

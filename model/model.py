@@ -6,10 +6,10 @@
 At its corner, in this run:
  1. block fits on transistors (model/phasestep.py measure(), model/fit.py): the band table and
     the kept band's tuning curve (vco, coil); K_d with the detector and pump together on the
-    tank's impedance at the oscillator's swing, coarse turn and fine about the lock point (sspd,
-    sscp, bias); the filter's R, C1, C2, preset switches, VPRE and the leakage on VCTRL (lpf,
-    bias, sscp, dzcp, vco); the FLL's dead zone, current and INDZ threshold (pfd, dzcp, bias);
-    the lock detector's window (lockdet);
+    tank's impedance at the oscillator's swing, the filter on VCTRL, coarse turn and fine about
+    the lock point (sspd_cp, bias, lpf: the kd bench's measurement); the filter's R, C1, C2,
+    preset switches, VPRE and the leakage on VCTRL (lpf, bias, sspd_cp, dzcp, vco); the FLL's
+    dead zone, current and INDZ threshold (pfd, dzcp, bias); the lock detector's window (lockdet);
  2. a 2 ps reference phase step from lock on the band the search keeps (nearest 3.2 GHz at
     VHALF) with the trim's G from the K_vco counted at VPRE = VHALF -+ 0.15 V (fit.trim_code,
     the logic's thresholds), no logic, sampling loop on:

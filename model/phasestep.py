@@ -25,7 +25,7 @@ PARTS = ("osc", "kd", "filt", "fll", "lockdet")
 def measure(log, parts=PARTS, osc=None):
     """The model's block fits at the current corner, each measured now by a short transistor
     run through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the caller's bench must list the cells:
-    vco, coil, bias, sspd, sscp, lpf, dzcp, pfd, lockdet). parts picks the fits: "osc"
+    vco, coil, bias, sspd_cp, lpf, dzcp, pfd, lockdet). parts picks the fits: "osc"
     (fit.oscillator), "kd" (fit.kd), "filt" (fit.filt: R, C1, C2, preset, VPRE, leakage),
     "fll" (fit.fll), "lockdet" (fit.lockdet). A given osc (a fit.oscillator() result of this
     run) is used instead of measuring it again. phase_step() needs osc, kd and filt; the parts

@@ -8,8 +8,7 @@
 .subckt pll_core REF BIAS_EN G1 G0 PRESET PSEL1 PSEL0 FLL_EN SS_EN CKDIV INDZ PHOK VCTRL VCOP VCON
 + IB_VCO IB_DBL IB_INT VHALF VDD VSS
 xbias BIAS_EN PSEL1 PSEL0 IB_VCO IB_DBL IB_INT IB_CP IB_FLL VHALF VPRE VDD VSS bias
-xsspd VCOP VCON REF SS_EN SP SN PULSE VDD VSS sspd
-xsscp SP SN PULSE SS_EN G1 G0 IB_CP VCTRL VDD VSS sscp
+xsspd_cp VCOP VCON REF SS_EN G1 G0 IB_CP VCTRL SP SN PULSE VDD VSS sspd_cp
 xlpf VCTRL PRESET VPRE VSS lpf
 xpfd REF CKDIV UP DN VDD VSS pfd
 xdz UP DN FLL_EN IB_FLL INDZ VCTRL VDD VSS dzcp
