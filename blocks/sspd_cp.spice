@@ -9,12 +9,13 @@
 * is timed from that edge alone; its RCs are the bias generator's poly, so gm*tau tracks the MIM.
 * Near lock the held SP - SN rises 1.2-1.4 V per radian of oscillator lag: an NMOS switch opens
 * when its gate falls to its input plus Vt, so the higher side opens earlier and holds more.
-* Pump: K_d 3.9 uA/rad at G1G0 = 01, tt, as the loop sees it (R21, bench kd); x0.75/1/1.25/1.5
+* Pump: K_d 3.9 uA/rad at G1G0 = 01, tt, schematic, as the loop sees it (R21, bench kd); x0.75/1/1.25/1.5
 * by G. Outside PULSE the legs run into dump diodes through cascodes with fixed gates, so the
 * balance point stays within ~50 mV over VCTRL 0.4-1.1 V at every corner.
 * EN low (SS_EN) holds PULSE low and leaves VCTRL only the switches' leakage; the samplers run on.
 * Device lines: W and L in um (the kit sets scale=1u); ad/as/pd/ps where a node's load or
-* leakage matters (0.29 um drain extension).
+* leakage matters (0.29 um drain extension). The 0.35 um poly resistors take the kit's
+* fixed-width models, which the extraction gives them.
 .subckt sspd_cp VCOP VCON REF EN G1 G0 IB VCTRL SP SN PULSE VDD VSS
 
 * ========================================= detector ========================================
@@ -59,17 +60,17 @@ XDNn VCON ckp DN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16
 XDNp VCON ckn DN VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCDP DP VSS sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
 XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
-* replica of the sscp's input pair (its XM1/XM2, 58 kohm degeneration and 10 uA tails):
+* replica of the pump's input pair (its XM1/XM2, 58 kohm degeneration and 10 uA tails):
 * the same gate capacitance and the same source bootstrap over the whole swing. Drains on
-* VDD: PMOS diode loads like the sscp's over-corrected (1.22 fF at ss_hot against 0.46)
+* VDD: PMOS diode loads like the pump's over-corrected (1.22 fF at ss_hot against 0.46)
 XRP VDD DP r1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
 XRN VDD DN r2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
 * drawn as two 44 um segments folded side by side (both ends by the pair)
 XRRD1 r1 rm VSS sky130_fd_pr__res_high_po W=0.5 L=44
 XRRD2 rm r2 VSS sky130_fd_pr__res_high_po W=0.5 L=44
-* tails as the sscp's (W=4 L=1, 10 uA), from a ~10 uA reference: ~100 kohm xhigh-po poly
-* from VDD into an NMOS diode (the sspd has no IB; the replica needs no precision)
-XRB VDD rb VSS sky130_fd_pr__res_xhigh_po W=0.35 L=17
+* tails as the pump's (W=4 L=1, 10 uA), from a ~10 uA reference: ~125 kohm xhigh-po poly
+* from VDD into an NMOS diode (the detector has no IB; the replica needs no precision)
+XRB VDD rb VSS sky130_fd_pr__res_xhigh_po_0p35 L=17
 XRBD rb rb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XRT1 r1 rb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XRT2 r2 rb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
@@ -81,7 +82,7 @@ XRT2 r2 rb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XI5n e b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 XI5p e b VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1
 * 4.5 kohm: 0.35 um wide high-po poly (~1 kohm/um plus heads)
-XR1 e f VSS sky130_fd_pr__res_high_po W=0.35 L=3.5
+XR1 e f VSS sky130_fd_pr__res_high_po_0p35 L=3.5
 * 30 fF MIM: large beside the threshold inverter's gate (~2 fF), so the RC sets the delay
 XC1 f VSS sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7
 * threshold inverter on the slow ramp: small, its crowbar current lasts ~0.3 ns
@@ -100,7 +101,7 @@ XI8p rd1 h VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1
 XI9n k rd1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 XI9p k rd1 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1
 * 30 kohm: 0.35 um wide high-po poly (its ~1 kohm driver adds 3 %)
-XR2 k m VSS sky130_fd_pr__res_high_po W=0.35 L=29.4
+XR2 k m VSS sky130_fd_pr__res_high_po_0p35 L=29.4
 * 32 fF MIM (see XC1); threshold inverter small (crowbar ~0.5 ns), PMOS 3x for a mid-rail threshold
 XC2 m VSS sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85
 XI10n n m VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
@@ -118,7 +119,7 @@ XN3 x2 EN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1
 XP1 pb rd1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 XP2 pb d2b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 XP3 pb EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
-* output inverter: drives the sscp's NAND (~3 fF) and the route
+* output inverter: drives the pump's NAND (~3 fF) and the route
 XI12n PULSE pb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 XI12p PULSE pb VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1
 * =========================================== pump ===========================================
@@ -136,7 +137,7 @@ XM1 d1 SP s1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
 XM2 d2 SN s2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
 * degeneration: 0.5 um wide high-po poly, ~53 kohm (sets K_d in the loop at tt, G = 01, with
 * the legs at 4/3 of the pair's current: 3.98 uA/rad in the model bench's kd; L = 74 gave
-* 4.61 on the sscp bench against 4.41 here)
+* 4.61 on the pump's own bench against 4.41 here)
 * drawn as two 40.5 um segments folded side by side, both ends by the pair (the second
 * segment's heads add ~0.7 kohm)
 XRD1 s1 sm VSS sky130_fd_pr__res_high_po W=0.5 L=40.5

@@ -19,8 +19,43 @@ L = {name: ly.layer(*ld) for name, ld in dict(
     npc=(95, 20), rpm=(86, 20), urpm=(79, 20), lvtn=(125, 44), bound=(235, 4),
     m1txt=(68, 5), m2txt=(69, 5)).items()}
 
+# ---- device sizes as drawn (blocks/sspd_cp.spice): W of one finger (the SPICE W over the
+# ---- fingers, or over m, that the columns below give) and L, um; the pulse strip's L is 0.15
+SIZE = {
+    "XNB1": (1, 1), "XNB2": (0.42, 4), "XI1n": (1, 0.15), "XI2n": (2, 0.15), "XTGn": (2, 0.15),
+    "XI3n": (4, 0.15), "XI4n": (4, 0.15), "XRBD": (4, 1), "XRT1": (4, 1), "XRP": (4, 0.3),
+    "XDPn": (4, 0.15), "XSPn": (4, 0.15), "XM1": (4, 0.3), "XMT1": (4, 1), "XMB0": (4, 1),
+    "XMT2": (4, 1), "XM2": (4, 0.3), "XSNn": (4, 0.15), "XDNn": (4, 0.15), "XRN": (4, 0.3),
+    "XRT2": (4, 1), "XMN5": (0.42, 0.3), "XMK3": (0.42, 0.3), "XMK1": (0.42, 0.3),
+    "XMK2": (0.42, 0.3), "XGN0": (1, 0.15), "XGN1": (1, 0.15), "XW3": (2, 0.15), "XW4": (2, 0.15),
+    "XCC": (4, 0.5), "XCD": (4, 0.5), "XDS": (2, 0.5), "XL2n": (1, 0.15), "XL1n": (1, 0.15),
+    "XL3n": (0.5, 0.15), "XG0n": (0.5, 0.15), "XG1n": (0.5, 0.15), "XPB1": (0.5, 2),
+    "XPB2": (0.5, 2), "XI1p": (3, 0.15), "XI2p": (3, 0.15), "XTGp": (3, 0.15), "XI3p": (4, 0.15),
+    "XI4p": (4, 0.15), "XDPp": (4, 0.35), "XSPp": (4, 0.35), "XMS2": (0.5, 0.35),
+    "XMS1": (0.5, 0.35), "XMS3": (0.5, 0.35), "XMP1": (0.5, 0.35), "XMP2": (0.5, 0.35),
+    "XMP4": (0.5, 0.35), "XGS1": (1, 0.35), "XGS0": (1, 0.35), "XSNp": (4, 0.35),
+    "XDNp": (4, 0.35), "XW1": (2, 0.35), "XW2": (2, 0.35), "XCA": (4, 0.5), "XCB": (4, 0.5),
+    "XDK": (4, 0.5), "XL2p": (1.5, 0.15), "XL1p": (1.5, 0.15), "XL3p": (1.5, 0.15),
+    "XG0p": (1.5, 0.15), "XG1p": (1.5, 0.15), "XI5n": (1, 0.15), "XI5p": (3, 0.15),
+    "XI6n": (0.5, 0.15), "XI6p": (1.5, 0.15), "XI7n": (0.5, 0.15), "XI7p": (1.5, 0.15),
+    "XI8n": (1, 0.15), "XI8p": (3, 0.15), "XI9n": (1, 0.15), "XI9p": (3, 0.15),
+    "XI10n": (0.5, 0.15), "XI10p": (1.5, 0.15), "XI11n": (1, 0.15), "XI11p": (3, 0.15),
+    "XN1": (1.5, 0.15), "XP1": (1, 0.15), "XN2": (1.5, 0.15), "XP2": (1, 0.15),
+    "XN3": (1.5, 0.15), "XP3": (1, 0.15), "XI12n": (1, 0.15), "XI12p": (3, 0.15),
+}
+HOLD = 2.1  # hold MIMs XCHP, XCHN, XCDP, XCDN: side, um
+# resistors: W and L of one segment, um (the folded degenerations are two segments each); the
+# lines' far heads move with L, and a high-po/xhigh-po swap is its implant box (rpm, urpm) below
+RES = {"XRRD": (0.5, 44), "XRD": (0.5, 40.5), "XR2": (0.35, 29.4), "XR1": (0.35, 3.5),
+       "XRB": (0.35, 17)}
+
+
+MIRROR = [None]  # while a device is drawn mirrored: its axis
+
 
 def box(layer, x1, y1, x2, y2):
+    if MIRROR[0] is not None:
+        x1, x2 = 2 * MIRROR[0] - x1, 2 * MIRROR[0] - x2
     top.shapes(L[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
@@ -66,12 +101,16 @@ class Row:
 TOPD, BAR = 4.0, 4.2  # diffusion tops, gate bar bottom (row coordinates)
 
 
-def mos(row, x, w, l, g, sd, lvt=False):
-    """A MOSFET of len(sd)-1 fingers, each w/l, gate contact at the left; returns its right end."""
+def mos(row, x, w, l, g, sd, lvt=False, flip=False):
+    """A MOSFET of len(sd)-1 fingers, each w/l, gate contact at the left (flip: drawn mirrored,
+    contact at the right); returns its right end."""
     sd = sd.split()
     nf = len(sd) - 1
     dx = x + 0.8
     width = nf * l + (nf - 1) * 0.29 + 0.58
+    npins = len(row.pins)
+    if flip:
+        MIRROR[0] = x + (0.8 + width) / 2
     row.box("diff", dx, TOPD - w, dx + width, TOPD)
     if lvt:
         row.box("lvtn", dx - 0.18, TOPD - w - 0.18, dx + width + 0.18, TOPD + 0.18)
@@ -105,17 +144,29 @@ def mos(row, x, w, l, g, sd, lvt=False):
             row.box("li", cx - 0.085, yb - 0.09, cx + 0.085, ytop + 0.09)
             row.box("m1", cx - 0.13, ylo - 0.06, cx + 0.13, ytop + 0.06)
             row.pins.append((net, cx, ytop))
+    if flip:
+        row.pins[npins:] = [(n, 2 * MIRROR[0] - px, py) for n, px, py in row.pins[npins:]]
+        MIRROR[0] = None
     return dx + width
 
 
+POS = {}  # name: left end, right end
+
+
 def place(row, x, devices):
-    """Devices left to right (name, w, l, gate, source/drain columns[, lvt]); a number moves x."""
+    """Devices left to right (name, w, l, gate, source/drain columns[, lvt[, flip]]); a number
+    moves x. A mirrored device after an unmirrored one keeps the gap its gate contact would need."""
+    last = False
     for d in devices:
         if isinstance(d, (int, float)):
-            x = d
+            x, last = d, False
             continue
-        _name, w, l, g, sd, *lvt = d
-        x = mos(row, x, w, l, g, sd, bool(lvt))
+        name, g, sd, *opt = d
+        w, l = SIZE[name]
+        lvt, flip = (list(opt) + [False, False])[:2]
+        x0 = x + (0.8 if flip and not last else 0)
+        x = mos(row, x0, w, l, g, sd, bool(lvt), bool(flip))
+        POS[name], last = (x0, x), bool(flip)
 
 
 def rail(row, tap_impl, x1, x2):
@@ -144,23 +195,28 @@ def res(x, y, w, body, a, b, sa=1.0, sb=1.0):
         box("li", hx - 0.08, y - 0.175, hx + 2.08, y + 0.175)
         if net:
             ends.append((net, hx + off, y))
+    return x + HEAD + body + 0.1 + sb  # the far head's via
+
+
+def span_x(x, r):
+    return x + 2 * HEAD + RES[r][1]  # a line's right end
 
 
 YA, YB, YC, YD = 1.0, 2.6, 4.8, 6.4
 # the degenerations folded: two segments side by side, joined in li at the far ends
-res(0.3, YA, 0.5, 44, None, "r1", sb=0.2)              # XRRD1
-res(0.3, YB, 0.5, 44, None, "r2", sb=1.8)              # XRRD2
+R1X = res(0.3, YA, *RES["XRRD"], None, "r1", sb=0.2)       # XRRD1
+R2X = res(0.3, YB, *RES["XRRD"], None, "r2", sb=1.8)       # XRRD2
 box("li", 0.4, YA, 2.4, YB)
-res(49.5, YA, 0.5, 40.5, "s1", None, sa=0.6)           # XRD1
-res(49.5, YB, 0.5, 40.5, "s2", None, sa=1.7)           # XRD2
-box("li", 92.4, YA, 94.2, YB)
-res(15.0, YC, 0.35, 29.4, "m", "k", sa=1.76, sb=0.9)   # XR2, pulse width
-res(3.5, YD, 0.35, 3.5, "e", "f", sa=1.8, sb=1.44)     # XR1, pulse start
-res(70.0, YC, 0.35, 17, "rb", "VDD", sb=0.3)           # XRB, replica bias (xhigh-po)
-box("rpm", 0.0, 0.45, 94.8, 3.15)
-box("rpm", 14.7, 3.15, 49.1, YC + 0.475)
-box("rpm", 3.2, YD - 0.635, 11.7, YD + 0.635)
-box("urpm", 69.7, YC - 0.635, 91.7, YC + 0.635)
+res(49.5, YA, *RES["XRD"], "s1", None, sa=1.0)             # XRD1
+res(49.5, YB, *RES["XRD"], "s2", None, sa=1.83)            # XRD2
+box("li", span_x(49.5, "XRD") - 2.0, YA, span_x(49.5, "XRD") - 0.2, YB)
+KX = res(15.0, YC, *RES["XR2"], "m", "k", sa=1.76, sb=0.9)  # XR2, pulse width
+FX = res(3.5, YD, *RES["XR1"], "e", "f", sa=1.8, sb=1.44)   # XR1, pulse start
+VDX = res(70.0, YC, *RES["XRB"], "rb", "VDD", sb=0.8)      # XRB, replica bias (xhigh-po)
+box("rpm", 0.0, 0.45, max(94.8, span_x(49.5, "XRD") + 0.4), 3.15)
+box("rpm", 14.7, 3.15, span_x(15.0, "XR2") + 0.3, YC + 0.475)
+box("rpm", 3.2, YD - 0.635, span_x(3.5, "XR1") + 0.3, YD + 0.635)
+box("urpm", 69.7, YC - 0.635, span_x(70.0, "XRB") + 0.3, YC + 0.635)
 box("psdm", 0.0, 0.35, 94.9, YD + 0.575)
 box("npc", 0.0, 0.35, 94.9, YD + 0.575)
 for net, x, y in ends:
@@ -170,9 +226,9 @@ for net, x, y in ends:
 # ---- bottom plates on VSS by their own via stacks
 mim(6.0, 1.0, 3.7, 3.7, 9.15, 4.15)                    # XC1
 mim(11.2, 0.9, 3.85, 3.85, 14.5, 4.2)                  # XC2
-HUB = {"f": (10.74, YD), "m": (16.86, YC)}
+HUB = {"f": (FX, YD), "m": (16.86, YC)}
 box("m4", 8.9, 4.1, 9.4, 6.65)
-box("m4", 8.9, 6.15, 10.99, 6.65)
+box("m4", 8.9, 6.15, FX + 0.25, 6.65)
 box("m4", 14.45, 4.25, 17.11, 5.05)
 for x1, y1, a in ((6.0, 1.0, 3.7), (11.2, 0.9, 3.85)):
     box("m3", x1 - 0.14, y1 - 0.14, x1 + a + 0.14, y1 + a + 0.14)
@@ -186,49 +242,66 @@ N = Row(8.4, False, "VSS")
 lv = True
 place(N, 1.0, [
     # cascode bias
-    ("XNB1", 1, 1, "IB", "VSS vcp"),
-    ("XNB2", 0.42, 4, "vcn", "VSS vcn", lv),
+    ("XNB1", "IB", "VSS vcp"),
+    ("XNB2", "vcn", "VSS vcn", lv),
     25.59,                                                 # the pulse strip
     # clocks
-    ("XI1n", 1, 0.15, "REF", "VSS a"),
-    ("XI2n", 2, 0.15, "a", "VSS b"),
-    ("XTGn", 2, 0.15, "VDD", "a c"),
-    ("XI3n", 4, 0.15, "b", "VSS ckn"),
-    ("XI4n", 4, 0.15, "c", "VSS ckp"),
-    # replica bias, replica, dummy and main samplers, tails, pair, bias diode (symmetric)
-    ("XRBD", 4, 1, "rb", "VSS rb"),
-    ("XRT1", 4, 1, "rb", "VSS r1"),
-    ("XRP", 4, 0.3, "DP", "r1 VDD r1", lv),
-    ("XDPn", 4, 0.15, "ckp", "DP VCOP", lv),
-    ("XSPn", 4, 0.15, "ckn", "VCOP SP", lv),
-    ("XMT1", 4, 1, "IB", "VSS s1"),
-    ("XM1", 4, 0.3, "SP", "d1 s1 d1", lv),
-    ("XMB0", 4, 1, "IB", "VSS IB VSS"),
-    ("XM2", 4, 0.3, "SN", "d2 s2 d2", lv),
-    ("XMT2", 4, 1, "IB", "s2 VSS"),
-    ("XSNn", 4, 0.15, "ckn", "SN VCON", lv),
-    ("XDNn", 4, 0.15, "ckp", "VCON DN", lv),
-    ("XRN", 4, 0.3, "DN", "r2 VDD r2", lv),
-    ("XRT2", 4, 1, "rb", "r2 VSS"),
+    ("XI1n", "REF", "VSS a"),
+    ("XI2n", "a", "VSS b"),
+    ("XTGn", "VDD", "a c"),
+    ("XI3n", "b", "VSS ckn"),
+    ("XI4n", "c", "VSS ckp"),
+    # replica bias, replica, dummy and main samplers, pair, tails, bias diode; the SN half is
+    # the SP half drawn mirrored (last field 1), so the two hold nodes see the same wiring
+    ("XRBD", "rb", "VSS rb"),
+    ("XRT1", "rb", "VSS r1"),
+    ("XRP", "DP", "r1 VDD r1", lv, 1),
+    ("XDPn", "ckp", "VCOP DP", lv, 1),
+    ("XSPn", "ckn", "VCOP SP", lv),
+    ("XM1", "SP", "d1 s1 d1", lv),
+    ("XMT1", "IB", "s1 VSS"),
+    ("XMB0", "IB", "VSS IB VSS"),
+    ("XMT2", "IB", "s2 VSS", 0, 1),
+    ("XM2", "SN", "d2 s2 d2", lv, 1),
+    ("XSNn", "ckn", "VCON SN", lv, 1),
+    ("XDNn", "ckp", "VCON DN", lv),
+    ("XRN", "DN", "r2 VDD r2", lv),
+    ("XRT2", "rb", "VSS r2", 0, 1),
     # sink legs and switches, cascodes, dump diode
-    ("XMN5", 0.42, 0.3, "d4", "VSS d4 VSS d4"),
-    ("XMK3", 0.42, 0.3, "d4", "VSS xn VSS xn"),
-    ("XMK1", 0.42, 0.3, "d4", "VSS xn0"),
-    ("XMK2", 0.42, 0.3, "d4", "xn1 VSS xn1"),
-    ("XGN0", 1, 0.15, "G0", "xn0 xn", lv),
-    ("XGN1", 1, 0.15, "G1", "xn1 xn", lv),
-    ("XW3", 2, 0.15, "pc", "xn yna", lv),
-    ("XW4", 2, 0.15, "pcb", "xn ynb", lv),
-    ("XCC", 4, 0.5, "vcn", "VCTRL yna VCTRL", lv),
-    ("XCD", 4, 0.5, "vcn", "dsnk ynb dsnk", lv),
-    ("XDS", 2, 0.5, "dsrc", "VSS dsrc"),
+    ("XMN5", "d4", "VSS d4 VSS d4"),
+    ("XMK3", "d4", "VSS xn VSS xn"),
+    ("XMK1", "d4", "VSS xn0"),
+    ("XMK2", "d4", "xn1 VSS xn1"),
+    ("XGN0", "G0", "xn0 xn", lv),
+    ("XGN1", "G1", "xn1 xn", lv),
+    ("XW3", "pc", "xn yna", lv),
+    ("XW4", "pcb", "xn ynb", lv),
+    ("XCC", "vcn", "VCTRL yna VCTRL", lv),
+    ("XCD", "vcn", "dsnk ynb dsnk", lv),
+    ("XDS", "dsrc", "VSS dsrc"),
     # logic
-    ("XL2n", 1, 0.15, "EN", "VSS xl"),
-    ("XL1n", 1, 0.15, "PULSE", "xl pcb"),
-    ("XL3n", 0.5, 0.15, "pcb", "VSS pc"),
-    ("XG0n", 0.5, 0.15, "G0", "VSS g0b"),
-    ("XG1n", 0.5, 0.15, "G1", "VSS g1b"),
+    ("XL2n", "EN", "VSS xl"),
+    ("XL1n", "PULSE", "xl pcb"),
+    ("XL3n", "pcb", "VSS pc"),
+    ("XG0n", "G0", "VSS g0b"),
+    ("XG1n", "G1", "VSS g1b"),
 ])
+# the detector's and the pair's axis (the s1, s2 heads sit either side of it)
+AX = (POS["XMB0"][0] + 0.8 + POS["XMB0"][1]) / 2
+
+
+def join(row, net, xa, xb):
+    """A switch's drain column straight onto the next gate contact in met1: one pin (xa) left."""
+    row.box("m1", min(xa, xb) - 0.13, BAR - 0.005, max(xa, xb) + 0.13, BAR + 0.335)
+    row.pins[:] = [p for p in row.pins if not (p[0] == net and abs(p[1] - xb) < 1e-3)]
+
+
+SPX = POS["XSPn"][0] + 1.385  # XSPn's drain column
+join(N, "SP", SPX, POS["XM1"][0] + 0.45)
+join(N, "SN", 2 * AX - SPX, POS["XM2"][1] - 0.45)
+DPX = POS["XDPn"][0] + 0.145  # XDPn's drain column, onto the replica's gate
+join(N, "DP", DPX, POS["XRP"][1] - 0.45)
+join(N, "DN", 2 * AX - DPX, POS["XRN"][0] + 0.45)
 
 
 # ======================================= pulse strip =======================================
@@ -267,18 +340,20 @@ def pair(x, wn, wp, g, n, p):
 
 G, O = {}, {}  # gate x, and the columns of each net, by device
 x = 8.56
-for name, wn, wp, g, n, p in (
-        ("XI5", 1, 3, "b", "VSS e", "VDD e"),
-        ("XI6", 0.5, 1.5, "f", "VSS g", "VDD g"),
-        ("XI7", 0.5, 1.5, "g", "VSS h", "VDD h"),
-        ("XI8", 1, 3, "h", "VSS rd1", "VDD rd1"),
-        ("XI9", 1, 3, "rd1", "VSS k", "VDD k"),
-        ("XI10", 0.5, 1.5, "m", "VSS n", "VDD n"),
-        ("XI11", 1, 3, "n", "VSS d2b", "VDD d2b"),
-        ("XN1", 1.5, 1, "rd1", "pb x1", "VDD pb"),            # with XP1
-        ("XN2", 1.5, 1, "d2b", "x1 x2", "VDD pb"),            # with XP2
-        ("XN3", 1.5, 1, "EN", "x2 VSS", "VDD pb"),            # with XP3
-        ("XI12", 1, 3, "pb", "VSS PULSE", "VDD PULSE")):
+for name, g, n, p in (
+        ("XI5", "b", "VSS e", "VDD e"),
+        ("XI6", "f", "VSS g", "VDD g"),
+        ("XI7", "g", "VSS h", "VDD h"),
+        ("XI8", "h", "VSS rd1", "VDD rd1"),
+        ("XI9", "rd1", "VSS k", "VDD k"),
+        ("XI10", "m", "VSS n", "VDD n"),
+        ("XI11", "n", "VSS d2b", "VDD d2b"),
+        ("XN1", "rd1", "pb x1", "VDD pb"),            # with XP1
+        ("XN2", "d2b", "x1 x2", "VDD pb"),            # with XP2
+        ("XN3", "EN", "x2 VSS", "VDD pb"),            # with XP3
+        ("XI12", "pb", "VSS PULSE", "VDD PULSE")):
+    pn = {"XN1": "XP1", "XN2": "XP2", "XN3": "XP3"}.get(name)
+    wn, wp = (SIZE[name][0], SIZE[pn][0]) if pn else (SIZE[name + "n"][0], SIZE[name + "p"][0])
     x, G[name], O[name] = pair(x + (0.2 if name == "XI6" else 0), wn, wp, g, n, p)
 # inverter outputs: drain to drain; the next gate in the gap, or an m2 lane for a far one
 for name in ("XI5", "XI6", "XI7", "XI8", "XI9", "XI10", "XI11", "XI12"):
@@ -333,11 +408,11 @@ box("m2", 5.2, 11.45, O["XI5"]["e"][0][0] + 0.16, 11.75)
 
 # ======================================= channel tracks ====================================
 # one line a track (its nets don't overlap), NMOS tracks from the bottom up, PMOS tracks from
-# the top down; analog nets between static ones
+# the top down; analog nets between static ones, and a static one between ckn and ckp
 PITCH = 0.44
-NT = """DP SP SN DN pcb
+NT = """DP SP SN DN d4 pcb
 VCOP s1 s2 VCON yna
-d1 d2 ynb
+vcp d1 d2 ynb xl g0b
 r1 G0
 VDD
 k r2 xn dsnk
@@ -345,10 +420,9 @@ IB xn1 dsrc
 vcn g1b
 EN
 PULSE
-c rb VCTRL
 REF a ckp xn0 pc
-vcp xl g0b
-b ckn d4 G1""".splitlines()
+c rb VCTRL
+b ckn G1""".splitlines()
 PT = """VSS DP xs0 DN ysa dsrc G0
 vcp
 REF a SP SN pc
@@ -369,46 +443,74 @@ ytp = {net: yp0 - i * PITCH for i, t in enumerate(PT) for net in t.split()}
 P = Row(yp0 + 0.8 + BAR + 0.33, True, "VDD")
 place(P, 1.0, [
     # cascode bias
-    ("XPB1", 0.5, 2, "vcp", "VDD vcp", lv),
-    ("XPB2", 0.5, 2, "vcp", "VDD vcn", lv),
+    ("XPB1", "vcp", "VDD vcp", lv),
+    ("XPB2", "vcp", "VDD vcn", lv),
     25.59,                                                 # over the pulse strip
     # clocks
-    ("XI1p", 3, 0.15, "REF", "VDD a"),
-    ("XI2p", 3, 0.15, "a", "VDD b VDD"),
-    ("XTGp", 3, 0.15, "VSS", "a c a"),
-    ("XI3p", 4, 0.15, "b", "VDD ckn VDD ckn"),
-    ("XI4p", 4, 0.15, "c", "VDD ckp VDD ckp"),
+    ("XI1p", "REF", "VDD a"),
+    ("XI2p", "a", "VDD b VDD"),
+    ("XTGp", "VSS", "a c a"),
+    ("XI3p", "b", "VDD ckn VDD ckn"),
+    ("XI4p", "c", "VDD ckp VDD ckp"),
     # dummy and main samplers, source legs, diode loads, sink mirror (about the pair's axis)
     36.12,
-    ("XDPp", 4, 0.35, "ckn", "DP VCOP", lv),
-    ("XSPp", 4, 0.35, "ckp", "VCOP SP", lv),
-    ("XMS2", 0.5, 0.35, "d1", "xs1 VDD xs1", lv),
-    ("XMS1", 0.5, 0.35, "d1", "VDD xs0", lv),
-    ("XMS3", 0.5, 0.35, "d1", "xs VDD xs VDD", lv),
-    ("XMP1", 0.5, 0.35, "d1", "d1 VDD d1 VDD", lv),
-    ("XMP2", 0.5, 0.35, "d2", "VDD d2 VDD d2", lv),
-    ("XMP4", 0.5, 0.35, "d2", "VDD d4 VDD d4", lv),
-    ("XGS1", 1, 0.35, "g1b", "xs1 xs", lv),
-    ("XGS0", 1, 0.35, "g0b", "xs0 xs", lv),
-    59.82,
-    ("XSNp", 4, 0.35, "ckp", "SN VCON", lv),
-    ("XDNp", 4, 0.35, "ckn", "VCON DN", lv),
+    ("XDPp", "ckn", "DP VCOP", lv),
+    ("XSPp", "ckp", "VCOP SP", lv),
+    ("XMS2", "d1", "xs1 VDD xs1", lv),
+    ("XMS1", "d1", "VDD xs0", lv),
+    ("XMS3", "d1", "xs VDD xs VDD", lv),
+    ("XMP1", "d1", "d1 VDD d1 VDD", lv),
+    ("XMP2", "d2", "VDD d2 VDD d2", lv),
+    ("XMP4", "d2", "VDD d4 VDD d4", lv),
+    ("XGS1", "g1b", "xs1 xs", lv),
+    ("XGS0", "g0b", "xs0 xs", lv),
+])
+place(P, 2 * AX - POS["XSPp"][1] - 0.8, [
+    ("XSNp", "ckp", "VCON SN", lv, 1),
+    ("XDNp", "ckn", "DN VCON", lv, 1),
     # steering switches, cascodes, dump diode
-    ("XW1", 2, 0.35, "pcb", "xs ysa", lv),
-    ("XW2", 2, 0.35, "pc", "xs ysb", lv),
-    ("XCA", 4, 0.5, "vcp", "VCTRL ysa VCTRL ysa VCTRL", lv),
-    ("XCB", 4, 0.5, "vcp", "dsrc ysb dsrc ysb dsrc", lv),
-    ("XDK", 4, 0.5, "dsnk", "VDD dsnk", lv),
+    ("XW1", "pcb", "xs ysa", lv),
+    ("XW2", "pc", "xs ysb", lv),
+    ("XCA", "vcp", "VCTRL ysa VCTRL ysa VCTRL", lv),
+    ("XCB", "vcp", "dsrc ysb dsrc ysb dsrc", lv),
+    ("XDK", "dsnk", "VDD dsnk", lv),
     # logic
-    ("XL2p", 1.5, 0.15, "EN", "VDD pcb"),
-    ("XL1p", 1.5, 0.15, "PULSE", "VDD pcb"),
-    ("XL3p", 1.5, 0.15, "pcb", "VDD pc"),
-    ("XG0p", 1.5, 0.15, "G0", "VDD g0b"),
-    ("XG1p", 1.5, 0.15, "G1", "VDD g1b"),
+    ("XL2p", "EN", "VDD pcb"),
+    ("XL1p", "PULSE", "VDD pcb"),
+    ("XL3p", "pcb", "VDD pc"),
+    ("XG0p", "G0", "VDD g0b"),
+    ("XG1p", "G1", "VDD g1b"),
 ])
 
+# ---- mirror gates strapped in li along the gate bars, diode drains dropped onto the strap:
+# ---- one pin each to the channel, so d1, d2, d4 stay local to their groups
+def strap(row, net, first, last, keep):
+    x1 = POS[first][0] + 0.45
+    x2 = max([POS[last][0] + 0.45] + [px for n, px, py in row.pins
+                                      if n == net and POS[first][0] <= px <= POS[last][1]])
+    row.box("li", x1 - 0.085, BAR - 0.01, x2 + 0.085, BAR + 0.34)
+    pins = []
+    for n, px, py in row.pins:
+        if n != net or not POS[first][0] <= px <= POS[last][1]:
+            pins.append((n, px, py))
+            continue
+        if abs(py - BAR - 0.02) > 1e-6:  # a diode's drain column
+            row.box("m1", px - 0.13, py, px + 0.13, BAR + 0.335)
+            row.box("mcon", px - 0.085, BAR + 0.08, px + 0.085, BAR + 0.25)
+        elif abs(px - keep) > 1e-3:
+            row.box("m1", px - 0.13, BAR - 0.005, px + 0.13, BAR + 0.335)
+        if abs(px - keep) < 1e-3:
+            pins.append((n, px, py))
+    row.pins[:] = pins
+
+
+strap(P, "d1", "XMS2", "XMP1", POS["XMP1"][0] + 0.45)
+strap(P, "d2", "XMP2", "XMP4", POS["XMP2"][0] + 0.45)
+strap(N, "d4", "XMN5", "XMK2", POS["XMN5"][0] + 0.45)
+D4X = POS["XMN5"][0] + 0.45
+
 # ======================================= rails and wells ===================================
-XR = 95.0
+XR = 97.4
 rail(N, "psdm", 0.3, XR)
 for x1, x2, y2 in ((0.3, 9.1, TOPD + 0.125), (9.1, 25.9, 10.225 - N.base),
                    (25.9, XR, TOPD + 0.125)):
@@ -429,29 +531,35 @@ for row, yt in ((N, ytn), (P, ytp)):
         span.setdefault((ty, net), []).append(x)
 
 # ======================================= MIMs ==============================================
-# ---- hold capacitors over the PMOS samplers, top plates down to pads under the row
+# ---- hold capacitors over the PMOS samplers, top plates down to pads under the row; the
+# ---- SN side's are the SP side's mirrored about the pair's axis
 YPAD = yp0 + 0.45
 YCAP = yp0 + 2.1
 MIMS = [  # net, left edge, side, pad x
-    ("DP", 38.6, 2.1, 39.6), ("SP", 43.4, 2.1, 44.4),          # XCDP, XCHP
-    ("SN", 54.7, 2.1, 55.8), ("DN", 59.5, 2.1, 60.6),          # XCHN, XCDN
+    ("DP", DPX - 1.615 - HOLD / 2, HOLD, DPX - 1.615),                 # XCDP
+    ("SP", SPX - HOLD / 2, HOLD, SPX),                                 # XCHP
 ]
+MIMS += [(net.replace("P", "N"), 2 * AX - x - a, a, 2 * AX - px)    # XCDN, XCHN
+         for net, x, a, px in MIMS]
 for net, x, a, px in MIMS:
     mim(x, YCAP, a, a, px, YCAP + 0.55)
     box("m4", px - 0.25, YPAD - 0.25, px + 0.25, YCAP + 0.5)
     sq("via3", px, YPAD, 0.2)
     sq("m3", px, YPAD, 0.5)
-box("m3", 36.335, YCAP - 0.14, 61.74, YCAP + 2.24)
+box("m3", 36.335, YCAP - 0.14, 2 * AX - 36.335, YCAP + 2.24)
 
 # ---- the cascode-bias MIMs over the resistors and the NMOS row: XCN on VSS, XCP on VDD (its
-# ---- plate takes the VDD line from XRB), top plates up in met4 to their tracks
-for net, x, px in (("vcn", 56.0, 64.0), ("vcp", 75.0, 84.0)):
+# ---- plate takes the VDD line from XRB), top plates up in met4 to their tracks. Each bias
+# ---- runs the cell's length in one channel only (vcn NMOS, vcp PMOS), across the detector once
+for net, x, px, yt in (("vcn", 56.0, 64.0, ytn), ("vcp", 75.0, 80.7, ytp)):
     mim(x, 1.8, 10, 10, px, 11.25)
-    box("m4", px - 0.25, 11.2, px + 0.25, ytn[net] + 0.25)
-    sq("via3", px, ytn[net], 0.2)
-    sq("m3", px, ytn[net], 0.5)
+    box("m4", px - 0.25, 11.2, px + 0.25, yt[net] + 0.25)
+    sq("via3", px, yt[net], 0.2)
+    sq("m3", px, yt[net], 0.5)
+VCPX = next(x for n, x, y in N.pins if n == "vcp")  # XNB1's drain up to the PMOS track
+VCNX = next(x for n, x, y in P.pins if n == "vcn")  # XPB2's drain down to the NMOS track
 box("m3", 55.86, 1.66, 67.5, 11.94)
-box("m3", 74.86, 1.66, 89.9, 11.94)
+box("m3", 74.86, 1.66, max(90.3, VDX + 0.2), 11.94)
 
 # ======================================= met3 lines ========================================
 # (net, x, bottom, top): from a resistor head, a rail or a track to a track, a rail or a MIM
@@ -459,16 +567,17 @@ box("m3", 74.86, 1.66, 89.9, 11.94)
 YRN, YRP = N.y(-0.575), P.y(-0.575)
 LINES = [
     ("VSS", 1.0, YRN, "P"), ("VSS", 36.5, YRN, YCAP), ("VDD", XR - 0.7, "N", YRP),
-    ("r1", 46.8, YA, "N"), ("r2", 48.4, YB, "N"), ("s1", 50.2, YA, "N"), ("s2", 51.3, YB, "N"),
-    ("rb", 71.1, YC, "N"), ("k", 47.6, YC, "N"), ("VDD", 89.6, YC, "N"), ("e", 5.4, YD, 11.6),
-    ("f", 10.74, YD, YG), ("m", 16.86, YC, YG),
+    ("r1", R1X, YA, "N"), ("r2", R2X, YB, "N"), ("s1", 50.6, YA, "N"), ("s2", 51.43, YB, "N"),
+    ("rb", 71.1, YC, "N"), ("k", KX, YC, "N"), ("VDD", VDX, YC, "N"), ("e", 5.4, YD, 11.6),
+    ("f", FX, YD, YG), ("m", 16.86, YC, YG),
     *[(net, x, y, "N") for net, x, y in drops if net in ("b", "EN", "k", "PULSE")],
-    ("DP", 39.6, "N", YPAD), ("SP", 44.4, "N", YPAD), ("SN", 55.8, "N", YPAD),
-    ("DN", 60.6, "N", YPAD), ("vcn", 64.0), ("vcp", 84.0),
+    ("DP", DPX - 1.615, "N", YPAD), ("SP", SPX, "N", YPAD), ("SN", 2 * AX - SPX, "N", YPAD),
+    ("DN", 2 * AX - DPX + 1.615, "N", YPAD), ("vcn", 64.0, "N", "N"), ("vcp", 80.7, "P", "P"),
+    ("vcp", VCPX), ("vcn", VCNX),
     ("REF", 26.4), ("a", 27.3), ("b", 29.9), ("c", 31.3), ("ckn", 32.3),
-    ("ckp", 34.5), ("VCOP", 42.3), ("d1", 45.9), ("d2", 52.7), ("VCON", 57.9), ("d4", 62.0),
-    ("VCTRL", 77.2), ("dsrc", 79.5), ("dsnk", 81.0), ("EN", 85.3), ("PULSE", 86.0), ("pcb", 87.0),
-    ("pc", 87.7), ("G0", 88.4), ("g0b", 90.3), ("G1", 91.0), ("g1b", 91.7),
+    ("ckp", 34.5), ("VCOP", 40.9), ("d1", 45.9), ("d2", 53.7), ("VCON", 2 * AX - 40.9), ("d4", D4X),
+    ("VCTRL", 79.6), ("dsrc", 81.9), ("dsnk", 83.4), ("EN", 87.7), ("PULSE", 88.4), ("pcb", 89.4),
+    ("pc", 90.1), ("G0", 90.8), ("g0b", 92.7), ("G1", 93.4), ("g1b", 94.1),
 ]
 for net, x, *ends_ in LINES:
     lo, hi = [{"N": ytn.get(net), "P": ytp.get(net)}.get(v, v) for v in (ends_ or ("N", "P"))]

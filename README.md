@@ -10,16 +10,18 @@ frequency-locked helper (TSPC divide-by-32, PFD, dead-zone pump) keeps the loop 
 a clocked window comparator flags phase lock; a CML-to-CMOS buffer with a glitch-free gate
 drives the outputs. Every analog block is a hand-written transistor subcircuit on the kit's
 devices; the sequencer, loss detector and registers are SystemVerilog (`rtl/pll_ctrl.sv`), run
-in ngspice through d_cosim. Still to come (`signoff/pending`): the spur bench, the drawn
-detector and pump, the logic's flow and the datasheet.
+in ngspice through d_cosim. The detector and pump are one drawn cell, `sspd_cp`
+(`layout/sspd_cp.py`), signed off on its own (`signoff/sspd_cp.toml`: DRC, LVS, extraction and
+its gain row). Still to come (`signoff/pending`): the drawn cell's gain at the cold corners and
+its place in the loop's benches, the logic's flow and the datasheet.
 
 ```
             ┌──────┐ CLK_XTAL                                    ┌────────────┐
  XTAL ───┬─►│ xbuf ├────────────────────────────────────────────►│ logic      │◄── CKDIV, INDZ, PHOK, MISS
  50 MHz  │  └──────┘                                             │ (pll_ctrl) │──► B, G, PRESET, PSEL, enables,
- sine    │  ┌─────────┐ REF 100 MHz  ┌──────┐  ┌──────┐  ┌─────┐ └────────────┘    DCC_HOLD, DCC_REBASE, GATE, LOCK, LOL
-         └─►│ doubler ├─────┬───────►│ sspd ├─►│ sscp ├─►│ lpf ├── VCTRL ──►┌──────────┐ VCOP/N  ┌────────┐
-            └─────────┘     │        └──▲─┬─┘  └──────┘  └──▲──┘            │ vco+coil ├────┬───►│ outbuf ├─► CLKOUTP/N
+ sine    │  ┌─────────┐ REF 100 MHz  ┌─────────┐         ┌─────┐ └────────────┘    DCC_HOLD, DCC_REBASE, GATE, LOCK, LOL
+         └─►│ doubler ├─────┬───────►│ sspd_cp ├────────►│ lpf ├── VCTRL ──►┌──────────┐ VCOP/N  ┌────────┐
+            └─────────┘     │        └──▲─┬────┘         └──▲──┘            │ vco+coil ├────┬───►│ outbuf ├─► CLKOUTP/N
                             │           │ └► lockdet ► PHOK │               └──────────┘    │    └────────┘
                             │           └──────── VCOP/N ───┼────────────────────────────────┤
                             │        ┌─────┐  ┌──────┐      │                ┌───────┐      │
@@ -32,24 +34,26 @@ detector and pump, the logic's flow and the datasheet.
 
 ## Results
 
-Schematic figures (nothing is drawn yet). `make check` (CI) runs every bench that a row reads at
-every corner, and its report (`build/signoff/pll/report.json`, `spec/values.csv`) is the
-reference. The figures come from the CI run of commit 5ccb5a8 (`.ci/run` on a fresh clone,
-started 06:56 on 2026-12-21) unless a row names another run, `signoff sim signoff/pll.toml BENCH
---corner C` (what `make bench B=BENCH CORNER=C`, `make loop`, `make settle` and `make model`
-call).
+The loop's rows are judged on the schematics of the blocks, the drawn detector and pump
+included (pending sspd_cp-in-loop); the cell's own row, detector_gain, on its extraction.
+`make check` (CI) runs every bench that a row reads at every corner, and its reports
+(`build/signoff/pll/report.json`, `build/signoff/sspd_cp/report.json`, `spec/values.csv`) are
+the reference. Rows whose bench the merged cell touches come from `signoff sim signoff/pll.toml
+BENCH --corner C` (or `signoff/sspd_cp.toml`) in the session of 2026-12-21 after the merge
+("merged"); the others from the CI run of commit 5ccb5a8 (`.ci/run` on a fresh clone, started
+06:56 on 2026-12-21), which still had the separate detector and pump with wire loads.
 
 | row (specification) | limit | tt | other corners | run | state |
 |---|---|---|---|---|---|
-| in_lock_typical, in_lock `loop.phase_spread_ps` | <= 20 ps | 6.03 ps | ss_hot 7.44, ff_cold 2.75, sf_hot 6.71, fs_cold 1.38 ps | `loop` | met |
-| power `loop.power_mw` | <= 36 mW | 18.80 mW | (tt only) | `loop` | met |
+| in_lock_typical, in_lock `loop.phase_spread_ps` | <= 20 ps | 6.03 ps | ss_hot 7.44, sf_hot 6.71, fs_cold 1.38 ps; ff_cold 2.69 ps (merged) | `loop` | met |
+| power `loop.power_mw` | <= 36 mW | 18.80 mW | (tt only; 21.03 mW at ff_cold, merged) | `loop` | met |
 | loop_count, loop_correction_sign (project) | 0 edges off; 1 | 0; 1 | 0; 1 at every corner | `loop` | met |
-| lock_typical, lock `settle.lock_us` | <= 10 us | 2.385 us | ss_hot 2.385, sf_hot 2.385, fs_cold 3.185 us; ff_cold no LOCK within 330 REF cycles | `settle` | met at tt; lock missed at ff_cold (pending) |
-| model_agreement `settle.model_error_pct` | <= 20 % | 8.16 % | ss_hot 11.84, sf_hot 3.74, fs_cold 8.10 %; ff_cold 19.08 % printed, but the run fails for want of LOCK | `settle` | missed at ff_cold (pending) |
-| bandwidth `model.bandwidth_mhz` | 2-5 MHz | 3.372 MHz | ss_hot 3.683, ff_cold 3.011, sf_hot 3.315, fs_cold 2.884 MHz | `model` | met |
-| peaking `model.peaking_db` | <= 2 dB | 0.782 dB | ss_hot 0.969, ff_cold 1.016, sf_hot 0.767, fs_cold 0.819 dB | `model` | met |
-| relock `model.relock_us` | <= 5 us | 3.340 us | ss_hot and sf_hot 3.340, ff_cold and fs_cold 4.140 us | `model` | met |
-| jitter, jitter_stretch `model.jitter_ps` | <= 1.5 ps (stretch 1.2) | 0.469 ps | (tt only) | `model` at tt | met |
+| lock_typical, lock `settle.lock_us` | <= 10 us | 3.185 us (merged; 2.385 before) | ff_cold 3.185 us (merged; it had no LOCK before); fs_cold no LOCK within 410 REF cycles (merged; 3.185 us before); ss_hot, sf_hot 2.385 us before the merge | `settle` | met at tt; missed at fs_cold (pending) |
+| model_agreement `settle.model_error_pct` | <= 20 % | 28.30 % (merged; 8.16 % before) | ff_cold 17.34 %, fs_cold 21.51 % printed without LOCK (merged); ss_hot 11.84, sf_hot 3.74 % before | `settle` | missed at tt and fs_cold (pending) |
+| bandwidth `model.bandwidth_mhz` | 2-5 MHz | 3.240 MHz | ss_hot 3.702, ff_cold 2.812, sf_hot 3.270, fs_cold 2.494 MHz (merged) | `model` | met |
+| peaking `model.peaking_db` | <= 2 dB | 0.774 dB | ss_hot 0.960, ff_cold 1.046, sf_hot 0.753, fs_cold 0.889 dB (merged) | `model` | met |
+| relock `model.relock_us` | <= 5 us | 3.340 us | ss_hot and sf_hot 3.340, ff_cold and fs_cold 4.140 us (merged) | `model` | met |
+| jitter, jitter_stretch `model.jitter_ps` | <= 1.5 ps (stretch 1.2) | 0.467 ps (merged) | (tt only) | `model` at tt | met |
 | cold_start `model.cold_start_us` (stretch) | <= 20 us | 108.25 us (the sequence's bias, DCC and band-search steps take ~100 us; LOCK 4 us after SS_EN) | (tt only) | `model` | stretch, gates nothing |
 | tuning_low, tuning_high, band_overlap | 3.12 / 3.28 GHz, 30 % | 2.880 / 3.544 GHz | f_low 3.046 GHz at ff_cold (the highest), f_high 3.379 GHz at ss_hot (the lowest) | `vco` | met |
 | adjacent_period `doubler.dt_ps` | +-10 ps | -0.99 / 0.90 / 0.08 ps (duty 0.45 / 0.5 / 0.55) | -7.49 (sf_hot, 0.45) to 7.10 ps (ss_hot, 0.55) | `doubler` | met |
@@ -57,13 +61,16 @@ call).
 | dcc_loss_release (project, case 2) | +-10 ps | 1958 ps (no re-base in this cut) | ss_hot 2197, ff_cold 1725, sf_hot 2026, fs_cold 2120 ps; with the withdrawn re-base servo tt 16, ss_hot 22, ff_cold 30, sf_hot 13, fs_cold 4 ps (earlier runs) | `dblloss` | missed (pending) |
 | gate_pulse `outbuf.min_pulse_pct` | >= 40 % | met | met at every corner | `outbuf` | met |
 | indz_covers_dead_zone (project, case 3) | 0 cycles | 0 | 0 at every corner | `fll` | met |
-| phok_window, phok_reject, phok_timing_* (project, R19) | >= 0.1 rad; <= 0.3 rad; 2-6 ns | 0.199 / 0.213 rad | nearer edge 0.117-0.172, farther up to 0.273 rad; PHOK 2.84-5.02 ns after REF | `lockdet` (`signoff sim`, session of 2026-12-21) | met |
+| phok_window, phok_reject, phok_timing_* (project, R19) | >= 0.1 rad; <= 0.3 rad; 2-6 ns | 0.173 / 0.222 rad | nearer edge 0.108 (fs_cold)-0.182, farther up to 0.299 rad (fs_cold); PHOK 2.84-5.01 ns after REF (merged; the cell's own sampler now makes the held SP - SN) | `lockdet` | met |
 | logic_failures `logic.failures` | 0 | 0 of 356 checks | (no corners) | `logic` (`make logic-bench`) | met |
-| spurs, logic flow rows | | | | | not built yet (pending) |
+| spur_50mhz, spur_100mhz `spurs.spur50_dbc`, `spur100_dbc` | <= -42 dBc | -92.96 / -68.92 dBc | 50 MHz -75.78 (sf_hot) to -89.10; 100 MHz -66.57 (sf_hot) to -80.99 dBc (merged, schematic); on the extraction (GDS of 10:15) -77.1 to -97.9 and -57.8 to -60.0 dBc | `spurs` | met |
+| detector_gain `kd.kd_ua_rad` (sspd_cp) | 2.8-4.8 uA/rad | 3.389 extracted (3.899 schematic) | ss_hot 3.211, sf_hot 3.441, ff_cold 2.391, fs_cold 1.703 extracted; schematic 3.512, 3.576, 3.856, 2.777 | `kd` (`signoff/sspd_cp.toml`) | missed at ff_cold and fs_cold (pending) |
+| logic flow rows | | | | | not built yet (pending) |
 
-Block figures at tt: K_vco 73.6 MHz/V on band 7 (`vco`); K_d 2.91 / 3.98 / 4.91 / 5.66 uA/rad
-for G = 00..11 with the detector and the cascoded pump on the tank's impedance at the
-oscillator's 0.93 V swing, balance point -0.01 V, lockdet's window -0.19..+0.16 V around it
+Block figures at tt: K_vco 73.6 MHz/V on band 7 (`vco`); K_d 2.73 / 3.90 / 4.74 / 5.37 uA/rad
+for G = 00..11 with the detector and the cascoded pump (sspd_cp's schematic) on the tank's
+impedance at the oscillator's 0.93 V swing, balance point -0.03 V (merged; the extraction's
+3.39 at G = 01), lockdet's window -0.19..+0.16 V around it
 (`model`); the FLL's dead zone 600 ps, I_dz 441-459 uA, INDZ threshold 750 ps (`model`); leakage
 into VCTRL 0.016 nA (`model`); the DCC loop's decay 212 ns from reset and about 410 ns near its
 operating point, about 0.39 MHz (`dblstep`, before the integrator's re-size); the logic maps to
@@ -106,9 +113,19 @@ them (listed in signoff/pending).
   (generated by `make budget`): the crystal's profile, the slicer, the corrector, detector,
   pump, filter resistor, oscillator (impulse sensitivity from 24 charge kicks in one transient,
   its sources from .noise at the cycle's bias points) and output buffer, over 10 kHz-50 MHz.
+- `spurs`: the 50 MHz spur from the doubler's adjacent-period error after correction (its own
+  doubler runs at duty 0.45 and 0.55, the larger |T1 - T2|) through the sampled loop's transfer
+  at 50 MHz (K_d, the filter and K_vco fitted at the corner), and the 100 MHz spur from a
+  transistor run of the oscillator, the detector and pump and the filter in lock (VCTRL's 100 MHz
+  tone through K_vco plus the tank's own phase tone, magnitudes added).
+- `kd` (`signoff/sspd_cp.toml`): K_d of the drawn cell at G1G0 = 01, the model's own
+  measurement (`model/fit.py` kd()): the cell samples a tank driven at the oscillator's swing
+  through the coil and the rest of its capacitance, with the bias block's IB_CP and VCTRL
+  through the filter.
 - `doubler`, `dblloss`, `dblhold`, `dblstep`, `vco`, `sspd`, `sscp`, `fll`, `fll_div32`,
-  `bias`, `outbuf`, `lockdet`: the block benches, plain ngspice decks; `pullin` runs the model's
-  pull-in pieces (no row).
+  `bias`, `outbuf`, `lockdet`: the block benches, plain ngspice decks (`sspd` and `sscp` measure
+  the detector's and the pump's sides of `sspd_cp`); `pullin` runs the model's pull-in pieces
+  (no row).
 - `logic` (`make logic-bench`): the self-checking Icarus bench of `pll_ctrl` around a model of
   the analog side (`tests/logic/`, band tables in `tests/cases/`), and its Yosys mapping to
   sky130hd cells.
@@ -116,19 +133,24 @@ them (listed in signoff/pending).
 ## Commands
 
     make loop [CORNER=tt]        the main job: the whole transistor loop, ten reference cycles in lock
-    make check                   the tests: make unit, then signoff run signoff/pll.toml (what .ci/run calls)
+    make layout                  the drawn detector and pump: build/gds/sspd_cp.gds and its picture
+    make check                   the tests: make unit, make layout, then signoff run on every
+                                 configuration in signoff/ (what .ci/run calls)
 
 `CORNER` takes the corners of the limits file (tt, ss_hot, ff_cold, sf_hot, fs_cold) or the short
 ss, ff, sf, fs. Also: `make doubler DUTY=0.45 CORNER=ff`, `make settle`, `make model`,
 `make budget`, `make logic-bench`, `make unit` (the measurement code's tests, `tests/test_*.py`),
-`make bench B=vco CORNER=tt` (any bench at one corner), `make pending`. `make layout` and
-`make datasheet` are not built yet and say so.
+`make bench B=vco CORNER=tt` (any bench at one corner), `make pending`. `make datasheet` is
+not built yet and says so.
 
 The project needs `signoff` (on PATH), the project's sign-off command: `make check` runs
-`signoff run signoff/pll.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off;
+`signoff run` on `signoff/pll.toml` (the PLL) and `signoff/sspd_cp.toml` (the drawn cell) side
+by side, each with its log in `build/check/`; the last line of each is its verdict, and CI
+passes only where each is PASS or OPEN. Only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on `signoff/pending`, the list of figures not
 yet met and parts not yet built, which CI prints. It also needs ngspice with its d_cosim bridge
-to Icarus, OpenVAF, Icarus Verilog, Yosys with read_slang, the kit under `$PDK_ROOT`, and
+to Icarus, OpenVAF, Icarus Verilog, Yosys with read_slang, the kit under `$PDK_ROOT`, a
+Python with the klayout module as `$PYTHON_EXE` (the layout script), and
 Python with the pinned packages of `requirements.txt` (`make venv`, which `.ci/run` calls, puts
 them in `build/venv`).
 
@@ -145,7 +167,9 @@ them in `build/venv`).
 - `model/` the phase-domain loop and its fits, the linear loop, the jitter budget.
 - `tests/` the unit tests of the measurement code, the logic bench, the planted faults
   (`tests/faults/`, each applied by signoff to a copy) and the test inputs (`tests/cases/`).
-- `signoff/` `pll.limits.toml` and `sspd_cp.limits.toml` (locked), `pll.toml`, `pending`.
+- `layout/` `sspd_cp.py`, the drawn detector and pump (klayout.db), written by `make layout`.
+- `signoff/` `pll.limits.toml` and `sspd_cp.limits.toml` (locked), `pll.toml` and
+  `sspd_cp.toml` (the cell: layout, schematic, bench kd), `pending`.
 - `docs/` `review.md` (the review table), `failures/` (one note per design failure met),
   `corners-extra.md`, `plots/`.
 
@@ -182,6 +206,8 @@ machine carried 6-10 simulations at once, which inflates them by up to about 30 
 | settle | 1528 s at tt (lock run 889, step 442), 1404-1830 s elsewhere; 3325 s at ff_cold, which runs to its bound | fit, calibration, then the lock run and the phase step side by side |
 | model | 307-371 s at tt (with the cold start and the budget), 268-280 s elsewhere | fits on transistors, step response, 16 relock runs; at tt the cold start and the budget |
 | budget | 66 s | noise decks and 24 charge kicks |
+| kd | 73-115 s | the oscillator's bands and curve for the swing, the bias point, the cal, turn and fine runs of the cell on the tank |
+| spurs | 335-457 s | two doubler runs, the fits, two calibration runs and the lock run of the tank with the cell |
 | logic | 77 s | the logic bench and the Yosys mapping |
 
 The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit 5ccb5a8,

@@ -4,7 +4,9 @@ One row per finding of "nepheline: design review of the plan" (R1-R12 on the fir
 on its revision 2) and per case of the second review of the plan (C1-C3): the test or run that
 shows it, its figure now and its state (shown, missed, open, or not built yet with the issue that
 builds it). Each figure names the run that made it; "signoff sim ... BENCH --corner C" stands for
-`signoff sim signoff/pll.toml BENCH --corner C`, run on the schematic (nothing is drawn yet).
+`signoff sim signoff/pll.toml BENCH --corner C`, run on the schematic unless the row says
+"extracted" (the drawn cell sspd_cp, `signoff/sspd_cp.toml`, or pll.toml with the cell's layout
+key in a run folder's copy).
 Figures from runs made while this machine carried 8-25 concurrent simulations say so where their
 CPU time matters.
 
@@ -19,7 +21,7 @@ CPU time matters.
 | R5 filter and loop-gain trim | trimmed loop gain over the corners | `signoff sim ... model --corner C` (bandwidth, peaking); `make logic-bench` | G from the counted K_vco: 01 at tt, ss_hot, sf_hot, fs_cold, 10 at ff_cold; bandwidth 3.02-3.71 MHz, peaking 0.78-0.93 dB over the five corners (model bench, CI run of commit 1b8e6d0); logic bench: G as expected for K_vco 50/64/76/100 MHz/V | shown |
 | R6 loss detector on the crystal's edges | false losses with CKDIV swept +-1 ns | `make logic-bench` | CKDIV swept +-1 ns around the crystal's edges in 50 ps steps, with 0.3 ns of crystal-buffer skew on either edge: no false loss | shown |
 | R7 GATE synchronised, one writer | narrowest output pulse over 32 gate phases; one writer per output | `signoff sim ... outbuf --corner C` (gate_pulse); `make logic-bench` | gate_pulse met at every corner and at the four extra corners (docs/corners-extra.md); the logic drives each output from one register, LOSS forcing GATE, SS_EN, FLL_EN, LOCK low at the outputs | shown |
-| R8 sampling on REF's rising edge | sampling instant after REF's rising edge | `signoff sim ... sspd --corner tt`; loop bench | sample_delay_ps 151.7 at tt (sspd bench); in the whole loop at ss_hot the sampler's delay reads 207 ps (loop bench) | shown |
+| R8 sampling on REF's rising edge | sampling instant after REF's rising edge | `signoff sim ... sspd --corner tt`; loop bench | the main switches open 138.8 ps after REF's rising edge at tt on the schematic of sspd_cp, 220.9 ps on its extraction (pll.toml with the cell's layout key, run folder copy; PULSE 0.73-1.96 ns after REF there, REF high 2.87 ns); the dummy's load step 0.50 fF extracted, 0.83 fF schematic (session of 2026-12-21) | shown (schematic and extracted) |
 | R9 toggle skew | dt_ps and T's high-minus-low at sf_hot and fs_cold | `signoff sim ... doubler --corner C --at duty=D` | dt_ps -5.25 to 4.5 ps over the five corners and duties 0.45-0.55 (new toggle, before the integrator's re-base servo); t_hl_ps -230 ps at tt: the toggle's buffers are deliberately asymmetric and the bridge times only T's and TB's falling edges | shown |
 | R10 integrator runs on in a loss | 0.2 us crystal stop and release | `signoff sim ... dblloss --corner C` | MISS 11.8-21.2 ns after the last edge; with the re-base servo dt_worst_ps 16 tt, 22 ss_hot, 30 ff_cold, 13 sf_hot, 4 fs_cold (was 4275-7728 ps); the servo is withdrawn from this cut (R16): without it 1681-2111 ps (CI run of commit 1b8e6d0) | missed (row dcc_loss_release pending; see R16) |
 | R11 lock window N = 31 against 32 | oscillator at 3.1 GHz: no LOCK | `make logic-bench` | no LOCK with the oscillator at 3.1 GHz | shown (logic bench) |
@@ -34,10 +36,10 @@ CPU time matters.
 | R15 bandwidth near the top of its window | bandwidth and peaking at every corner | `signoff sim ... model --corner C` | K_d 3.98 uA/rad at G = 01 in the loop's conditions at tt with the cascoded pump: bandwidth 3.37 MHz, peaking 0.78 dB at tt, 3.68 MHz and 0.97 dB at ss_hot (session of 2026-12-21; the CI run's table in the README) | shown (centred near 3.4 MHz) |
 | R16 integrator state after a loss | dblloss at every corner | `signoff sim ... dblloss --corner C` | a re-base servo in dbl_integrator (learns the plates' level in lock, writes it back during DCC_REBASE, 32 crystal cycles) gave dt_worst_ps 16, 22, 30, 13, 4 ps (tt, ss_hot, ff_cold, sf_hot, fs_cold), but unsettled the doubler bench at tt (duty 0.5: 6.6 then 3.5 ps) and the loop bench's preparation at ff_cold and fs_cold, and is withdrawn from this cut (docs/failures/doubler-rebase-servo-withdrawn.md); the logic drives DCC_REBASE for its 32 cycles before every release | missed (three attempts recorded; the servo's return is the next step) |
 | R17 CI took 111 of 120 minutes | the CI run's wall time; each bench's CPU time | `.ci/run` on a clean clone; README | doubler runs 56-146 s (a periodic steady-state search on the integrator's state), model 270-370 s a corner (digital REF, shorter relocks), settle 1400-1830 s (bypass, 40 ps step), loop about 1275 s (the phase run's solution as .nodeset); the CI run's wall time in the README | missed (pending ci-time) |
-| R18 the drawn cell was the detector alone | sspd_cp drawn, extracted, in the loop | - | - | not built yet: the drawn cell's issue |
+| R18 the drawn cell was the detector alone | sspd_cp drawn, extracted, in the loop | `make layout`; `signoff run signoff/sspd_cp.toml` | layout/sspd_cp.py draws the detector and pump as one cell (3034 um2; the SN half the SP half mirrored): DRC 0 in the kit's KLayout deck and in Magic's, LVS matched, PEX; a planted missing via under the hold capacitors fails LVS (session of 2026-12-21). The loop's benches still simulate its schematic: on the extraction K_d misses at the cold corners (R21) | drawn and extracted; not yet in the loop (pending sspd_cp-in-loop) |
 | R19 after a return LOCK could not see INDZ | PHOK from the held SP - SN; LOCK on counts and PHOK | `signoff sim ... lockdet --corner C`; `make logic-bench`; `signoff sim ... settle --corner C`; `signoff sim ... model --corner C` | the pump's balance point followed VCTRL (0.76 V over 0.4-1.4 V at tt), so at tt's lock VCTRL the held SP - SN sat at the window's edge; with cascoded steering it stays within ~50 mV over 0.4-1.1 V at every corner and lockdet's window (-0.20..+0.17 V at tt) is centred on it: lockdet rows met at five corners, LOCK in the settle bench at every corner run, relock 3.34 us at tt and ss_hot in the model (session of 2026-12-21; docs/failures/sscp-balance-follows-vctrl.md) | shown; open above VCTRL 1.15 V at the hot corners (pending pump-balance-vctrl) |
 | R20 sampling loop alone must pull in after a return | relock at ss_hot, 1 ms, 8 phases | `signoff sim ... model --corner ss_hot` | lock-in range K_d R K_vco 1.27 MHz at tt, 1.67 MHz at ss_hot, against the 1 ms droop's 0.9 MHz; pull-in is one-sided (the pump's net -1.8 to -2.2 fC a cycle while the detector beats) | shown in the model (docs/failures/model-pull-in-ss-hot.md) |
-| R21 pump sized on a gain the loop does not see | K_d of detector and pump together, driven through the tank's impedance at the swing, every load | `signoff sim ... model --corner tt` (kd_g1_ua_per_rad); `signoff sim ... settle --corner tt` (kd_ua_rad) | model 3.98 uA/rad at G = 01 (pump output at 0.9 V), the settle bench's in-loop calibration 3.72 at tt's lock VCTRL 1.09 V (session of 2026-12-21); before the cascoded pump the two read 3.88 and 2.98: the pump's charge then followed VCTRL, moving the lock point onto a flatter part of the detector's curve | shown (7 % apart at tt) |
+| R21 pump sized on a gain the loop does not see | K_d of detector and pump together, driven through the tank's impedance at the swing, every load | `signoff sim signoff/sspd_cp.toml kd --corner C` (extracted; `--schematic` for the schematic) | schematic (no wire loads): tt 3.899, ss_hot 3.512, ff_cold 3.856, sf_hot 3.576, fs_cold 2.777 uA/rad; extracted: tt 3.389, ss_hot 3.211, sf_hot 3.441, ff_cold 2.391, fs_cold 1.703 uA/rad: the pair's sources, lifted by the tracked swing's peaks, come back on the tails too slowly at -40 C with the drawn capacitance; doubled tails and diode loads with a 2 x 21 um degeneration read 3.29-4.34 on device edits of the extraction, not yet drawn (docs/failures/sspd_cp-kd-cold-corners.md; session of 2026-12-21) | missed at ff_cold and fs_cold (pending sspd_cp:spec:detector_gain) |
 | R22 duty-cycle loop twice as fast as its values | step response against the linear model | `signoff sim ... dblstep --corner tt,ss_hot --at duty=0.45` | the factor was the corrector: its pair B had half pair A's tail current, so k climbed from 2.1 to 5.8 over the plates' range; now k = 1 (twin pairs), decay from reset 212 ns at tt (its own gains' model 258 ns, design values 341 ns), 253 ns at ss_hot; near the operating point 410 ns, about 0.39 MHz, below the sampling loop's 3 MHz; corrector noise 155 uV rms on VC at 45 % duty, 59 fs in the jitter budget | shown; the late part of the decay from reset is faster than its gains predict (126 against 159 ns), not explained |
 
 ## Cases of the second review

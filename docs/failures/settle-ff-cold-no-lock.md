@@ -16,3 +16,10 @@ FLL_EN on) are the suspects.
 
 **Fix.** Open (pending rows lock and model_agreement): the next step is to run the model's
 pull-in at ff_cold from the same start and measure the first cycles' FLL charge.
+
+**Since.** With the detector and pump merged into sspd_cp (no wire loads) the run at ff_cold
+locks at 3.185 us (`signoff sim signoff/pll.toml settle --corner ff_cold`, session of
+2026-12-21): PHOK high from about 0.9 us, one oscillator cycle (312.5 ps) from the calibrated
+lock point, which is a lock point as good as any; model_error_pct 17.34 %. The bound is now
+410 REF cycles (two failed windows); the run stops at LOCK, so it costs only a miss. fs_cold
+now misses instead (pending row lock).
