@@ -38,18 +38,18 @@ The loop's rows are judged on the schematics of the blocks, the drawn detector a
 included (pending sspd_cp-in-loop); the cell's own row, detector_gain, on its extraction.
 `make check` (CI) runs every bench that a row reads at every corner, and its reports
 (`build/signoff/pll/report.json`, `build/signoff/sspd_cp/report.json`, `spec/values.csv`) are
-the reference. Rows whose bench the merged cell touches come from `signoff sim signoff/pll.toml
-BENCH --corner C` (or `signoff/sspd_cp.toml`) in the session of 2026-12-21 after the merge
-("merged"); the others from the CI run of commit 5ccb5a8 (`.ci/run` on a fresh clone, started
-06:56 on 2026-12-21), which still had the separate detector and pump with wire loads.
+the reference. The figures come from the CI run of commit 2ca019b (`.ci/run` on a fresh clone,
+started 12:22 on 2026-12-21), unless a row names another run; "merged" marks figures of
+`signoff sim signoff/pll.toml BENCH --corner C` runs of that session on the merged cell, and
+"before" the CI run of commit 5ccb5a8, which had the separate detector and pump with wire loads.
 
 | row (specification) | limit | tt | other corners | run | state |
 |---|---|---|---|---|---|
-| in_lock_typical, in_lock `loop.phase_spread_ps` | <= 20 ps | 6.03 ps | ss_hot 7.44, sf_hot 6.71, fs_cold 1.38 ps; ff_cold 2.69 ps (merged) | `loop` | met |
-| power `loop.power_mw` | <= 36 mW | 18.80 mW | (tt only; 21.03 mW at ff_cold, merged) | `loop` | met |
+| in_lock_typical, in_lock `loop.phase_spread_ps` | <= 20 ps | 5.597 ps | ss_hot 5.797, ff_cold 2.693, sf_hot 7.115, fs_cold 1.526 ps | `loop` | met |
+| power `loop.power_mw` | <= 36 mW | 18.79 mW | (tt only; 21.03 mW at ff_cold) | `loop` | met |
 | loop_count, loop_correction_sign (project) | 0 edges off; 1 | 0; 1 | 0; 1 at every corner | `loop` | met |
-| lock_typical, lock `settle.lock_us` | <= 10 us | 3.185 us (merged; 2.385 before) | ff_cold 3.185 us (merged; it had no LOCK before); fs_cold no LOCK within 410 REF cycles (merged; 3.185 us before); ss_hot, sf_hot 2.385 us before the merge | `settle` | met at tt; missed at fs_cold (pending) |
-| model_agreement `settle.model_error_pct` | <= 20 % | 28.30 % (merged; 8.16 % before) | ff_cold 17.34 %, fs_cold 21.51 % printed without LOCK (merged); ss_hot 11.84, sf_hot 3.74 % before | `settle` | missed at tt and fs_cold (pending) |
+| lock_typical, lock `settle.lock_us` | <= 10 us | 3.185 us | ss_hot 2.385, ff_cold 3.185, sf_hot 2.385 us; fs_cold no LOCK within 410 REF cycles | `settle` | met at tt; missed at fs_cold (pending) |
+| model_agreement `settle.model_error_pct` | <= 20 % | 28.30 % (8.16 % before the merge) | ss_hot 12.28, ff_cold 17.34, sf_hot 6.30 %; fs_cold 21.51 % printed without LOCK | `settle` | missed at tt and fs_cold (pending) |
 | bandwidth `model.bandwidth_mhz` | 2-5 MHz | 3.240 MHz | ss_hot 3.702, ff_cold 2.812, sf_hot 3.270, fs_cold 2.494 MHz (merged) | `model` | met |
 | peaking `model.peaking_db` | <= 2 dB | 0.774 dB | ss_hot 0.960, ff_cold 1.046, sf_hot 0.753, fs_cold 0.889 dB (merged) | `model` | met |
 | relock `model.relock_us` | <= 5 us | 3.340 us | ss_hot and sf_hot 3.340, ff_cold and fs_cold 4.140 us (merged) | `model` | met |
@@ -80,6 +80,21 @@ block's shortest bench was also run at ss, 1.71 V, −40 °C; ff, 1.71 V, 105 °
 passives low; ff with passives high (docs/corners-extra.md, before this session's pump and
 integrator changes): every row held there; div32 divides only up to 3.2 GHz at the first of
 them (listed in signoff/pending).
+
+## The drawn cell
+
+`sspd_cp` (`blocks/sspd_cp.spice`, drawn by `layout/sspd_cp.py`, picture
+`docs/plots/sspd_cp_layout.png` from `make layout`) holds the detector with its dummy sampler and
+the pump: 3034 um2 in two device rows with a routing channel between them, the SN half the SP
+half drawn mirrored about the pair's axis, the hold and dummy capacitors over the PMOS samplers,
+the cascode-bias capacitors over the poly resistors. `signoff run signoff/sspd_cp.toml` (session
+of 2026-12-21): DRC 0 errors in the kit's KLayout deck and in Magic's full rules, LVS matched,
+PEX (capacitance); the planted missing via under the hold capacitors fails LVS. Its row,
+detector_gain, is judged on the extraction: 3.39 uA/rad at tt, 3.21-3.44 at the hot corners,
+2.39 at ff_cold and 1.70 at fs_cold (pending; docs/failures/sspd_cp-kd-cold-corners.md). The
+extraction puts 7-9 fF of wiring on each hold node and mirror gate; the sampling instant moves
+from 139 to 221 ps after REF at tt and the dummy's load step is 0.50 fF. The benches of
+`signoff/pll.toml` simulate the cell's schematic until its row is met (pending sspd_cp-in-loop).
 
 ## Benches
 
@@ -210,14 +225,13 @@ machine carried 6-10 simulations at once, which inflates them by up to about 30 
 | spurs | 335-457 s | two doubler runs, the fits, two calibration runs and the lock run of the tank with the cell |
 | logic | 77 s | the logic bench and the Yosys mapping |
 
-The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit 5ccb5a8,
-started 06:56 on 2026-12-21, 8 cores, nothing else running): the 55 doubler runs were done
-after about 18 minutes (5738 s of run time in all, 70-146 s a run), the model bench at five
-corners (284-393 s a corner) soon after, the loop bench at five corners (1340-1526 s a corner)
-after about 38 minutes, and the spec stage closed at 64 minutes (OPEN, 21 of 30 items passed,
-every failure on signoff/pending; the settle run at ff_cold, 3092 s of CPU, runs to its bound;
-tt 1589, ss_hot 1458, sf_hot 1583, fs_cold 1947 s). The three planted faults followed (850 s,
-3 of 3 caught; the pump's fault reruns the model bench corner by corner). The whole run took
-78 minutes (4705 s) and ended `SIGNOFF OPEN`, exit 0. The run is over
-the 45-minute budget (R17, pending ci-time): the loop and settle benches each run two ngspice
-processes side by side, so signoff's 8 jobs kept 10-13 processes on the 8 cores.
+The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit 2ca019b,
+started 12:22 on 2026-12-21, 8 cores, nothing else running): `signoff/sspd_cp.toml` closed
+after about 6 minutes (`SIGNOFF OPEN`: DRC, LVS, PEX and its fault passed, detector_gain open),
+beside it `signoff/pll.toml`'s spec stage closed at 72 minutes (4329 s; OPEN, 23 of 30 items
+passed, every failure on signoff/pending), held up by the settle run at fs_cold, which runs to
+its 410-cycle bound (the loop bench 1206-1447 s of CPU a corner, settle 1481-3192 s, spurs
+262-400 s, model 188-265 s); its three planted faults followed (604 s, 3 of 3 caught). The whole
+run took 83 minutes (4973 s) and ended with both configurations `SIGNOFF OPEN`, exit 0. The
+run is over the 45-minute budget (R17, pending ci-time): the loop and settle benches each run
+two ngspice processes side by side, so signoff's 8 jobs kept 10-13 processes on the 8 cores.
