@@ -106,9 +106,14 @@ layout:
 	mkdir -p build/gds docs/plots
 	$(PYTHON_EXE) layout/sspd_cp.py build/gds/sspd_cp.gds docs/plots/sspd_cp_layout.png
 
-# Targets of the specification that are not built yet (each is on signoff/pending).
-datasheet:
-	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
+# The datasheet, docs/datasheet.md, from a sign-off run's reports: SIGNOFF_BUILD is that run's
+# build/signoff (this tree's by default; for the CI run, its clean clone's), RUN what the
+# datasheet calls it; its tuning and lock plots are drawn from the same run first.
+SIGNOFF_BUILD ?= build/signoff
+RUN ?= CI run
+datasheet: venv
+	$(PY) docs/plots/bench_plots.py --build $(SIGNOFF_BUILD) --run "$(RUN)"
+	$(PY) docs/datasheet.py --build $(SIGNOFF_BUILD) --run "$(RUN)"
 
 clean:
 	rm -rf build
