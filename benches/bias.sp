@@ -1,24 +1,7 @@
 bias and xbuf bench: output currents and their compliance, VHALF, VPRE, start-up, power; crystal squarer
-* Figures (any corner):
-*   ib_vco_ua ib_dbl_ua ib_int_ua ib_cp_ua ib_fll_ua      each output into 0.7 V (DC)
-*   ib_vco_dev_pct ... ib_fll_dev_pct                       (max - min) / I(0.7 V), pin swept 0.4..1.2 V
-*   ib_vco_diode_ua                                         IB_VCO into a diode-connected NMOS like the vco's (transient, 7.9 us)
-*   vhalf_v vpre0_v vpre1_v vpre2_v vpre3_v                 PSEL1 PSEL0 = 00 01 10 11, VPRE loaded by 84 pF
-*   vpre_settle_us                                          worst PSEL step to within 1 mV, 84 pF on VPRE
-*   vpre_preset_us                                          the 84 pF tied to VPRE (PSEL 00) from 0.4 V, to within 1 mV
-*   vhalf_kick_mv vhalf_shift_mv                            50 fC kicks at 50 MHz into VHALF: ripple p-p, mean shift
-*   vhalf_preset_mv                                         VHALF's largest excursion while VPRE presets and steps
-*   startup_us vhalf_settle_us                              EN rising to every current within 1 %; VHALF within 1 mV
-*   off_ua                                                  bias supply current with EN low
-*   power_mw                                                bias supply power, outputs into the diodes, PSEL = 00
-*   xbuf_duty_pct xbuf_delay_ps xbuf_power_mw               crystal squarer; duty is the worse of mean +-80 mV
-*   xbuf_cin_ff xbuf_rin_kohm                               its load on XTAL at 50 MHz (parallel C and R, small signal)
-*   xbuf_stop_ns xbuf_last_pulse_ns                         crystal dies at 0.6 us (tau 50 ns): last CLK_XTAL edge after
-*                                                           that, and the width of the last pulse (no runts)
-*   xbuf_duty_hi_pct xbuf_duty_lo_pct                       duty with the crystal's mean at VDD/2 + 80 mV and - 80 mV
-*   ib_dbl_diode_ua v_ib_vco_diode_v v_ib_dbl_diode_v        the other diode-loaded figures and the pins' voltages
-* The +-80 mV mean offsets are the crystal duties of ~45 % and ~55 % at a VDD/2 threshold.
-* A figure that cannot be measured stops the run (ngspice exits non-zero).
+* ------------------------------------------------------------------------------------------
+* bias.sp -- bias generator and crystal squarer
+* ------------------------------------------------------------------------------------------
 
 V1 VDD 0 {vdd}
 * the bias copy under test powers up (0.2 us ramp) before EN rises at 0.5 us
@@ -67,7 +50,8 @@ VS4 JS4 VPIN 0
 VS5 JS5 VPIN 0
 VPIN VPIN 0 0.7
 
-* ---------------- crystal squarer: two copies, crystal mean at VDD/2 + 80 mV and - 80 mV
+* ---------------- crystal squarer: two copies, crystal mean at VDD/2 + 80 mV and - 80 mV (crystal
+* ---------------- duties of ~45 % and ~55 % at a VDD/2 threshold); duty is the worse of the two
 * 1.0 Vpp 50 MHz; the crystal stops at 0.6 us (amplitude decays with tau 50 ns)
 BXH XH 0 V = {vdd}/2 + 0.08 + 0.5*sin(2*pi*50e6*time)*(time < 0.6e-6 ? 1 : exp(-(time-0.6e-6)/50e-9))
 BXL XL 0 V = {vdd}/2 - 0.08 + 0.5*sin(2*pi*50e6*time)*(time < 0.6e-6 ? 1 : exp(-(time-0.6e-6)/50e-9))
@@ -96,7 +80,7 @@ ac lin 1 50meg 50meg
 let xbuf_cin_ff = -imag(i(VXA))/(2*pi*50e6)*1e15
 let xbuf_rin_kohm = -1/real(i(VXA))*1e-3
 print xbuf_cin_ff xbuf_rin_kohm
-* ---- output compliance: the pins swept 0.4..1.2 V
+* ---- output compliance: the pins swept 0.4..1.2 V; (max - min) / I(0.7 V)
 dc VPIN 0.4 1.2 0.02
 let j1 = i(VS1)
 let j2 = i(VS2)
@@ -136,6 +120,7 @@ if abs(dl-50) > abs(dh-50)
 end
 let xbuf_delay_ps = max(rh1 - 400n, rl1 - 400n)*1e12
 let xbuf_power_mw = ixh*vd*1e3
+* the crystal dies at 0.6 us: its last CLK_XTAL edge after that, the last pulse's width (no runts)
 let xbuf_stop_ns = (max(tlh, tll) - 0.6e-6)*1e9
 let xbuf_last_pulse_ns = abs(tfl - trl)*1e9
 print xbuf_duty_pct xbuf_delay_ps xbuf_power_mw xbuf_stop_ns xbuf_last_pulse_ns
@@ -171,6 +156,7 @@ meas tran vhm0 avg v(VHALF) from=26u to=27.9u > /dev/null
 meas tran vhm1 avg v(VHALF) from=30u to=31u > /dev/null
 meas tran vhmax max v(VHALF) from=30u to=31u > /dev/null
 meas tran vhmin min v(VHALF) from=30u to=31u > /dev/null
+* off_ua: EN low; power_mw: outputs into the diodes, PSEL = 00
 let off_ua = ioff*1e6
 let ib_vco_diode_ua = fa*1e6
 let ib_dbl_diode_ua = fb*1e6

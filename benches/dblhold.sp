@@ -1,18 +1,8 @@
 dblhold: leakage of the doubler's held nodes during a hold (R1)
 * ------------------------------------------------------------------------------------------
-* dblhold.sp -- doubler: droop of VC and of the re-base's level in a hold
+* dblhold.sp -- doubler: droop of the held nodes in a hold
 * ------------------------------------------------------------------------------------------
-* HOLD high, the crystal at rest, the bridge in its dump (an operating point). Each held node
-* is forced at its lock value by a source whose current is that node's leakage: a droop of
-* well under 1 mV/ms is ~1e-6 V over a few us, below a transient's tolerances, so the current
-* is read instead of a slope. VC's switch sees fo - VC = VHALF + k (EP - EN) - VC, +40 mV here
-* (k = 1), a plate state that a run-on leaves; the junctions stand in as below.
-* Figures:
-*   vc_droop_mv_ms   VC's drift on the corrector's 10 pF hold capacitor, mV/ms (signed)
-*   cx_droop_mv_ms   drift of the re-base's learnt level (4.6 pF), mV/ms (signed)
-*   d_droop_mv_ms    drift of EP - EN (8.8 pF and half the plates' 1 pF), mV/ms (signed)
-*   dt_200us_ps      |T1 - T2| at the release after a 200 us hold: 4 (|dVC| + |dcx|) over the
-*                    crystal's slope at its crossing (1.0 Vpp, 50 MHz: 157 mV/ns)
+* HOLD high, the crystal at rest, the bridge in its dump: an operating point.
 .param vm = {vdd/2}
 V1 VDD 0 {vdd}
 Vx XTAL 0 {vm}
@@ -36,6 +26,9 @@ Xjvn vc 0 vc 0 sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87e-12 as=0.87e-12 pd=6.9
 Xjvp vc VDD vc VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 ad=1.74e-12 as=1.74e-12 pd=12.9e-6 ps=12.9e-6
 * cx: n+ of the learning switch (W 2, one side)
 Xjxn xint.cx 0 xint.cx 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.29e-12 as=0.29e-12 pd=2.3e-6 ps=2.3e-6
+* ---- each held node forced at its lock value: the source's current is the node's leakage (a
+* ---- droop well under 1 mV/ms is ~1e-6 V over a few us, below a transient's tolerances). fo - VC
+* ---- = VHALF + k (EP - EN) - VC = +40 mV (k = 1), a plate state that a run-on leaves
 Vvc vc 0 {vdd/2}
 Vep ep 0 {vdd/2 + 0.06}
 Ven en 0 {vdd/2 + 0.02}
@@ -48,6 +41,9 @@ op
 let ivc = -i(vvc)
 let icx = -i(vcx)
 let id = (-i(vep) + i(ven))/2
+* droops, mV/ms, signed: VC on its 10 pF, the re-base's level on 4.6 pF, EP - EN on 8.8 pF and
+* half the plates' 1 pF; dt_200us_ps: |T1 - T2| after a 200 us hold, over the crystal's slope at
+* its crossing (1.0 Vpp, 50 MHz: 157 mV/ns)
 let vc_droop_mv_ms = ivc/10.1e-12
 let cx_droop_mv_ms = icx/4.65e-12
 let d_droop_mv_ms = id/9.3e-12

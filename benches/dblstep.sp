@@ -1,6 +1,6 @@
 dblstep: the duty-cycle loop's step response from reset against its linear model (R22)
 * ------------------------------------------------------------------------------------------
-* dblstep.sp -- DCC loop step response from reset, beside its linear model
+* dblstep.sp -- DCC loop step response beside its linear model
 * ------------------------------------------------------------------------------------------
 .include $ROOT/top/doubler.spice
 
@@ -163,8 +163,9 @@ meas tran x1 find v(xtal) at=$&tq1 > /dev/null
 meas tran x2 find v(xtal) at=$&tq2 > /dev/null
 let sr = (x2 - x1)/1n
 
-* ---- linear model (thesis, chapter 4): a crystal period moves T1 - T2 by the fraction
-* ---- g = |dT/dVC| k I/C of itself, tau = T_xtal/g; the design's values: 4/SR (0.155 V/ns), k, 20 uA / 8.8 pF
+* ---- linear model (the dual-edge doubling thesis, chapter 4): a crystal period moves T1 - T2 by
+* ---- the fraction g = |dT/dVC| k I/C of itself, tau = T_xtal/g; the design's values: 4/SR
+* ---- (0.155 V/ns), k, 20 uA / 8.8 pF
 let txp = 20n
 let tau_design_ns = txp/(4/0.155e9*kdes*20u/8.8p)*1e9
 let tau_ns = res[0]*1e9

@@ -1,28 +1,13 @@
 * fll: pfd and dzcp, the frequency-locked helper's detector and dead-zone pump
-* REF: 100 MHz, high 2.45 ns, 50 ps edges. CKDIV: 100 MHz square from an ideal source. IB: the
-* bias's IB_FLL, ideal 20 uA from VDD (not in the blocks' power). VCTRL held by a source.
-* Runs, in order:
-*  1. leakage: EN low, operating point, VCTRL at 0.9 V (and 0.4, 1.4 V).
-*  2. pump current for a wide pulse: REF rises once and CKDIV stays low (UP held), then the
-*     reverse (DN held); VCTRL steps 0.9 -> 0.4 -> 1.4 V, 40 ns each; the current is averaged over
-*     the last 10 ns of each step.
-*  3. dead-zone ramp: CKDIV's period is 10.02 ns, so the REF-to-CKDIV offset (CKDIV's rising edge
-*     minus REF's) steps by 20 ps a cycle from -1.3 ns to +1.3 ns (131 cycles). For each cycle:
-*     the charge into VCTRL (10 ns window) and INDZ at 7 ns after REF's edge (INDZ changes once a
-*     cycle, about 1 ns after the later edge). t_dz is the offset at which the charge reaches
-*     2 fC (4.5 ps of the pump's current), interpolated between cycles; indz is the middle of the
-*     20 ps step at which INDZ first reads low, going out from zero offset. The pump is silent on
-*     a cycle that moves less than 2 fC; indz_silent_low_cycles counts cycles on which the pump
-*     was silent and INDZ read low (must be 0). The power of pfd and dzcp (EN high, pump silent)
-*     is averaged over the 11 cycles at offsets -100..+100 ps. INDZ's change is timed from REF's
-*     rising edge where it falls (first wide UP pulse) and where it rises (first narrow cycle
-*     after the wide DN pulses).
-*  4. lock: EN low, offset 0, four cycles: the power of pfd and dzcp in lock.
+* ------------------------------------------------------------------------------------------
+* fll.sp -- pfd and dzcp: pump current, dead zone, INDZ, power
+* ------------------------------------------------------------------------------------------
 * Max step 50 ps: 200 steps a REF cycle. Measured from the vectors, without meas.
 
 V1 VDD 0 {vdd}
 VPF VDDP 0 {vdd}
 VDZ VDDZ 0 {vdd}
+* IB: the bias's IB_FLL, ideal, from VDD (not in the blocks' power)
 IIB VDD IB 20u
 VREF REF 0 PULSE(0 {vdd} 2n 50p 50p 2.45n 10n)
 VCK CKDIV 0 PULSE(0 {vdd} 0.7n 50p 50p 5n 10.02n)
@@ -57,7 +42,7 @@ let kzr = -1
 let tzf = 1
 let tzr = 1
 
-* ---- 1. leakage, EN low
+* ---- 1. leakage, EN low, operating point, VCTRL 0.9 V (and 0.4, 1.4 V)
 op
 let vdd0 = v(vdd)
 alter ven dc = 0
@@ -74,7 +59,8 @@ let leak14 = i(vct)
 destroy all
 alter ven dc = $&vdd0
 
-* ---- 2. pump current, UP held, then DN held; VCTRL 0.9 / 0.4 / 1.4 V
+* ---- 2. pump current, UP held, then DN held; VCTRL 0.9 / 0.4 / 1.4 V, 40 ns each, averaged over
+* ---- the last 10 ns of each step
 alter @vct[pwl] = [ 0 0.9 40e-9 0.9 41e-9 0.4 80e-9 0.4 81e-9 1.4 120e-9 1.4 ]
 alter @vref[pulse] = [ 0 $&vdd0 1e-9 50e-12 50e-12 1 2 ]
 alter @vck[pulse] = [ 0 0 1e-9 50e-12 50e-12 1e-9 2 ]
@@ -109,7 +95,9 @@ let w = (ta ge 110n)*(tb le 120n)
 let id14 = mean(w*(ia + ib)/2*(tb - ta))*length(w)/10n
 destroy all
 
-* ---- 3. dead-zone ramp, -1.3 ns .. +1.3 ns in 20 ps steps
+* ---- 3. dead-zone ramp: CKDIV's period 10.02 ns steps the offset (CKDIV's rise minus REF's) by
+* ---- 20 ps a cycle, -1.3 .. +1.3 ns (131 cycles); per cycle the charge into VCTRL (10 ns window)
+* ---- and INDZ 7 ns after REF's edge (INDZ changes ~1 ns after the later edge)
 alter @vct[pwl] = [ 0 0.9 1 0.9 ]
 alter @vref[pulse] = [ 0 $&vdd0 2e-9 50e-12 50e-12 2.45e-9 10e-9 ]
 alter @vck[pulse] = [ 0 $&vdd0 0.7e-9 50e-12 50e-12 5e-9 10.02e-9 ]
@@ -193,7 +181,9 @@ let pb = i(vpf)[1,n-1] + i(vdz)[1,n-1]
 let pwlock = -mean(w*(pa + pb)/2*(tb - ta))*length(w)/30n*vdd0*1000
 destroy all
 
-* ---- thresholds from the ramp (cycle k: offset -1.3 ns + k*20 ps; cycle 65 is zero offset)
+* ---- thresholds from the ramp (cycle k: offset -1.3 ns + k*20 ps; cycle 65 is zero offset).
+* t_dz: the offset where the charge reaches qth = 2 fC (4.5 ps of the pump's current),
+* interpolated; indz: the middle of the 20 ps step where INDZ first reads low, out from zero
 let ok = 1
 if zk[65] < vdd0/2
   echo "ERROR: INDZ low at zero offset"
@@ -237,7 +227,7 @@ while k > -1
   end
   let k = k - 1
 end
-* cycles on which the pump was silent and INDZ read low (cycles 0 and 1 start from the op point)
+* silent pump (< 2 fC) with INDZ low: must be 0 (cycles 0 and 1 start from the op point)
 let nviol = 0
 let k = 2
 while k < 131

@@ -1,24 +1,17 @@
 * fll_div32: div32's toggle range and power
-* Drive: an ideal differential sine of the tank's swing (each side vdd/2 +- 0.5 V) through the
-* tank's ~100 ohm source resistance a side; CKDIV loaded with 50 fF (pfd clock pin, logic, route).
-* The input steps up from 3.0 GHz in 0.2 GHz steps to 4.0 GHz, then in 0.25 GHz steps to 6.0 GHz
-* (at most 14 runs); at each, after the first CKDIV edge (the TSPC stages start from whatever
-* power-up state), the next two whole CKDIV periods must
-* each be 32 input periods within 0.5 % (31 or 33 would be 3 % off) and CKDIV must swing rail to
-* rail. The first frequency that fails ends the sweep; the one before it is div32_fmax_ghz.
-* Prints: div32_fmax_ghz; div32_power_mw (div32's own supply at 3.2 GHz, over two CKDIV periods);
-* div32_min_swing_mv (at 3.6 GHz the swing a side steps down from 0.4 V in 50 mV steps, at most
-* 6 runs; the smallest that still divides by 32; the tank gives 0.5 V a side);
-* div32_ckdiv_mhz (CKDIV's frequency at 3.2 GHz); div32_cin_ff (div32's load on each tank side at
-* 3.2 GHz: the quadrature part of VCOP's current). Measured from the vectors, without meas.
+* ------------------------------------------------------------------------------------------
+* fll_div32.sp -- div32's toggle range, input swing, load and power
+* ------------------------------------------------------------------------------------------
 
 V1 VDD 0 {vdd}
 Vdiv VDDD 0 {vdd}
+* the tank: an ideal sine, vdd/2 +- 0.5 V a side, through its ~100 ohm
 VP sp 0 SIN({vdd/2} 0.5 3.2G)
 VN sn 0 SIN({vdd/2} -0.5 3.2G)
 RP sp VCOP 100
 RN sn VCON 100
 Xdut VCOP VCON CKDIV VDDD 0 div32
+* CKDIV's load: pfd clock pin, logic, route
 CL CKDIV 0 50f
 
 .option method=trap
@@ -41,6 +34,10 @@ let vdd0 = v(vdd)
 let vcm = vdd0/2
 let vh = vdd0/2
 destroy all
+* ---- sweep: 3.0 -> 4.0 GHz in 0.2 GHz, then 0.25 GHz steps to 6.0 GHz (k < 14), until one fails;
+* ---- then at 3.6 GHz the swing a side from 0.4 V down in 50 mV steps (at most 6 runs). A pass:
+* ---- two whole CKDIV periods after the first edge each 32 input periods within 0.5 % (31 or 33
+* ---- is 3 % off), and CKDIV rail to rail
 while k < 20
   let run = 0
   let amp = 0.5

@@ -1,18 +1,10 @@
 # ------------------------------------------------------------------------------------------
-# kd.py -- detector and pump gain K_d of the drawn cell, as the loop sees it
+# kd.py -- the drawn cell's K_d, as the loop sees it
 # ------------------------------------------------------------------------------------------
-"""Bench kd of signoff/sspd_cp.toml (cell sspd_cp, extracted): kd_ua_rad, K_d at G1G0 = 01.
+"""Bench kd of signoff/sspd_cp.toml: K_d of the extracted cell, as the loop sees it.
 
-The measurement is the model's own, model/fit.py kd() (finding R21): the cell samples a tank
-driven at the oscillator's swing through the tank's impedance, with the dummy sampler, the
-routes and the loop filter as loads; the charge a REF cycle against the oscillator's phase
-gives K_d at the lock point. The swing and the tank's common mode are those of the band nearest
-3.2 GHz at VHALF (fit.oscillator(), the vco bench's measure()); IB_CP is the bias block's at
-the corner (fit.bias_currents()). The model bench runs the same calls at the same corner, so its
-kd_g1_ua_per_rad is this figure on the cells that its configuration lists.
-
-Figures: kd_ua_rad (G1G0 = 01), kd_g0..kd_g3_ua_rad, kpd_v_per_rad (held SP - SN per radian at
-the lock point), balance_v, swing_v, ib_cp_ua, cpu_s_*.
+The measurement is the model's own, fit.kd() (R21); the model bench makes the same calls at the
+same corner, so its kd_g1_ua_per_rad is this figure on its configuration's cells.
 """
 import os
 import sys
@@ -49,6 +41,8 @@ def main():
     log = lambda s: print("# " + s, flush=True)
     c = spicerun.corner()
     os.environ["SIGNOFF_NETLIST"] = cells_file(c["netlist"], c["dir"])
+    # the tank's swing and common mode: the band nearest 3.2 GHz at VHALF; IB_CP: the bias
+    # block's at the corner; the charge a REF cycle against the oscillator's phase gives K_d
     osc = fit.oscillator(log)
     bias = fit.bias_currents(log, fll=False)
     k = fit.kd(log, osc, bias=bias)

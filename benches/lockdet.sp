@@ -2,40 +2,8 @@ lockdet bench: the window's thresholds about the pump's balance point, PHOK's ti
 * ------------------------------------------------------------------------------------------
 * lockdet.sp -- phase-lock flag bench: window, balance point, timing, power
 * ------------------------------------------------------------------------------------------
-* Run by `signoff sim signoff/pll.toml lockdet --corner CORNER`; signoff supplies the models,
-* the corner's vdd and temperature, and the cells (lockdet, sspd_cp).
-*
-* SP/SN as the cell's own sampler holds them: its tank inputs are levels, VCOP, VCON =
-* 0.9 V +- d/2, each through 100 ohm (half the tank's R_p), stepped over 100 ps to the next
-* cycle's d 7 ns after each REF rise (in the track, after the longest hold). The sampler
-* tracks them while REF is low and holds from REF's rise, so SP/SN float in the hold and take
-* the kicks of the switches and of their loads: the lockdet and the cell's pump (G1G0 = 01,
-* IB an ideal 20 uA, VCTRL held at 0.9 V, the middle of the lock range, through Vm). REF: an
-* ideal 100 MHz pulse through two inverters sized like the doubler's output stage, into 60 fF;
-* high 2.4 ns (the doubler's shortest) unless stated. The held d of each cycle is read 2.2 ns
-* after REF's rise (at the lockdet's pins), PHOK 9 ns after it; every figure is in the held d,
-* not in the levels'. Levels, not the tank's sine, so that the held d follows the level alone,
-* not the sampling instant: with the sine (an exploratory run at tt) the pump's balance point
-* read within 4 mV of this bench's.
-*
-* 1. Coarse: one cycle at the window's centre (-13 mV), then d steps 35 mV a cycle over
-*    -250..-5 mV (8 cycles) and +30..+275 mV (8 cycles). PHOK must rise once over the first
-*    ramp and fall once over the second. balance_mv: the held d at which the pump's charge a
-*    cycle (from 1 ns before each REF rise) is zero, from a straight line through the 16 ramp
-*    cycles (the pump is linear to +-0.5 V): the pump's own balance point, at VCTRL 0.9 V.
-* 2. Fine: one centre cycle, five 7 mV steps inside each coarse bracket, then four cycles
-*    centre, -0.55 V, centre, +0.45 V (the last two with REF high 4.1 ns, the doubler's
-*    longest), which must read high, low, high, low. thr_lo_mv, thr_hi_mv: the midpoints of
-*    the held d of the cycles between which PHOK switches; thr_lo_rad, thr_hi_rad: the same
-*    from the balance point at the in-loop 0.9 V/rad (finding R21); win_inner_rad,
-*    win_outer_rad: the nearer and the farther of the two (their magnitudes).
-*    phok_delay_min_ns, _max_ns: the earliest and latest PHOK change after the preceding REF
-*    rise (both at VDD/2, at the lockdet's pins) over the fine run; power_mw: the lockdet's own
-*    supply over the fine run's first eleven cycles.
-* 3. AC at 3.2 GHz, REF low (the sampler tracks), SP = SN = 0.9 V: the lockdet's load on SP
-*    and on SN, its input current over the pin's voltage (cin_sp_ff, cin_sn_ff).
-* Figures: balance_mv thr_lo_mv thr_hi_mv thr_lo_rad thr_hi_rad win_inner_rad win_outer_rad
-* phok_delay_min_ns phok_delay_max_ns power_mw cin_sp_ff cin_sn_ff.
+* The held d of each cycle is read 2.2 ns after REF's rise (at the lockdet's pins), PHOK 9 ns
+* after it; every figure is in the held d, not in the levels'.
 .options method=trap
 .param fref=100e6 tdr=2n thl=2.4n thh=4.1n run=1
 .param dcen=-0.013 dl0c=-0.250 du0c=0.030 dstc=0.035 vct=0.9
@@ -59,7 +27,8 @@ V1 VDD 0 {vdd}
 V3 VDDI 0 {vdd}
 V4 VDDL 0 {vdd}
 
-* ---- REF: cycle index k from the first ideal rise, time within the cycle, high time
+* ---- REF: cycle index k from the first ideal rise, time within the cycle, high time (2.4 ns, the
+* ---- doubler's shortest, unless stated); through the doubler's output stage into 60 fF
 Bk kk 0 V = floor((time - ({tdr}))*({fref}))
 Btc tcy 0 V = (time - ({tdr})) - v(kk)/({fref})
 Bth thv 0 V = (v(kk) > ({nl+nu+2.5})) ? ({thh}) : ({thl})
@@ -68,7 +37,11 @@ XR ri REF VDDI 0 refdrv
 Cr REF 0 60f
 
 * ---- the tank's levels: d of the cycle kn to be held (dn) from 7 ns after the rise before
-* ---- it, ramped over 100 ps (fr) from the last cycle's (dp)
+* ---- it (in the track, after the longest hold), ramped over 100 ps (fr) from the last
+* ---- cycle's (dp); 0.9 V +- d/2 through 100 ohm (half the tank's R_p). Levels, not the tank's
+* ---- sine, so the held d follows the level alone, not the sampling instant (with the sine, an
+* ---- exploratory run at tt, the pump's balance point read within 4 mV of this bench's); SP/SN
+* ---- float in the hold and take the kicks of the switches and their loads
 Bkn kn 0 V = floor((time - ({tdr}) - 7n)*({fref})) + 1
 Bkp kp 0 V = v(kn) - 1
 Bfr fr 0 V = min(1, ((time - ({tdr}) - 7n)*({fref}) - v(kn) + 1)/(100p*({fref})))
@@ -87,7 +60,7 @@ Vsn snx sna DC 0 AC 0
 Rsp spa VCOP 100
 Rsn sna VCON 100
 
-* ---- the detector and pump, its VCTRL through Vm; the lockdet
+* ---- the detector and pump, VCTRL through Vm (0.9 V, the middle of the lock range); the lockdet
 Ven EN 0 {vdd*run}
 Vg1 G1 0 0
 Vg0 G0 0 {vdd}
@@ -115,7 +88,8 @@ set s_du0c = "$&du0c_c"
 set s_dstc = "$&dstc_c"
 save v(ref) v(phok) i(vm) i(v4) v(sp) v(sn)
 
-* ==== 1. coarse: 35 mV steps
+* ==== 1. coarse: a centre cycle (-13 mV), then 35 mV steps over -250..-5 mV and +30..+275 mV
+* ==== (8 cycles each); PHOK rises once over the first ramp and falls once over the second
 let ncyc = 17
 let tstop = $s_t0 + ncyc*$s_T
 tran 2p $&tstop 0 20p
@@ -142,7 +116,8 @@ while k < ncyc
   let hd[k] = hh
   let k = k + 1
 end
-* the pump's zero: least squares over the 16 ramp cycles
+* balance_mv: the held d where the pump's charge a cycle (from 1 ns before REF's rise) is zero;
+* least squares over the 16 ramp cycles (the pump is linear to +-0.5 V), at VCTRL 0.9 V
 let sx = 0
 let sy = 0
 let sxx = 0
@@ -208,7 +183,10 @@ set s_bhi = "$&bhi"
 set s_b2lo = "$&b2lo"
 set s_b2hi = "$&b2hi"
 
-* ==== 2. fine: 7 mV steps inside the brackets, then the alternating cycles
+* ==== 2. fine: a centre cycle, five 7 mV steps inside each bracket, then centre, -0.55 V, centre,
+* ==== +0.45 V (the last two with REF high 4.1 ns, the doubler's longest): high, low, high, low.
+* ==== Thresholds: midpoints of the held d between which PHOK switches; in rad from the balance
+* ==== point at the in-loop 0.9 V/rad (R21); power_mw over the first eleven cycles
 alterparam dl0=$s_b2lo
 alterparam du0=$s_b2hi
 alterparam dst=0.007
@@ -321,7 +299,7 @@ set s_thhi = "$&thr_hi"
 set s_dmin = "$&dmin"
 set s_dmax = "$&dmax"
 
-* ==== 3. the lockdet's load on SP/SN at 3.2 GHz
+* ==== 3. the lockdet's load on SP/SN at 3.2 GHz, REF low (track), SP = SN = 0.9 V
 alterparam run=0
 reset
 ac lin 1 3.2e9 3.2e9

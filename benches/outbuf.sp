@@ -1,26 +1,21 @@
 outbuf bench: ideal tank drive, duty, power, and the gate opened and closed at 32 phases
-* Tank drive: 3.2 GHz sine, 1.0 V differential peak (0.5 V a side), CM 0.9 V, 100 Ohm a side.
-* Load: 200 fF on each of CLKOUTP and CLKOUTN (the specification's output load).
-* GATE = VGA + VGB (two sources in series, never high together):
-*   VGA: high from 2 ns (the converter's self-bias settled) to 8 ns: steady running, power from
-*        3.75 to 7.5 ns (12 cycles);
-*   VGB: from 10 ns, high for 5 cycles every 10 + 1/32 cycles, 32 times: its rising and its
-*        falling edges each step by T/32 against the clock, so the gate opens at 32 phases and
-*        closes at 32 phases spread over one period (64 events in one transient).
-* Figures: duty_err_ps (mean CLKOUTP high time minus T/2, every pulse after 1.5 ns),
-* min_pulse_pct (narrowest high or low pulse of either output at VDD/2, in % of T; 0 if any
-* partial pulse crosses 10 % or 90 % of VDD without crossing VDD/2), power_mw (VDD supply while
-* running), n_pulses (CLKOUTP pulses counted; ~19 + 32 x 4..5 expected), pn_pulse_diff (CLKOUTP
-* pulses minus CLKOUTN pulses: 0 when the two outputs open and close on the same cycle).
+* ------------------------------------------------------------------------------------------
+* outbuf.sp -- outbuf: duty, narrowest pulse, power, gate at 32 phases
+* ------------------------------------------------------------------------------------------
 .param tper = 312.5p
 V1 VDD 0 {vdd}
+* ---- tank: 0.5 V a side, CM 0.9 V, 100 Ohm a side
 VP vp 0 sin(0.9 0.5 3.2g 0 0 0)
 VN vn 0 sin(0.9 0.5 3.2g 0 0 180)
 RP vp VCOP 100
 RN vn VCON 100
+* ---- GATE = VGA + VGB, never high together. VGA: 2 ns (self-bias settled) to 8 ns, steady running.
+* ---- VGB: from 10 ns, 5 cycles high every 10 + 1/32 cycles, 32 times: the gate opens and closes
+* ---- at 32 phases over one period (64 events in one transient)
 VGA ga 0 pwl(0 0 2n 0 2.02n {vdd} 8n {vdd} 8.02n 0)
 VGB GATE ga pulse(0 {vdd} 10n 20p 20p {5*tper-20p} {10*tper+tper/32})
 XB VCOP VCON GATE CLKOUTP CLKOUTN VDD 0 outbuf
+* ---- the specification's output load
 CLP CLKOUTP 0 200f
 CLN CLKOUTN 0 200f
 .option method=trap
@@ -111,7 +106,7 @@ let duty_ps = (hsum/nrp - tp/2)*1e12
 * CLKOUTP and CLKOUTN complementary: as many pulses on each (a gate event that opens or closes
 * one output a cycle before the other shows as pn_pulse_diff, printed here; no row reads it yet)
 let pn_diff = nrp - nrn
-* figures only from a run that counted the expected pulses
+* figures only from a run that counted the expected pulses (~19 + 32 x 4..5 on CLKOUTP)
 if nrp ge 140
   if nrp eq nfp
     if nrn eq nfn

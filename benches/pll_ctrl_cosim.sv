@@ -1,18 +1,7 @@
 // ------------------------------------------------------------------------------------------
 // pll_ctrl_cosim.sv -- pll_ctrl as one d_cosim input and output vector
 // ------------------------------------------------------------------------------------------
-// Bench code for ngspice's d_cosim (Icarus, simulation="ivlng"), compiled with
-//   iverilog -g2012 -o X.vvp [-P pll_ctrl_cosim.NAME=V ...] benches/pll_ctrl_cosim.sv rtl/*.sv
-// ivlng maps a d_cosim port list onto a vector from its top bit down, so a deck lists both
-// vectors that way (docs/failures/logic-cosim-bit-order.md):
-//   Actl [d5 d4 d3 d2 d1 d0] [o20 o19 o18 ... o1 o0] ctrl     (d0 CLK_XTAL, o0 BIAS_EN)
-//   .model ctrl d_cosim simulation="ivlng" sim_args=["X.vvp"]
-// The register bus is idle (WE low); the WINDOWS lengths are loaded into the registers after
-// every reset, as a write would. A power-on reset pulse at 1 ps makes every output known
-// whatever RSTN does at time zero. With START=1 the sequencer's registers are then preloaded
-// (2 ps) to step 4 after the INDZ hold: BIAS_EN, DCC_RUN, B = BAND, G = TRIM, PRESET off,
-// DCC_HOLD low (MISS aside), FLL_EN and SS_EN on, lock windows running. Keep RSTN high
-// there: a low RSTN restarts the whole sequence.
+// Build: iverilog -g2012 -o X.vvp [-P pll_ctrl_cosim.NAME=V ...] benches/pll_ctrl_cosim.sv rtl/*.sv
 `timescale 1ns/1ps
 module pll_ctrl_cosim #(
   parameter int START = 0,       // 0: from reset, the whole sequence; 1: at the handover
@@ -22,6 +11,10 @@ module pll_ctrl_cosim #(
   parameter int WIN_BAND = 20,   // band window, units of 16 crystal cycles (320 cycles)
   parameter int WIN_LOCK = 40    // lock window, crystal cycles
 ) (
+  // ivlng maps a d_cosim port list onto a vector from its top bit down, so a deck lists both
+  // that way (docs/failures/logic-cosim-bit-order.md):
+  //   Actl [d5 d4 d3 d2 d1 d0] [o20 o19 o18 ... o1 o0] ctrl     (d0 CLK_XTAL, o0 BIAS_EN)
+  //   .model ctrl d_cosim simulation="ivlng" sim_args=["X.vvp"]
   // [0] CLK_XTAL [1] CKDIV [2] RSTN [3] INDZ [4] PHOK [5] MISS
   input  wire [5:0]  din,
   // [0] BIAS_EN [1] DCC_RUN [2] DCC_HOLD [3] INT_RST [4] DCC_REBASE [5] B0 [6] B1 [7] B2 [8] B3
@@ -37,6 +30,7 @@ module pll_ctrl_cosim #(
   wire loss, cal_fail;
 
   pll_ctrl dut (
+    // register bus idle (WE low)
     .CLK_XTAL(din[0]), .CKDIV(din[1]), .RSTN(din[2] & por_n), .INDZ(din[3]), .PHOK(din[4]),
     .MISS(din[5]), .ADDR(3'd0), .WDATA(8'd0), .WE(1'b0),
     .BIAS_EN(bias_en), .DCC_RUN(dcc_run), .DCC_HOLD(dcc_hold), .INT_RST(int_rst),
@@ -48,7 +42,7 @@ module pll_ctrl_cosim #(
                  g[1], g[0], b[3], b[2], b[1], b[0], dcc_rebase, int_rst, dcc_hold, dcc_run,
                  bias_en};
 
-  // the WINDOWS lengths, after every release of the crystal domain's reset
+  // the WINDOWS lengths, after every release of the crystal domain's reset, as a write would
   always @(posedge dut.rstn) begin
     #0.001;
     dut.win_dcc = WIN_DCC;
@@ -56,6 +50,10 @@ module pll_ctrl_cosim #(
     dut.win_lock = WIN_LOCK;
   end
 
+  // power-on reset at 1 ps: every output known whatever RSTN does at time zero. START=1 then
+  // preloads (2 ps) step 4 after the INDZ hold: BIAS_EN, DCC_RUN, B = BAND, G = TRIM, PRESET
+  // off, DCC_HOLD low (MISS aside), FLL_EN and SS_EN on, lock windows running. Keep RSTN high
+  // there: a low RSTN restarts the whole sequence
   initial begin
     #0.001 por_n = 1'b0;
     #0.001 por_n = 1'b1;

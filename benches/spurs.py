@@ -1,36 +1,14 @@
 # ------------------------------------------------------------------------------------------
-# spurs.py -- the 50 and 100 MHz reference spurs at the corner
+# spurs.py -- the 50 and 100 MHz reference spurs
 # ------------------------------------------------------------------------------------------
 """Reference spurs of the locked output, in dBc of the carrier (narrowband phase modulation:
 a tone of peak phase beta puts beta / 2 into each sideband).
 
-50 MHz (spur50_dbc): the doubler's adjacent-period error after correction, T1 - T2 as the
-doubler bench measures it (benches/doubler.sp, its periodic steady state) at crystal duty 0.45
-and 0.55, the worst of the two, is REF edge timing that alternates from one REF cycle to the
-next. It reaches the output through the sampled loop: K_d of the detector and pump in the loop
-(model/fit.py kd(), the kd bench's measurement) at the trim's G, the filter's R, C1 and C2
-(fit.filt()) and the oscillator's K_vco at the lock voltage (fit.oscillator()).
-
-100 MHz (spur100_dbc): a transistor run of sspd_cp on the oscillator's tank at lock: the vco
-and coil cells on the band the search keeps, the tank's other loads as capacitors, REF an
-ideal 100 MHz pulse with the doubler's high time through the doubler's output stage, SS_EN
-high, G1G0 = 01, VCTRL through the lpf cell from the lock voltage, the oscillator on that
-VCTRL (the loop closed). From whole REF cycles after the start: the 100 MHz component of
-VCTRL's ripple, which modulates the frequency (beta_fm = K_vco V_100 / f_ref), and of the
-tank's phase deviation; less the part that VCTRL's ripple explains, the rest is the
-detector's kick on the tank. The two add in magnitude (the worst case).
-
-The tank runs' step is 5 ps, the oscillator bench's (4 ps for all of them where one stops with
-its step too small, a count of two tries). With sspd_cp's schematic at tt, 2.5 ps read the
-100 MHz figure 0.8 dB lower (-70.0 against -69.2 dBc; kick 0.57 against 0.63 mrad, V_100
-0.077 against 0.085 mV), and the tank's tone has a floor of about 0.12 mrad (-84 dBc): the
-lock run with sspd_cp replaced by 40 fF a side and no pump read 0.12 mrad with REF switching
-(the simulator's finer steps at REF's edges), 0.05 mrad with REF held (the start's settling).
-
-Figures (name = number): spur50_dbc and its parts (dt45_ps, dt55_ps, dt_ps, kvco_mhz_v,
-trim_g, kd_ua_rad, r_kohm, c1_pf, c2_pf, h50_db, phase50_mrad); spur100_dbc and its parts
-(v100_mv, fm100_mrad, kick100_mrad, spur100_coherent_dbc as the two tones combine in the run,
-lock_error_ps, vctrl_v, kvco_tank_mhz_v between the calibration runs); cpu_s_<run>.
+50 MHz: the doubler's T1 - T2 after correction (benches/doubler.sp) at crystal duty 0.45 and
+0.55, the worse, through the sampled loop (fit.kd at the trim's G, fit.filt, fit.oscillator).
+100 MHz: a transistor run of sspd_cp on the oscillator's tank at lock, the loop closed through
+the lpf cell: VCTRL's 100 MHz ripple as FM (beta_fm = K_vco V_100 / f_ref) plus the rest of the
+tank's phase tone, the detector's kick, added in magnitude (the worst case).
 """
 import math
 import os
@@ -59,6 +37,11 @@ PHASE_CYCLES = 2               # a calibration run: REF edges 1 and 2 give the f
 PHASE_RUNS = 2                 # calibration runs: the fit's K_vco, then the secant (8 % off it at tt)
 SETTLE_CYCLES = 3              # lock run: REF cycles before the measured ones
 MEAS_CYCLES = 5                # lock run: whole REF cycles measured
+# STEPS: with sspd_cp's schematic at tt, 2.5 ps read the 100 MHz figure 0.8 dB lower (-70.0
+# against -69.2 dBc; kick 0.57 against 0.63 mrad, V_100 0.077 against 0.085 mV); the tank's tone
+# has a floor of about 0.12 mrad (-84 dBc): sspd_cp replaced by 40 fF a side and no pump read
+# 0.12 mrad with REF switching (the simulator's finer steps at REF's edges), 0.05 mrad with REF
+# held (the start's settling)
 STEPS = (5e-12, 4e-12)         # the tank runs' step: the oscillator bench's, then all again at
                                # the next when a run stops with its step too small (fs_cold: the
                                # first calibration run at 5 ps, at REF's third edge)
@@ -469,8 +452,9 @@ def main():
         "|H(50 MHz)| %.2f dB, output phase %.3g rad peak"
         % (dt_w * 1e12, duty_w, kd["kd"][g] * 1e6, g, kvco / 1e6, 20 * math.log10(h50), phi50))
 
-    # ---- 100 MHz: sspd_cp on the oscillator's tank at lock (tank_tones), REF's high time the
-    # doubler's (the mean of the two duties)
+    # ---- 100 MHz: sspd_cp on the oscillator's tank at lock (tank_tones): vco and coil on the
+    # band the search keeps, G1G0 = 01, REF through the doubler's output stage with the
+    # doubler's high time (the mean of the two duties)
     tt = tank_tones(log, blk, float(np.mean(list(highs.values()))))
     s100, fm, kick, s100c = spur100(tt["phi100"], tt["v100"], kvco)
     log("100 MHz: VCTRL %.4f mV peak, FM %.3g rad, kick %.3g rad, tank %.3g rad (%.2f dBc as "

@@ -1,37 +1,9 @@
 sscp bench: pump gain K_d for each G code, ripple on the real filter, leakage, power; lpf preset
-* Run by `signoff sim signoff/pll.toml sscp --corner CORNER`; signoff supplies the models,
-* the corner's vdd and temperature, and the cells (sspd_cp, lpf).
-*
-* The detector and pump (sspd_cp) driven as in lock: the tank is two ideal sines, 0.9 V +- 0.5 V
-* in antiphase, each through 100 ohm; REF 100 MHz, high 2.5 ns, 60 ps edges; IB an ideal 20 uA
-* (from its own supply, V3: the bias block's power). The pump's output reaches VCTRL through Vm
-* (its current); VCTRL is held by an ideal source through Rsrc = 1 mohm (rsrc), or left on the
-* real lpf (rsrc = 1 Tohm, lpf state set by .ic).
-*
-* 1. Coarse: G1G0 = 01, VCTRL 0.9 V, the oscillator fref/8 above 32*fref, so its phase at REF's
-*    edges steps 45 degrees a cycle; the pump's charge per cycle falls through zero near the
-*    lock point, found by interpolation.
-* 2. Fine, for G1G0 = 00, 01, 10, 11 at VCTRL 0.9 V and for 01 at 0.4 V and 1.4 V: the
-*    oscillator fref/64 above 32*fref, phased so that three cycles sample the lock point and
-*    +- 5.6 degrees about it (after one warm-up cycle); K_d is the average pump current's slope,
-*    per radian that the oscillator lags (positive: a late oscillator raises VCTRL).
-* 3. Ripple: G1G0 = 01, the oscillator at exactly 32*fref, at the phase of zero pump charge
-*    (from step 2), VCTRL on the real lpf (from 0.9, 0.4 and 1.4 V): VCTRL over the fifth
-*    cycle less its linear drift; pump_ripple_mv is the largest amplitude of its 100 MHz
-*    component (the spur budget's 3 mV), pump_ripple_pp_mv its largest peak-to-peak,
-*    pump_drift_mv the largest drift over that cycle (a residual of the phase estimate).
-* 4. Leakage, DC with EN low and REF and the tank still, VCTRL at 0.4, 0.9 and 1.4 V: the
-*    largest pump current into VCTRL (leak_na) and the largest lpf current out of VCTRL with
-*    PRESET low and VPRE at 0.9 V (lpf_leak_na).
-* 5. Preset: lpf with PRESET rising at 10 ns, from VCTRL = C1 = 0.4 V to VPRE = 1.05 V and from
-*    1.4 V to 0.75 V (VPRE ideal): the time until both VCTRL and C1's top stay within 5 mV of
-*    VPRE (preset_us, the slower of the two).
-* Time steps: 5 ps (62 a 3.2 GHz period). The pump's charge a cycle agreed within 0.03 %
-* between 1.5, 3 and 5 ps steps (exploratory runs at tt); the sampling instant itself is the
-* sspd bench's, at 1.5 ps.
-* Figures: kd_ua_per_rad_g0 .. _g3, kd_ua_per_rad_g1_0v4, kd_ua_per_rad_g1_1v4, pump_ripple_mv,
-* pump_ripple_pp_mv, pump_drift_mv,
-* leak_na, lpf_leak_na, preset_us, power_mw (the cell's one supply, detector and pump, in lock).
+* ------------------------------------------------------------------------------------------
+* sscp.sp -- detector and pump: K_d, ripple, leakage; lpf preset
+* ------------------------------------------------------------------------------------------
+* Time steps: 5 ps (62 a 3.2 GHz period): the pump's charge a cycle agreed within 0.03 % between
+* 1.5, 3 and 5 ps steps (exploratory runs at tt); the sampling instant is the sspd bench's.
 .options method=trap
 .param fref=100e6 fofs={fref/8} fosc={32*fref + fofs} phd=0 tdr=2n thi=2.5n
 .param g1=0 g0=1 vct=0.9 rsrc=1m en=1 amp=0.5 refon=1 pron=0 vpre=0.9
@@ -40,6 +12,7 @@ sscp bench: pump gain K_d for each G code, ripple on the real filter, leakage, p
 .csparam tdr_c={tdr}
 
 V1 VDD 0 {vdd}
+* IB's own supply: the bias block's power, not the cell's
 V3 VDDI 0 {vdd}
 Vop tp 0 DC 0.9 sin(0.9 {amp} {fosc} 0 0 {phd})
 Von tn 0 DC 0.9 sin(0.9 {-amp} {fosc} 0 0 {phd})
@@ -51,6 +24,7 @@ Vg1 G1 0 {vdd*g1}
 Vg0 G0 0 {vdd*g0}
 Iib VDDI IB 20u
 XD VCOP VCON REF EN G1 G0 IB VCP SP SN PULSE VDD 0 sspd_cp
+* the pump's current through Vm; VCTRL held through rsrc = 1 mohm, or on the real lpf (1 Tohm, .ic)
 Vm VCP VCTRL 0
 Rsrc VCTRL vsrc {rsrc}
 Vc vsrc 0 {vct}
@@ -72,7 +46,8 @@ set s_T = "$&T"
 let half = vddc/2
 set s_half = "$&half"
 
-* ==== 1. coarse turn, G = 01, VCTRL 0.9 V
+* ==== 1. coarse turn, G = 01, VCTRL 0.9 V: the oscillator fref/8 above 32*fref, 45 degrees a cycle;
+* ==== the lock point where the charge a cycle falls through zero, interpolated
 let tstop = t0 + 10*T
 tran 1p $&tstop 0 5p
 let q = vector(10)
@@ -109,7 +84,9 @@ let ulock = fc*$s_t0 + js/8
 let ulock = ulock - floor(ulock)
 set s_ulock = "$&ulock"
 
-* ==== 2. fine sweeps: cycles 1, 2, 3 at ulock - 1/64, ulock, ulock + 1/64 turn
+* ==== 2. fine sweeps: cycles 1, 2, 3 at ulock - 1/64, ulock, ulock + 1/64 turn (fref/64 offset),
+* ==== G = 00..11 at 0.9 V, 01 at 0.4 and 1.4 V; K_d the mean current's slope per radian of
+* ==== oscillator lag (positive: a late oscillator raises VCTRL)
 setplot const
 compose cg1 values 0 0 1 1 0 0
 compose cg0 values 0 1 0 1 1 1
@@ -175,7 +152,9 @@ let kd_ua_per_rad_g1_0v4 = kdv[4]*1e6
 let kd_ua_per_rad_g1_1v4 = kdv[5]*1e6
 let power_mw = -$s_ipw*$s_vdd*1e3
 
-* ==== 3. ripple on the real lpf, in lock, at VCTRL 0.9, 0.4 and 1.4 V (G = 01)
+* ==== 3. ripple on the real lpf, in lock, at VCTRL 0.9, 0.4 and 1.4 V (G = 01): the fifth cycle
+* ==== less its linear drift; pump_ripple_mv its largest 100 MHz amplitude (the spur budget's 3 mV),
+* ==== pump_drift_mv the largest drift (a residual of the phase estimate)
 alterparam g1=0
 alterparam g0=1
 alterparam fofs=0
@@ -230,7 +209,7 @@ set s_rip = "$&rip"
 set s_ripp = "$&ripp"
 set s_drift = "$&drift"
 
-* ==== 4. leakage, DC, EN low, REF and the tank still
+* ==== 4. leakage, DC, EN low, REF and the tank still; the lpf with PRESET low, VPRE 0.9 V
 alterparam en=0
 alterparam amp=0
 alterparam refon=0
@@ -255,7 +234,8 @@ end
 set s_lk = "$&lk"
 set s_lkl = "$&lkl"
 
-* ==== 5. preset of the lpf (tank, REF and pump still; EN low)
+* ==== 5. preset of the lpf (tank, REF and pump still; EN low): 0.4 -> 1.05 V and 1.4 -> 0.75 V,
+* ==== until VCTRL and C1's top stay within 5 mV of VPRE (the slower of the two)
 alterparam rsrc=1e12
 alterparam pron=1
 alterparam vct=0.4

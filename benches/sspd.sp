@@ -1,34 +1,7 @@
 sspd bench: sampling instant, detector gain, tank load change, pump pulse and power
-* Run by `signoff sim signoff/pll.toml sspd --corner CORNER`; signoff supplies the models,
-* the corner's vdd and temperature, and the cell (sspd_cp, the detector and pump).
-*
-* Tank: two ideal sines, 0.9 V +- 0.5 V in antiphase (1.0 V differential peak), each through
-* 100 ohm (half the tank's 200 ohm R_p). REF: 100 MHz, high 2.5 ns, 60 ps edges.
-* The cell's pump (ideal 20 uA into IB from its own supply V3, G1G0 = 01, VCTRL held at
-* 0.9 V) is SP/SN's real load; the cell has one supply, so power_mw is the detector's and
-* the pump's together.
-*
-* 1. Coarse turn: the oscillator fref/8 above 32*fref, so its phase at REF's rising edges
-*    steps 45 degrees a cycle (one warm-up cycle, then nine, 3 ps steps). The held SP - SN,
-*    read at the middle of each PULSE, falls through zero once a turn: that is the lock point
-*    (positive SP - SN raises VCTRL and the frequency), found by interpolation.
-* 2. Fine: the oscillator fref/64 above 32*fref (5.6 degrees a cycle), phased so that seven
-*    cycles after a warm-up span the coarse lock point +- 17 degrees, 1.5 ps steps (200 a
-*    period). sample_delay_ps is the time from REF's rising edge (at VDD/2) to the instant at
-*    which VCOP - VCON (at the cell's pins) falls through zero at the interpolated lock point,
-*    and kpd_v_per_rad the held SP - SN's slope there, per radian that the oscillator lags
-*    (finding R8). PULSE's width and place in REF's high time, and the cell's power (over the
-*    seven cycles), come from the same run.
-* 3. AC at 3.2 GHz with REF held low (track) and high (hold), with the tank at three points
-*    of its swing (VCOP, VCON = 0.9 V +- 0, 0.25, 0.5 V, so each side sees 0.4 to 1.4 V): the
-*    load capacitance a side, Im(Y)/w; tank_dc_ff is the largest change between track and
-*    hold over both sides and the three points (the 100 MHz spur budget wants < 1 fF);
-*    tank_load_ff is the load a side at the crossing (0.9 V), in track, and tank_rp_kohm the
-*    parallel resistance it adds to that side there (the sampler's loss, Re(Y)).
-* The zero crossings repeat every oscillator period; the instant reported is the one within
-* half a period of clock_delay_ps, the fall of the main NMOS switches' gate (v(xd.ckn)).
-* Figures: sample_delay_ps clock_delay_ps kpd_v_per_rad tank_dc_ff tank_load_ff tank_rp_kohm
-* pulse_ns pulse_start_ns pulse_end_ns pulse_margin_ns (REF's fall minus PULSE's) power_mw.
+* ------------------------------------------------------------------------------------------
+* sspd.sp -- detector: sampling instant, gain, tank load, PULSE, power
+* ------------------------------------------------------------------------------------------
 .options method=trap
 .param fref=100e6 fofs={fref/8} fosc={32*fref + fofs} phd=0 tdr=2n thi=2.5n
 .param lev=0 refdc=0
@@ -37,7 +10,9 @@ sspd bench: sampling instant, detector gain, tank load change, pump pulse and po
 .csparam tdr_c={tdr}
 
 V1 VDD 0 {vdd}
+* IB's own supply, apart from the cell's one (V1): power_mw is the detector's and the pump's
 V3 VDDI 0 {vdd}
+* ---- tank: 0.9 V +- 0.5 V in antiphase, each side through 100 ohm (half the tank's R_p)
 Vop tp 0 DC {0.9+lev} AC 1 sin(0.9 0.5 {fosc} 0 0 {phd})
 Von tn 0 DC {0.9-lev} AC 1 180 sin(0.9 -0.5 {fosc} 0 0 {phd})
 Rop tp VCOP 100
@@ -47,6 +22,7 @@ Vrdc REF refs {refdc}
 Ven EN 0 {vdd}
 Vg1 G1 0 0
 Vg0 G0 0 {vdd}
+* the pump (G1G0 = 01, VCTRL 0.9 V) is SP/SN's real load
 Iib VDDI IB 20u
 XD VCOP VCON REF EN G1 G0 IB VCTRL SP SN PULSE VDD 0 sspd_cp
 Vc VCTRL 0 0.9
@@ -64,7 +40,9 @@ set s_half = "$&half"
 let t0 = tdr_c + 30p
 set s_t0 = "$&t0"
 
-* ==== 1. coarse turn, 45 degrees a cycle
+* ==== 1. coarse turn, 45 degrees a cycle (fref/8 offset; one warm-up cycle, then nine, 3 ps steps):
+* ==== the held SP - SN at mid-PULSE falls through zero once a turn, at the lock point (positive
+* ==== SP - SN raises VCTRL and the frequency)
 let tstop = t0 + 10*T
 save v(sp) v(sn) v(pulse)
 tran 1p $&tstop 0 3p
@@ -113,7 +91,8 @@ set s_phf = "$&phf"
 let fo = $s_fref/64
 set s_fo = "$&fo"
 
-* ==== 2. fine, 5.6 degrees a cycle, cycles 1 .. 7 about the coarse lock point
+* ==== 2. fine, 5.6 degrees a cycle, cycles 1 .. 7 about the coarse lock point (+- 17 degrees),
+* ==== 1.5 ps steps; kpd_v_per_rad per radian of oscillator lag (R8)
 alterparam fofs=$s_fo
 alterparam phd=$s_phf
 reset
@@ -201,7 +180,9 @@ set f_pe = "$&pulse_end_ns"
 set f_pm = "$&pulse_margin_ns"
 set f_pwr = "$&power_mw"
 
-* ==== 3. tank load a side in track and hold, by AC at 3.2 GHz
+* ==== 3. tank load a side in track and hold, by AC at 3.2 GHz, at VCOP, VCON = 0.9 V +- 0, 0.25,
+* ==== 0.5 V: tank_dc_ff the largest track-hold change (the 100 MHz spur budget wants < 1 fF);
+* ==== tank_load_ff and tank_rp_kohm (Re(Y), the sampler's loss) at 0.9 V, in track
 alterparam fofs=0
 alterparam phd=0
 setplot const

@@ -1,44 +1,12 @@
 # ------------------------------------------------------------------------------------------
 # vco.py -- oscillator bench: band table, K_vco, swing, power
 # ------------------------------------------------------------------------------------------
-"""Oscillator bench (cells vco and coil): the band table at VCTRL 0.4 V and 1.4 V, K_vco, swing, power.
+"""Oscillator bench (cells vco and coil): band table, K_vco, swing, power.
 
-Every band (code 0, the highest, to 15, the lowest) is run at VCTRL 0.4 V and 1.4 V, the pump's
-output range, and the band nearest 3.2 GHz at VCTRL 0.85, 0.9 and 0.95 V for K_vco (central
-difference at 0.9 V) and the swing and supply power there. Each point is a transient started
-by a short current kick across the tank, and frequency and swing are read 5-10 ns after it.
-
-Each point starts at its oscillating steady state (settled_states()). The varactor taps and
-gates, the bank's switch nodes and the tail mirror's gate sit behind resistors of 10-40 kOhm and
-carry no DC current through them in steady oscillation, so they settle to their operating
-point's levels; but a start from the operating point throws them off (the tank's common mode
-rises ~0.1 V and the tail ~0.2 V as the oscillation grows, and the coupling capacitors carry
-that in), and they take some 500 ns to come back (failure note "Oscillator: frequency drifts
-for the first 500 ns after start-up"). So the deck sets .ic: those nodes at the operating
-point, the tail mirror's gate at the diode's level, and the tail and the tank's common mode at
-their means over 2-3 ns of a short run started from those levels. Against 1.2 us runs started
-from the operating point (tt, 120 fF a side, ideal 100 uA), the reading is +0.04 MHz off the
-settled frequency on band 6 at 0.9 V (3.22530 against 3.22526 GHz) and +0.39 MHz on band 0 at
-0.4 V (3.45106 against 3.45067 GHz), swing within 1 mV; read 5-10 ns after a start from the
-operating point, as before, it was 5-7 MHz low.
-
-Loads per side of the tank: the 60 fF route that top/pll.spice adds, plus an estimate of 60 fF
-for the detector with its dummy sampler, the divider's input and the output buffer's input.
-
-The step is 5 ps (54 a cycle at the highest band, 3.70 GHz at ff_cold), the most the project's decks use: the varactors are kit BSIM4
-transistors, which run clean there at every corner (failure note "vco: the kit varactor
-replaced by kit transistors for a 5 ps step"; the kit varactor diverged above 2 ps).
-Trapezoidal integration at 5 ps reads frequencies 0.06-0.09 % low (1.7-3.0 MHz at tt against a
-2 ps run), the same for neighbouring bands, so overlap_pct and K_vco do not move; the 2 ps run
-chose band 7 for K_vco (73.3 MHz/V) where the 5 ps one chose band 6 (76.3 MHz/V): both sit
-within 20 MHz of 3.2 GHz.
-
-Figures (name = number): f_low_ghz, f_high_ghz, overlap_pct, kvco_mhz_v, f0_lo_ghz .. f15_hi_ghz
-(f<code>_lo_ghz at 0.4 V, f<code>_hi_ghz at 1.4 V), kvco_band (the band K_vco is read on) and
-f_lock_ghz (its frequency at 0.9 V), swing_v (differential peak there), power_mw (all that the
-supply gives, IB_VCO's 100 uA from the bench's ideal source included).
-
-Other benches (loop, settle) import measure() to fit a behavioural oscillator to the corner.
+Every band (code 0, the highest, to 15) at VCTRL 0.4 and 1.4 V, the pump's output range; the band
+nearest 3.2 GHz at 0.85, 0.9 and 0.95 V for K_vco (central difference), swing and power. Each
+point is a transient from its oscillating steady state (settled_states()), kicked across the
+tank, read 5-10 ns after the kick. Other benches (loop, settle) import measure().
 """
 import os
 import sys
@@ -46,12 +14,20 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun  # noqa: E402
 
+# LOAD_F: the 60 fF route that top/pll.spice adds, plus an estimate of 60 fF for the detector
+# with its dummy sampler, the divider's input and the output buffer's input
 LOAD_F = 60e-15 + 60e-15     # per side: route (top/pll.spice) + estimated sspd_cp/div32/outbuf inputs
 IB_VCO = 100e-6              # nominal IB_VCO from the bias block
 F_TARGET = 3.2e9
 BAND_LO, BAND_HI = 3.12e9, 3.28e9   # the specification's output range
 T_STOP = 10e-9               # kick at 10-110 ps; amplitude settles in ~4 ns
 T_MEAS = 5e-9                # frequency and swing from here to T_STOP (about 16 cycles)
+# STEP: the most the project's decks use; the varactors are kit BSIM4 transistors, clean there
+# at every corner (failure note "vco: the kit varactor replaced by kit transistors for a 5 ps
+# step"; the kit varactor diverged above 2 ps). Trapezoidal integration at 5 ps reads 0.06-0.09 %
+# low (1.7-3.0 MHz at tt against a 2 ps run), alike for neighbouring bands, so overlap_pct and
+# K_vco do not move; the 2 ps run chose band 7 for K_vco (73.3 MHz/V), the 5 ps one band 6
+# (76.3 MHz/V): both within 20 MHz of 3.2 GHz
 STEP = 5e-12                 # 54-74 steps a cycle over 2.72-3.70 GHz; clean at all five corners
 
 
@@ -63,7 +39,12 @@ def _bits(code):
 # taps and gates (10 kOhm, 2 pF taps), the bank's switch nodes (20 kOhm) and the tail mirror's
 # gate (40 kOhm, 1.8 pF). In steady oscillation none carries DC current through its resistor,
 # so each sits at its operating point's level (gt at the diode's, gq); the tail and the tank's
-# common mode sit at the oscillation's means, which a short run gives
+# common mode sit at the oscillation's means, which a short run gives. A start from the
+# operating point throws them off (tank CM +0.1 V, tail +0.2 V as the oscillation grows) for some
+# 500 ns (failure note "Oscillator: frequency drifts for the first 500 ns after start-up"), and
+# read 5-10 ns after it was 5-7 MHz low. Against 1.2 us runs from the operating point (tt, 120 fF
+# a side, ideal 100 uA) the settled start reads +0.04 MHz on band 6 at 0.9 V (3.22530 against
+# 3.22526 GHz) and +0.39 MHz on band 0 at 0.4 V (3.45106 against 3.45067 GHz), swing within 1 mV
 DC_NODES = ["vb1", "vb2", "vb3", "g1p", "g1n", "g2p", "g2n", "g3p", "g3n",
             "sp0", "sn0", "sp1", "sn1", "sp2", "sn2", "sp3", "sn3"]
 T_PRE = 3e-9                 # the short run: the means of the tail and the tank over 2-3 ns
@@ -280,6 +261,7 @@ def main():
     print("f_lock_ghz = %.4f" % (kv[(best, 0.9)][0] / 1e9))
     print("kvco_mhz_v = %.1f" % (kvco / 1e6))
     print("swing_v = %.3f" % kv[(best, 0.9)][1])
+    # all that the supply gives, IB_VCO's 100 uA from the ideal source included
     print("power_mw = %.2f" % (kv[(best, 0.9)][2] * 1e3))
     spicerun.print_runs()
 

@@ -1,24 +1,6 @@
-* bias: constant-gm (beta-multiplier) reference with start-up and enable; PMOS cascoded current
-* outputs; VHALF = VDD/2; VPRE = VHALF + {0, -0.15, +0.15} V (x VDD/1.8) by PSEL.
-*
-* Core: unit current I0 = 5 uA at tt. M1 (diode) and M2 (4 x M1, R in its source) set
-* gm(M1) = 1/R to first order, R being res_high_po, the loop filter's poly, so gm*R of every
-* receiving NMOS diode tracks the filter. PMOS M3 (diode) and M4 close the loop. Start-up: X is
-* high while VN is low and injects current into M1 and pulls the cascode gates down; once the
-* core runs, VN pulls X low and the start-up is off (its pull-up draws ~0.7 uA).
-* Outputs: lvt PMOS mirrors of M3 with cascodes (gate VPC, a weak diode on I0/2 that holds the
-* mirror drains 0.25-0.38 V below VDD), sourcing into the blocks' diode-connected NMOS:
-* IB_VCO = 20 I0 = 100 uA, IB_DBL = IB_INT = IB_CP = IB_FLL = 4 I0 = 20 uA, each within 0.7 %
-* at every corner while its pin moves 0.4-1.2 V (bias bench).
-* VHALF and VPRE: a ladder of two equal res_high_po halves for VHALF, one of 12 equal units
-* (taps at 5/12, 6/12, 7/12 of VDD) for VPRE's mux, and two single-stage NMOS-input OTAs in unity gain (load-compensated: the big capacitors on
-* their outputs only add phase margin). VHALF carries ~95 pF (split between VDD and VSS, so it
-* powers up near VDD/2) against the corrector's 50 MHz kicks: 50 fC moves it < 1 mV.
-* VPRE's OTA (45 uA tail) charges the filter's 84 pF behind its ~2 kOhm preset switch to within
-* 1 mV in ~2 us after a PSEL step.
-* EN low: mirror gates at their rails, start-up held off, ladder open: only leakage flows.
-* PSEL1 PSEL0: 00 and 11 -> VHALF, 01 -> VHALF - VDD/12, 10 -> VHALF + VDD/12 (0.15 V at 1.8 V).
-* Power at tt: 0.49 mW (outputs 180 uA, core 12.5 uA, OTAs 65 uA, ladders 5 uA).
+* ------------------------------------------------------------------------------------------
+* bias.spice -- constant-gm reference, bias currents, VHALF and VPRE
+* ------------------------------------------------------------------------------------------
 .subckt bias EN PSEL1 PSEL0 IB_VCO IB_DBL IB_INT IB_CP IB_FLL VHALF VPRE VDD VSS
 * ---- enable inverter and control inverters
 XMEI1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; EN inverter, static load only
@@ -28,7 +10,8 @@ XMP1I2 P1B PSEL1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; PSEL1 inverte
 XMP0I1 P0B PSEL0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; PSEL0 inverter for the mux
 XMP0I2 P0B PSEL0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; PSEL0 inverter
 *
-* ---- constant-gm core, I0 = 5 uA
+* ---- constant-gm core, I0 = 5 uA: gm(M1) = 1/R to first order, R the loop filter's poly, so the
+* ---- gm*R of every receiving NMOS diode tracks the filter
 XM1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ; unit NMOS, L = 2 for low channel-length modulation
 XM2 VP VN nr VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=4 ; 4 x M1: gm(M1) ~ 1/R
 XR0 nr VSS VSS sky130_fd_pr__res_high_po W=1 L=43.3 ; R ~ 14.8 kOhm sets I0 = 5 uA (IB_VCO 100 uA at tt); the filter's poly
@@ -43,7 +26,7 @@ XMX3 X ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; holds X low while
 XMS VP X VN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ; start-up injector, off in operation (X ~ 0)
 XMS2 VPC X VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ; start-up: pulls the cascode gates down at once
 *
-* ---- disable: mirror gates to their rails while EN is low
+* ---- disable: mirror gates to their rails while EN is low (start-up held, ladders open)
 XMD1 VP EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; PMOS mirror gates to VDD
 XMD2 VPC EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; cascode gate to VDD
 XMD3 VN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; NMOS mirror gates to VSS
@@ -52,7 +35,8 @@ XMD3 VN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; NMOS mirror gates 
 XM5 VPC VN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ; I0/2 for the cascode bias
 XMBC VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1.5 nf=1 ; weak diode on I0/2: mirror drains 0.25-0.38 V below VDD over the corners
 *
-* ---- outputs: mirror (gate VP) + cascode (gate VPC); each output its own multiple of M3
+* ---- outputs: mirror (gate VP) + cascode (gate VPC); each output its own multiple of M3, within
+* ---- 0.7 % at every corner while its pin moves 0.4-1.2 V (bias bench)
 XMO1 o1 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 m=20 ; IB_VCO = 20 I0
 XMC1 IB_VCO VPC o1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 m=20 ; cascode, L = 1 for its gain: ratio flat over the pin range
 XMO2 o2 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 m=4 ; IB_DBL = 4 I0
@@ -87,7 +71,7 @@ XCT2 thi VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; 0.8 pF: absorbs the mux's ch
 XCT3 tlo VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; 0.8 pF: absorbs the mux's charge kicks
 XCT4 tmb VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; 0.8 pF: absorbs the mux's charge kicks
 *
-* ---- VPRE mux: P1 ? (P0 ? mid : hi) : (P0 ? lo : mid), transmission gates
+* ---- VPRE mux: P1 ? (P0 ? mid : hi) : (P0 ? lo : mid), transmission gates; hi/lo = VHALF +- VDD/12
 XTA1N ma P0B tmb VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; P1=0, P0=0: mid
 XTA1P ma PSEL0 tmb VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; TG pair
 XTA2N ma PSEL0 tlo VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; P1=0, P0=1: lo
@@ -102,7 +86,8 @@ XTC2N vsel PSEL1 mb VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; second level, 
 XTC2P vsel P1B mb VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; TG pair
 XCSEL vsel VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; 0.2 pF: holds the buffer input through mux edges
 *
-* ---- VHALF buffer: OTA, tail 4 I0 = 20 uA
+* ---- VHALF buffer: OTA, tail 4 I0 = 20 uA, unity gain, load-compensated (the big capacitors only
+* ---- add phase margin); ~95 pF against the corrector's 50 MHz kicks: 50 fC moves VHALF < 1 mV
 XMHT ht VN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=4 ; tail, 4 x M1 = 20 uA: sinks or sources the corrector's mean current
 XMHA hd tmid ht VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ; + input (diode side); lvt: tail headroom at 0.85 V in
 XMHB VHALF VHALF ht VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ; - input, unity-gain feedback
@@ -112,7 +97,8 @@ XCH VHALF VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 ; 5 pF MIM: the fastest part 
 XMCH VSS VHALF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 m=55 ; ~45 pF gate cap to VSS (inverted at 0.9 V); lvt mirrors the PMOS half's C-V
 XMCP VDD VHALF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=5 nf=1 m=55 ; ~45 pF gate cap to VDD: the split starts VHALF near VDD/2 at power-up
 *
-* ---- VPRE buffer: OTA, tail 9 I0 = 45 uA
+* ---- VPRE buffer: OTA, tail 9 I0 = 45 uA: the filter's 84 pF, behind its ~2 kOhm preset switch,
+* ---- within 1 mV ~2 us after a PSEL step
 XMPT pt VN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=9 ; tail, 9 x M1 = 45 uA: slew 0.5 V/us into 84 pF
 XMPA pd vsel pt VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=1 nf=1 ; + input, wide: weak inversion, gm ~0.65 mS
 XMPB VPRE VPRE pt VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=1 nf=1 ; - input, unity-gain feedback

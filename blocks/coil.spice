@@ -1,7 +1,7 @@
-* coil: the oscillator's differential inductor as a pi model (ideal elements; never drawn).
-* L = 1.0 nH differential with Q = 10 at 3.2 GHz: series R = w*L/Q = 2.01 Ohm, split in two
-* halves so that the model stays symmetric (equivalent parallel R_p = Q*w*L = 201 Ohm differential).
-* The pi ends carry the winding's capacitance to the substrate.
+* ------------------------------------------------------------------------------------------
+* coil.spice -- the tank's differential inductor, pi model
+* ------------------------------------------------------------------------------------------
+* Ideal elements, never drawn: 1.0 nH, Q = 10 at 3.2 GHz (R_p = Q w L = 201 Ohm differential).
 .subckt coil VCOP VCON VSS
 L1 VCOP n1 0.5n           ; half of the 1.0 nH differential inductance
 R1 n1 n2 2.01             ; series loss for Q = 10 at 3.2 GHz (2*pi*3.2G*1n/10)

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------
-* dbl_corrector.spice -- VC = VHALF + k (EP - EN), k = 1, T-clocked hold
+* dbl_corrector.spice -- doubler corrector: VC from the plates, T-clocked hold
 * ------------------------------------------------------------------------------------------
 .subckt dbl_corrector EP EN T HOLD VHALF VC VDD VSS
 

@@ -1,15 +1,8 @@
 * ------------------------------------------------------------------------------------------
 * dbl_integrator.spice -- the doubler's half-period integrator, current-steered
 * ------------------------------------------------------------------------------------------
-* 20 uA into Ci (8.8 pF, EP-EN) while T is high, out while T is low. Current-steered, not a
-* flipped capacitor: a flipped plate's strays cap the DC gain near 50; here the switches sit
-* behind cascodes and R_eq is the branches' output resistance (> 100 MOhm, I R_eq > 2 kV).
-* A common-mode loop sets the sink equal to the source. Break-before-make steering.
-* HOLD: the bridge runs into a dump branch; it begins after a whole p/n pair and ends at a T
-* rising edge; ~14 ns of HOLD without edges (stopped crystal) clears both enables at once.
-* RST ties both plates to vcm. IB = IB_INT, 20 uA into the diode here.
-* REBASE and VC are the re-base's ports (R16); this cut has no re-base inside: the servo tried
-* for it is withdrawn (docs/failures/doubler-rebase-servo-withdrawn.md).
+* REBASE and VC (R16) are unused inside: the re-base servo is withdrawn
+* (docs/failures/doubler-rebase-servo-withdrawn.md).
 .subckt dbl_integrator T TB IB HOLD RST REBASE VC EP EN VDD VSS
 
 * ---- bias
@@ -76,7 +69,9 @@ Cw_bp2 bp2 VSS 2f $ * wire load
 Cw_bn2 bn2 VSS 2f $ * wire load
 Cw_bd2 bd2 VSS 2f $ * wire load
 
-* ---- the integrating capacitor: two MIMs in anti-parallel, so p and n carry equal strays
+* ---- the integrating capacitor: two MIMs in anti-parallel, so p and n carry equal strays.
+* Current-steered, not a flipped capacitor: a flipped plate's strays cap the DC gain near 50;
+* behind the cascodes R_eq is the branches' output resistance (> 100 MOhm, I R_eq > 2 kV)
 XCI1 EP EN sky130_fd_pr__cap_mim_m3_1 W=47 L=47 $ 4.4 pF
 XCI2 EN EP sky130_fd_pr__cap_mim_m3_1 W=47 L=47 $ 4.4 pF, reversed: Ci = 8.8 pF sets the DCC loop's crossover (~0.4 MHz with the corrector's k = 1)
 * common-mode capacitors: make the common-mode loop's pole dominant (no differential charge)

@@ -1,16 +1,6 @@
-* dbl_slicer: the doubler's slicer. A resistor-loaded NMOS pair compares XTAL with VC; a
-* chopper swaps the pair's two outputs at the second stage's inputs (SW low: REF high while
-* XTAL > VC; SW high: REF high while XTAL < VC), so both crystal crossings of VC give the same
-* rising transition through the second stage and the inverters. REF rises at each crossing
-* and falls once the toggle's delayed copy has swapped the chopper (timing on REF's rising
-* edge only).
-* The chopper sits at the pair's outputs, not at its inputs (thesis Fig. 3.8 swaps the
-* inputs): swapping the inputs connected VC, at each swap, to a gate that had followed the
-* crystal 0.4-0.6 V away, and the net charge (~120 fC a crystal period in simulation)
-* moved VC 0.2 V off VHALF + (EP - EN). Here VC only ever sees a gate, and what couples into
-* it returns within each period. The pair's offset shifts both crossings alike and is taken
-* out by the correction loop; the second stage's offset delays both edges alike.
-* IB = IB_DBL, 20 uA sourced by the bias block into the NMOS diode here.
+* ------------------------------------------------------------------------------------------
+* dbl_slicer.spice -- the doubler's slicer: XTAL against VC, chopped
+* ------------------------------------------------------------------------------------------
 .subckt dbl_slicer XTAL VC SW SWB IB REF VDD VSS
 
 * ---- bias: 20 uA diode, mirrored x15 (stage 1 tail) and x10 (stage 2 tail)
@@ -26,8 +16,12 @@ XR2 VDD o1p VSS sky130_fd_pr__res_high_po W=1 L=7 $ matched to XR1
 Cw_o1n o1n VSS 5f $ * wire load
 Cw_o1p o1p VSS 5f $ * wire load
 
-* ---- chopper: transmission gates from (o1p, o1n) to the second stage's inputs (a2, b2);
-* ---- o1 sits at 1.1-1.8 V, where the lvt pfet half conducts
+* ---- chopper: transmission gates from (o1p, o1n) to the second stage's inputs (a2, b2), so both
+* ---- crystal crossings of VC give the same rising edge at REF; o1 sits at 1.1-1.8 V (lvt pfets).
+* At the pair's outputs, not at its inputs as in the dual-edge doubling thesis (Fig. 3.8): there VC
+* met a gate that had followed the crystal 0.4-0.6 V away, ~120 fC a crystal period in
+* simulation, and moved VC 0.2 V off VHALF + (EP - EN). The pair's offset moves both crossings
+* alike; the correction loop takes it out.
 XTG1n o1p SWB a2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1       $ SW low: a2 = o1p (high while XTAL > VC)
 XTG1p o1p SW a2 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1    $ lvt pfet: conducts near the top rail
 XTG2n o1n SWB b2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1       $ SW low: b2 = o1n

@@ -1,22 +1,6 @@
-* dzcp: dead-zone charge pump of the frequency-locked helper, with the in-dead-zone flag INDZ.
-*
-* UP and DN come from pfd; both are high together for the pfd's reset time each cycle, so the
-* phase is in their exclusive parts UPX = UP & !DN and DNX = DN & !UP, whose width is the
-* REF-to-CKDIV offset. Each exclusive pulse runs down its own line of five inverters:
-*  - pump: UPX & tap4 & EN switches the source on for (offset - t_dz), t_dz = the line's delay to
-*    tap 4 (about 0.55 ns at tt). DNX does the same for the sink.
-*  - INDZ: at the rise of UP & DN (the pfd's reset pulse: once a cycle, as the later edge ends the
-*    exclusive pulse) a flip-flop takes INDZ = (tap 5 of both lines still high). A pulse that
-*    outlasted the delay to tap 5 has already pulled tap 5 low, so INDZ goes low in the cycle of
-*    any pulse wider than t_indz, rises in the first cycle without one, and changes only at that
-*    one point of the cycle (about 0.6 ns after the later of REF's and CKDIV's edges).
-*  - tracking: t_dz and t_indz are taps of the same inverter line, so t_indz - t_dz is the fifth
-*    stage (made slower, L 0.5, for margin) plus the flip-flop's setup, against the pump gate's
-*    delay: all gate delays of the same corner, so t_indz stays above t_dz at every corner and
-*    INDZ is high whenever the pump is silent.
-* EN low: pump off and high-impedance (mirror gates at their rails, switches off), INDZ low.
-* Pump: IB = IB_FLL (20 uA) into a diode, mirrored to ~0.4 mA (0.45 mA in a pulse), switched at
-* the drains by transmission gates.
+* ------------------------------------------------------------------------------------------
+* dzcp.spice -- dead-zone pump of the frequency-locked helper, with INDZ
+* ------------------------------------------------------------------------------------------
 .subckt dzcp UP DN EN IB INDZ VCTRL VDD VSS
 
 * ---- exclusive pulses
@@ -26,7 +10,9 @@ Cw_upx upx VSS 3f $ * wire load
 Cw_dnx dnx VSS 3f $ * wire load
 
 * ---- dead-zone line on UPX: five inverters, L = 0.3 for ~120 ps a stage at tt (few stages, and a
-* delay set by the same gate physics as the logic around it)
+* delay set by the same gate physics as the logic around it). Tap 4 is t_dz (~0.55 ns at tt),
+* tap 5 t_indz: taps of one line, so t_indz stays above t_dz at every corner and INDZ is high
+* whenever the pump is silent
 XLU1P u1 upx VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 nf=1 $ delay stage: 2:1 for equal edges
 XLU1N u1 upx VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 $ delay stage: minimum width, long L
 XLU2P u2 u1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 nf=1 $ as stage 1

@@ -1,24 +1,9 @@
-* outbuf: CML-to-CMOS output buffer with a glitch-free clock gate.
-* Converter: each tank side is AC-coupled (54 fF MIM) into an inverter self-biased at its trip
-* point by a 50 kOhm feedback resistor, so each side switches at its sine's mean (50 % duty);
-* weak cross-coupled inverters hold the two phases complementary. CK (cp) follows VCOP - VCON.
-* Gate (finding R7): GATE is retimed by two flip-flops on CK's falling edge (a TSPC, then a
-* static C2MOS master-slave with complementary outputs), then a C2MOS latch transparent while
-* CK is low gives EN (ena) and ENB (enb), then the gates:
-*   CLKOUTP = not NAND(CK, EN) = CK.EN      CLKOUTN = not NOR(CKB, ENB) = not(CK.EN)
-* Both are one gate from complementary clock phases, then three inverters into 200 fF: exactly
-* complementary, GATE low holds CLKOUTP low and CLKOUTN high.
-* Timing: the gates' clocks (gp, gn) are four inverters after the converter, the flip-flops'
-* clock (dp, dn) one, and the latch's (fp, fn) three. So the latch opens one gate before the
-* gates are masked (CK low at gp/gn) and closes one gate before they unmask, EN/ENB change
-* only while the gates are masked, and the flip-flop-to-gate path has T/2 plus three gate
-* delays (which scale with the corner like the path itself).
-* Input load on the tank: 54 fF in series with ~6 fF of inverter gate, ~6 fF a side.
-* Power ~9.5 mW at tt (10 mW budget), 4.1 mW of it the 200 fF loads; CLKOUTP and CLKOUTN cross
-* within ~10-25 ps of each other (the NOR side lags).
-* Kit flip-flops are too slow at 3.2 GHz: the flip-flops here are the block's own.
+* ------------------------------------------------------------------------------------------
+* outbuf.spice -- CML-to-CMOS output buffer with a glitch-free clock gate
+* ------------------------------------------------------------------------------------------
 .subckt outbuf VCOP VCON GATE CLKOUTP CLKOUTN VDD VSS
-* ---- converter, VCOP side (ap -> bp -> cp = CK phase)
+* ---- converter, VCOP side (ap -> bp -> cp = CK phase): AC-coupled, self-biased at the trip point,
+* ---- so each side switches at its sine's mean (50 % duty); ~6 fF a side on the tank
 XCCP VCOP ap sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; 54 fF coupling: ~90 % of the tank swing reaches ap
 XRFP ap bp VSS sky130_fd_pr__res_high_po W=0.35 L=50 ; 50 kOhm self-bias: tau ~3 ns, >> 1/f0
 XN1P bp ap VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; first gain stage, small: light tank load
@@ -40,6 +25,8 @@ XPXB cp cn VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; 1/4 of the main sta
 * ---- clock buffers: the gates' clocks cp -> dp -> ep -> fp -> gp (= CK) and cn -> ... -> gn
 * (= CKB); the latch's clocks fp (= CKB) and fn (= CK); the flip-flops' clocks are dp (= CKB)
 * and dn (= CK). Equal structures on the two sides; the dummy gates on dn balance flip-flop 1.
+* The latch opens one gate before the gates are masked (CK low at gp/gn) and closes one gate
+* before they unmask, so EN/ENB change only while masked; flip-flop to gate: T/2 + three gates.
 XN3P dp cp VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ; dp = CKB: output path and the flip-flops' clock
 XP3P dp cp VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ; output-path buffer
 XN4P ep dp VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ; delay for the gate's timing
@@ -60,7 +47,7 @@ XN7N gn fn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ; gn = CKB, drives th
 XP7N gn fn VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ; gn
 XDMN VSS dn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; dummy gate: flip-flop 1's NMOS clock load
 XDMP VDD dn VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; dummy gate: flip-flop 1's PMOS clock load
-* ---- flip-flop 1: TSPC, rising edge of dp (CK falling); GATE -> q1
+* ---- flip-flop 1: TSPC, rising edge of dp (CK falling); GATE -> q1 (kit flip-flops are too slow)
 XF1P1 f1n1 GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; input stage, transparent while dp low
 XF1P2 f1x dp f1n1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; clocked
 XF1N1 f1x GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; input stage
@@ -130,7 +117,7 @@ XBB1N lbi lb VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ; ENB buffer, fir
 XBB1P lbi lb VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ; ENB buffer
 XBB2N enb lbi VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; ENB buffer: drives the NOR's ENB inputs
 XBB2P enb lbi VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ; ENB buffer
-* ---- gating gates: one stage from complementary phases (sizes set for duty across the five
+* ---- gating gates (R7): one stage from complementary phases (sizes set for duty across the five
 * corners: CLKOUTP high time within -7..+8 ps of T/2 in the outbuf bench). CLKOUTP = not NAND(gp, EN) and
 * CLKOUTN = not NOR(gn, ENB), each through three inverters: NAND(CK, EN) is high while CK is low
 * (CLKOUTP held low) and NOR(CKB, ENB) low (CLKOUTN held high), whatever EN does then. The

@@ -1,18 +1,10 @@
-* vco: complementary cross-coupled LC oscillator core with a 4-bit binary-weighted MIM bank
-* and three sections of MOS varactors at staggered bias (flat K_vco). The coil is the
-* separate block `coil` between VCOP and VCON.
-* Tank budget: L 1.0 nH, ~2.5 pF differential, R_p ~200 Ohm; tail ~3.8 mA (36 x IB_VCO);
-* swing ~0.9-1.15 V differential peak near 3.2 GHz. EN high runs it. A bit at 1 switches its
-* capacitance in (code 0 the highest band, 15 the lowest). Frequency rises with VCTRL
-* (varactor sources and drains on VCTRL, gates on the tank side); K_vco 66-80 MHz/V at
-* VCTRL 0.9 V over the five corners, within a factor 1.25 over 0.4-1.4 V (tt, ss_hot).
-* Every device is a BSIM4 transistor, MIM or poly resistor of the kit: the bench runs clean at
-* 5 ps steps (the kit varactor's model did not, see docs/failures).
+* ------------------------------------------------------------------------------------------
+* vco.spice -- LC oscillator core: cross-coupled pairs, varactors, 4-bit bank
+* ------------------------------------------------------------------------------------------
 * Diffusion areas: 0.29 um stripes, ad = as = 0.145*W, pd = ps = W (gate edge included).
-* Loads outside the block (route, detector, divider, buffer) are the bench's, not the block's.
 .subckt vco VCOP VCON VCTRL B3 B2 B1 B0 IB EN VDD VSS
-* ---- cross-coupled pairs: gm_n + gm_p ~ 40 mS at 2 mA each, > 3 x 2/R_p for a sure start-up;
-* wide devices keep the tail ~0.35 V above VSS in oscillation
+* ---- cross-coupled pairs: gm_n + gm_p ~ 40 mS at 2 mA each, > 3 x 2/R_p (R_p ~200 Ohm) for a sure
+* start-up; wide devices keep the tail ~0.35 V above VSS at ~0.9-1.15 V differential peak
 XMN1 VCOP VCON tail VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=0.15 nf=16 ad=9.3 as=9.3 pd=64 ps=64 ; lvt: tail headroom at CM ~0.95 V
 XMN2 VCON VCOP tail VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=0.15 nf=16 ad=9.3 as=9.3 pd=64 ps=64 ; matched to XMN1
 XMP1 VCOP VCON VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=0.15 nf=32 ad=18.6 as=18.6 pd=128 ps=128 ; Vsg at 2 mA sets the tank CM ~0.95 V
@@ -28,7 +20,8 @@ XCF gt VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; 1.8 pF filter capacitor
 XMOFF gt ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; turns the tail off while EN is low
 XMEI1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; EN inverter
 XMEI2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; EN inverter
-* ---- varactors: three sections of inversion-mode NMOS varactors (kit nfet_01v8_lvt, BSIM4).
+* ---- varactors: three sections of inversion-mode NMOS varactors (kit nfet_01v8_lvt, BSIM4: the
+* kit varactor's model failed at 5 ps steps, docs/failures/vco-varactor-5ps-step.md).
 * Gate on the tank side, AC-coupled and biased at VBk through 10 kOhm; source and drain on
 * VCTRL; body on VSS (the substrate), so the gate never accumulates and C-V is monotonic:
 * C is high while VBk - VCTRL exceeds Vt (inversion) and falls to the overlap and depletion
@@ -74,7 +67,8 @@ XCB3 VB3 VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; decouples the tap
 * band table between the ss_hot (MIM +11.5 %) and ff_cold (MIM -11 %) shifts of ~150 MHz
 XCF1 VCOP VCON sky130_fd_pr__cap_mim_m3_1 W=19.4 L=19.4 ; 0.75 pF, top plate on VCOP
 XCF2 VCON VCOP sky130_fd_pr__cap_mim_m3_1 W=19.4 L=19.4 ; 0.75 pF, top plate on VCON (symmetry)
-* ---- bank: bit k = MIM (2^k x 8.36x8.36 um, ~145 fF) - switch - MIM (nodes spK, snK) across
+* ---- bank: a bit at 1 switches its capacitance in (code 0 the highest band, 15 the lowest).
+* Bit k = MIM (2^k x 8.36x8.36 um, ~145 fF) - switch - MIM (nodes spK, snK) across
 * the tank; LSB step ~40 MHz near 3.2 GHz (bands ~1.8 steps wide at tt, ~1.6 at ss_hot). The switch's
 * nodes sit at 0 V through 20 kOhm from BkB when on, at VDD when off (reverse-biased junctions,
 * less off-state capacitance). Each bit input sees one small inverter; a second one (BkD) drives
@@ -117,7 +111,8 @@ XCB3N VCON sn3 sky130_fd_pr__cap_mim_m3_1 W=23.65 L=23.65 ; 8 units
 XS3 sp3 B3D sn3 VSS sky130_fd_pr__nfet_01v8 W=336 L=0.3 nf=56 ad=48.7 as=48.7 pd=336 ps=336 ; 8 x LSB switch
 XR3A sp3 B3B VSS sky130_fd_pr__res_high_po W=0.35 L=21 ; 20 kOhm bias
 XR3B sn3 B3B VSS sky130_fd_pr__res_high_po W=0.35 L=21 ; 20 kOhm bias
-* ---- wire loads (estimates until drawn) on the nodes that carry the oscillation
+* ---- wire loads (estimates until drawn) on the nodes that carry the oscillation; the tank's
+* ---- outside loads (route, detector, divider, buffer) are the bench's
 Cw_tail tail VSS 5f $ * wire load
 Cw_g1p g1p VSS 2f $ * wire load
 Cw_g1n g1n VSS 2f $ * wire load

@@ -1,18 +1,9 @@
-* Behavioural blocks of the loop model. Each has the ports of its transistor leaf, so that a
-* deck swaps a block for transistors by changing one subcircuit name. Ideal switches, B-sources
-* and XSPICE gates are allowed here and nowhere in blocks/. Times are set explicitly: XSPICE
-* gates and bridges default to 1 ns.
-*
-* The oscillator is vco_ph.va (OpenVAF), a phase state; the rest follows the block benches:
-*   sspd:  samples VCOP - VCON at REF's rising edge (tracks while REF is low), PULSE = 1 ns
-*          starting tpd after REF rises, while EN is high.
-*   sscp:  i(VCTRL) = imax * tanh(gm * g(G) * (SP - SN) / imax) while PULSE is high.
-*   lpf:   R + C1 in parallel with C2; PRESET ties VCTRL and C1 to VPRE.
-*   div32: XSPICE divider of the oscillator's zero crossings.
-*   pfd:   two reset flip-flops, reset through a delay trst.
-*   dzcp:  pumps idz only for the part of an UP or DN pulse beyond tdz; INDZ falls for tstr
-*          after any pulse wider than tind.
-*   doubler: slices the crystal at VHALF; REF is high for tw after each crossing.
+* ------------------------------------------------------------------------------------------
+* blocks_bhv.spice -- behavioural blocks of the loop model
+* ------------------------------------------------------------------------------------------
+* Each has its transistor leaf's ports: a deck swaps one by changing a subcircuit name. Ideal
+* switches, B-sources and XSPICE gates are allowed here and nowhere in blocks/. Times are set
+* explicitly: XSPICE gates and bridges default to 1 ns.
 
 .model bhv_adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
 .model bhv_dac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1e-16
@@ -24,7 +15,7 @@
 .model bhv_hi d_pullup(load=1e-16)
 .model bhv_sw sw(vt=0.9 vh=0 ron=50 roff=1e12)
 
-* --- oscillator --------------------------------------------------------------------------
+* --- oscillator: vco_ph.va (OpenVAF), a phase state --------------------------------------
 .subckt vco_bhv VCOP VCON VCTRL B3 B2 B1 B0 IB EN VDD VSS
 + fnom=3.2e9 ftop=3.6e9 rstep=0.016 k1=0.02 k2=0 k3=0 v0=0.9 amp=1.0 vcm=0.9 rout=100
 .model vph vco_ph(fnom={fnom} ftop={ftop} rstep={rstep} k1={k1} k2={k2} k3={k3} v0={v0}
@@ -35,6 +26,8 @@ Rph ph 0 1e15
 .ends vco_bhv
 
 * --- sub-sampling detector ---------------------------------------------------------------
+* samples VCOP - VCON at REF's rising edge (tracks while REF is low); PULSE = 1 ns from tpd
+* after REF rises, while EN is high
 .subckt sspd_bhv VCOP VCON REF EN SP SN PULSE VDD VSS tpd=0.5n tpw=1n
 Brefb refb 0 V = 1.8 - v(REF)
 S1 VCOP SP refb 0 bhv_sw
@@ -54,13 +47,14 @@ Ada [pd] [PULSE] bhv_dac
 .ends sspd_bhv
 
 * --- pulsed transconductance pump --------------------------------------------------------
+* i(VCTRL) = imax * tanh(gm * g(G) * (SP - SN) / imax) while PULSE is high
 .subckt sscp_bhv SP SN PULSE EN G1 G0 IB VCTRL VDD VSS gm=42u imax=20u
 * G1G0 = 00, 01, 10, 11 -> x0.75, 1, 1.25, 1.5
 Bp 0 VCTRL I = (v(PULSE) / 1.8) * (v(EN) > 0.9) * {imax}
 + * tanh({gm} * (0.75 + 0.25 * ((v(G1) > 0.9) * 2 + (v(G0) > 0.9))) * (v(SP) - v(SN)) / {imax})
 .ends sscp_bhv
 
-* --- loop filter -------------------------------------------------------------------------
+* --- loop filter: R + C1 beside C2; PRESET ties VCTRL and C1 to VPRE ---------------------
 .subckt lpf_bhv VCTRL PRESET VPRE VSS r=8k c1=80p c2=4p
 R1 VCTRL n1 {r}
 C1 n1 VSS {c1}
@@ -78,7 +72,7 @@ Af dd q dv32
 Ao [q] [CKDIV] bhv_dac
 .ends div32_bhv
 
-* --- phase-frequency detector ------------------------------------------------------------
+* --- phase-frequency detector: two reset flip-flops, reset through trst ------------------
 .subckt pfd_bhv REF CKDIV UP DN VDD VSS trst=150p
 Ar [REF] [r] bhv_adc
 Ac [CKDIV] [c] bhv_adc
@@ -94,6 +88,8 @@ Ao [qu qd] [UP DN] bhv_dac
 .ends pfd_bhv
 
 * --- dead-zone pump ----------------------------------------------------------------------
+* idz only for the part of an UP or DN pulse beyond tdz; INDZ falls for tstr after any pulse
+* wider than tind
 .subckt dzcp_bhv UP DN EN IB INDZ VCTRL VDD VSS idz=450u tdz=500p tind=550p tstr=12n
 Au [UP] [u] bhv_adc
 Ad [DN] [d] bhv_adc

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------
-# budget.py -- jitter budget: output phase noise by source, 10 kHz-50 MHz
+# budget.py -- jitter budget: output phase noise by source
 # ------------------------------------------------------------------------------------------
 """L(f) is the single-sideband phase noise of the 3.2 GHz output, L = S_phi / 2 with S_phi the
 one-sided phase PSD (rad^2/Hz); over the band

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------------------
-// ckdiv_ph.va -- the divider's output from the phase state, its rising edges resolved
+// ckdiv_ph.va -- the divider's output from the phase state
 // ------------------------------------------------------------------------------------------
 // CKDIV rises where the oscillator's total phase fnom t + ph + d0 passes a multiple of ndiv:
 //     V(ckdiv) = vdd/2 * (1 + tanh(gain * sin(2 pi (fnom t + ph + d0) / ndiv)))

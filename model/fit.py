@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------
-# fit.py -- the model's block fits, measured on transistors at the corner
+# fit.py -- the model's block fits, measured on transistors
 # ------------------------------------------------------------------------------------------
 """Block measurements of the loop model, each a short transistor run at the current corner
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (benches share no results: every caller runs them).
@@ -246,36 +246,32 @@ def _cycles(raw, vdd, fosc, phd):
 
 
 def kd(log, osc, swing=None, bias=None):
-    """K_d of the detector and pump together, as the loop sees them (finding R21).
-
-    The detector (with its dummy sampler) and the pump (IB_CP the bias block's, from
-    bias_currents() or the given `bias`), at the corner, sample a tank driven at the
-    oscillator's swing (osc["amp"], the oscillator bench's differential peak on the kept band,
-    unless swing is given) through the tank's own impedance: the coil, the rest of the
-    tank's capacitance across it, the route and the divider's and output buffer's inputs, the
-    common mode held at the oscillator's (osc["vcm"]) by the cross-coupled pair's conductance,
-    and a sine current drive (Norton) at 32 fref plus an offset, so that its phase at REF's
-    edges steps by a set amount. The sampler's kick thus
-    lands on the tank's capacitance as in the loop, not on an ideal source's resistance. REF is
-    an ideal pulse through the doubler's output stage; VCTRL the loop filter (lpf, PRESET low)
-    from KD_VCTRL at the start, the pump's current read through Vm in series.
-
-    Runs (an ngspice process each): calibration (3 cycles: the drive for the swing); coarse turn
-    (fref/16 offset, G = 01, 16 cycles); fine (fref/128 offset, 12 cycles centred on the coarse
-    lock point, G rotating 00, 01, 10, 11 from cycle to cycle).
-    Phase theta (turns) of VCOP - VCON at REF's rising edge, 0.5 at a falling zero crossing,
-    from its falling crossings in the 4 ns before the edge (clear of the sampler's kicks).
-    Held voltage h = SP - SN at mid-PULSE; charge q = the pump's charge into VCTRL from 1 ns
-    before the edge to 1 ns before the next.
+    """K_d of the detector and pump together, as the loop sees them (finding R21): the cell
+    samples a tank driven at the oscillator's swing through the tank's own impedance, so the
+    sampler's kick lands on the tank's capacitance as in the loop.
 
     Returns a dict: kd (A per radian of oscillator lag, by G code 0..3, from the fine run's
     slope of q against theta at the lock point), balance_v (SP - SN just before REF's fall,
     where the lock detector takes it, at the phase where the charge at G = 01 is zero: the
-    pump's balance point; balance_mid_v the same at mid-PULSE), kpd_v_per_rad (-dh/dtheta there), theta_lock (turns), hc
-    and qc (Fourier series of h and of q at G = 01 over a turn, from the coarse run), pump
+    pump's balance point; balance_mid_v the same at mid-PULSE), kpd_v_per_rad (-dh/dtheta
+    there), theta_lock (turns), hc and qc (Fourier series of h and of q at G = 01 over a turn,
+    from the coarse run), pump
     (q_G(h) = a + qm tanh(g h / qm) by G, from the coarse run's q_01(h) scaled by each code's
     fine K_d), t_ps and t_pw (PULSE's start after REF and width), swing.
     """
+    # The detector (with its dummy sampler) and the pump (IB_CP the bias block's) sample the tank
+    # at osc["amp"] (the oscillator bench's differential peak on the kept band) unless swing is
+    # given: the coil, the rest of the tank's capacitance, the route and the divider's and
+    # output buffer's inputs, the common mode held at osc["vcm"] by the cross-coupled pair's
+    # conductance, and a Norton sine drive at 32 fref plus an offset, so its phase at REF's
+    # edges steps by a set amount. REF: an ideal pulse through the doubler's output stage;
+    # VCTRL: the lpf (PRESET low) from KD_VCTRL, the pump's current read through Vm.
+    # Runs: calibration (3 cycles: the drive for the swing); coarse turn (fref/16 offset,
+    # G = 01, 16 cycles); fine (fref/128 offset, 12 cycles centred on the coarse lock point, G
+    # rotating 00, 01, 10, 11 from cycle to cycle). Theta (turns) of VCOP - VCON at REF's rising
+    # edge, 0.5 at a falling zero crossing, from its falling crossings in the 4 ns before the
+    # edge (clear of the sampler's kicks); h = SP - SN at mid-PULSE; q = the pump's charge into
+    # VCTRL from 1 ns before the edge to 1 ns before the next.
     c = spicerun.corner()
     vdd = c["vdd"]
     swing = osc["amp"] if swing is None else swing

@@ -1,34 +1,8 @@
 # ------------------------------------------------------------------------------------------
-# model.py -- the model bench: block fits at the corner, then the phase-domain loop
+# model.py -- the model bench: block fits, then the phase loop
 # ------------------------------------------------------------------------------------------
-"""Model bench (`signoff sim signoff/pll.toml model --corner C`, `make model CORNER=C`).
-
-At its corner, in this run:
- 1. block fits on transistors (model/phasestep.py measure(), model/fit.py): the band table and
-    the kept band's tuning curve (vco, coil); K_d with the detector and pump together on the
-    tank's impedance at the oscillator's swing, the filter on VCTRL, coarse turn and fine about
-    the lock point (sspd_cp, bias, lpf: the kd bench's measurement); the filter's R, C1, C2,
-    preset switches, VPRE and the leakage on VCTRL (lpf, bias, sspd_cp, dzcp, vco); the FLL's
-    dead zone, current and INDZ threshold (pfd, dzcp, bias); the lock detector's window (lockdet);
- 2. a 2 ps reference phase step from lock on the band the search keeps (nearest 3.2 GHz at
-    VHALF) with the trim's G from the K_vco counted at VPRE = VHALF -+ 0.15 V (fit.trim_code,
-    the logic's thresholds), no logic, sampling loop on:
-    bandwidth_mhz and peaking_db from its step response (model/linear.py), printed beside the
-    linear loop's (bandwidth_linear_mhz, peaking_linear_db, phase_margin_deg) with the fitted
-    K_d, K_vco, R, C1, C2 and, as the sampling delay, the pump pulse's middle after REF's edge
-    (the pump delivers its charge as one pulse a cycle, not held over the cycle: half a
-    reference period, a held pump's delay, reads some 5 % wider here);
- 3. at tt only, cold start (START = 0: reset, bias, duty-cycle wait, band search, trim,
-    handover, lock) through the logic: cold_start_us from reset to LOCK (a stretch row, which
-    gates nothing; its 125 us run is the bench's longest, so the other corners leave it out);
- 4. relock from the kept codes (START = 1: lock, then the crystal stopped for 10 us, or for a
-    1 ms loss compressed into a 2 us stop during which the measured leakage is scaled so that
-    VCTRL droops by its 1 ms amount; the crystal returns at 8 phases, k 33/256 of a reference
-    period, so that the oscillator's phase against the returning edges also steps by 1/8 turn):
-    relock_us, the worst time from the first returning crystal edge to LOCK;
- 5. at tt, jitter_ps from model/budget.py jitter(loop, workdir, log), with the loop's fitted
-    K_d (the trim's G), K_vco, R, C1, C2, band, VCTRL, detector slope and pump pulse.
-A figure not reached within its run's bound (no LOCK) is not printed, so its row fails.
+"""Model bench (`signoff sim signoff/pll.toml model --corner C`, `make model CORNER=C`): the
+block fits on transistors at the corner, then the phase-domain loop with them.
 """
 import math
 import os
@@ -155,6 +129,10 @@ def main():
     c = spicerun.corner()
     vdd = c["vdd"]
     wd = c["dir"]
+    # block fits: band table and tuning curve (vco, coil); K_d on the tank at the oscillator's
+    # swing, coarse turn and fine about the lock point (the kd bench's measurement); the filter's
+    # R, C1, C2, preset, VPRE and VCTRL's leakage; the FLL's dead zone, current and INDZ
+    # threshold; the lock detector's window
     fits = phasestep.measure(log)
     k = fits["kd"]
     for gc in range(4):
@@ -163,7 +141,9 @@ def main():
     print("balance_v = %.4f" % k["balance_v"])
 
     # bandwidth and peaking on the band the search keeps (nearest 3.2 GHz at VHALF) with the
-    # trim's G from the counted K_vco, as the logic sets them
+    # trim's G from the counted K_vco, as the logic sets them: a 2 ps phase step from lock, no
+    # logic, beside the linear loop's. Sampling delay: the pump pulse's middle after REF's edge
+    # (one pulse a cycle, not held: half a reference period reads some 5 % wider)
     band, g = fits["osc"]["code"], fit.trim_code(fits)
     print("band = %d" % band)
     print("trim_g = %d" % g)
@@ -177,6 +157,7 @@ def main():
     print("peaking_db = %.3f" % pk)
 
     # a figure that is not reached (no LOCK within its bound) is not printed: its row fails
+    # cold start at tt only (a stretch row; its 125 us run is the bench's longest)
     tl = None
     if c["name"] == "tt":
         tl, band_c, g_c, tss = cold_start(log, fits, wd, vdd)
@@ -192,6 +173,9 @@ def main():
             log("cold start: the logic kept band %d and G %d, the fits give band %d and G %d"
                 % (band_c, g_c, band, g))
 
+    # relock from the kept codes (START = 1): the 1 ms loss compressed into a 2 us stop, the
+    # measured leakage scaled so VCTRL droops by its 1 ms amount; the crystal returns at 8
+    # phases, k 33/256 of a reference period (the oscillator's phase steps 1/8 turn)
     times = {}
     for loss in (LOSS_SHORT, LOSS_LONG):
         for p in RETURN_PHASES:

@@ -1,22 +1,11 @@
 # ------------------------------------------------------------------------------------------
-# pullin.py -- the sampling loop's pull-in from a frequency error, FLL off and on
+# pullin.py -- sampling loop pull-in from a frequency error
 # ------------------------------------------------------------------------------------------
 """Pull-in bench (`signoff sim signoff/pll.toml pullin --corner C`): findings R13 and R20.
 
-The model's loop (model/phaseloop.py) with the fits of this corner (model/phasestep.py
-measure()) starts as at a handover: the kept band, the trim's G (from the K_vco the logic
-counts, fit.trim_code), the oscillator df above 32 f_ref (VCTRL set for it), its phase at REF's
-edges at one of four quarter turns, the divider's edge inside the dead zone (aligned with REF),
-the sampling loop on and the FLL off or on (its dead-zone pump as fitted), no logic. It runs
-PULL_CYCLES reference cycles and counts the oscillator's cycle slips (whole turns of its phase
-against the reference) and whether it ends locked (the phase within 0.02 turn over the last
-100 cycles).
-
-Prints, per frequency error (MHz, m for minus): slips_<df>_fll<0|1> (the most over the
-phases) and locked_<df>_fll<0|1> (how many end locked); the pump's mean charge a cycle while
-the detector beats (pump_mean_fc, over a turn of the phase); lockin_mhz, the lock-in range
-K_d R K_vco with the pump's largest charge a cycle (the held voltage's peak) over T_ref, and
-the linear lock-in 2 zeta omega_n / 2 pi.
+The model's loop with this corner's fits, started as at a handover (the kept band, the trim's
+G, the divider's edge aligned with REF, no logic) with the oscillator df above 32 f_ref, the FLL
+off or on; it counts cycle slips and whether the loop ends locked.
 """
 import math
 import os
@@ -34,7 +23,7 @@ import spicerun  # noqa: E402
 
 PULL_CYCLES = 600
 DF_MHZ = (0.44, 2.5, -0.9, -1.5, -2.5)   # + : the oscillator fast
-PHASES = (0.0, 0.5)
+PHASES = (0.0, 0.5)                      # the oscillator's phase at REF's edges, turns
 
 
 def run_one(fits, wd, vdd, band, g, df, phase, fll_on, cycles=PULL_CYCLES, i_dc=0.0):
@@ -59,6 +48,7 @@ def run_one(fits, wd, vdd, band, g, df, phase, fll_on, cycles=PULL_CYCLES, i_dc=
     ph = np.interp(t, raw["time"], raw["v(ph)"])
     slips = int(round(abs(ph[-1] - ph[0]) - 0.5)) if abs(ph[-1] - ph[0]) > 0.5 else 0
     th = (fit.F_TARGET * t % 1.0 + ph) % 1.0
+    # locked: the phase within 0.02 turn over the last 100 cycles
     tail = ph[-100:]
     locked = bool(np.max(tail) - np.min(tail) < 0.02)
     return slips, locked, th
@@ -76,6 +66,7 @@ def main():
     v = fit.osc_vctrl(fits["osc"], fit.F_TARGET, band)
     kvco = (fit.osc_freq(fits["osc"], v + 1e-3, band) - fit.osc_freq(fits["osc"], v - 1e-3, band)) / 2e-3
     qmax = max(abs(r[2]) for r in k["turn"]) * k["kd"][g] / k["kd"][1]
+    # lock-in: K_d R K_vco, the pump's largest charge a cycle over T_ref; linear: 2 zeta wn / 2 pi
     lockin = qmax / fit.T_REF * lp["r"] * kvco
     wn = math.sqrt(k["kd"][g] * 2 * math.pi * kvco / (lp["c1"] + lp["c2"]))
     zeta = 0.5 * lp["r"] * lp["c1"] * wn
@@ -84,6 +75,7 @@ def main():
     print("kvco_mhz_v = %.2f" % (kvco / 1e6))
     print("lockin_mhz = %.3f" % (lockin / 1e6))
     print("lockin_linear_mhz = %.3f" % (2 * zeta * wn / (2 * math.pi) / 1e6))
+    # the pump's mean charge a cycle while the detector beats, over a turn of the phase
     grid = np.linspace(0, 1, 2001)[:-1]
     qmean = np.mean([fit.pump_curve(fit.table_eval(k["htab"], x), *k["pump"][g]) for x in grid])
     print("pump_mean_fc = %.3f" % (qmean * 1e15))
@@ -91,6 +83,7 @@ def main():
         for fll_on in (0, 1):
             res = [run_one(fits, wd, vdd, band, g, df * 1e6, p, fll_on) for p in PHASES]
             tag = ("%g" % df).replace(".", "p").replace("-", "m")
+            # the most slips over the phases; how many end locked
             print("slips_%s_fll%d = %d" % (tag, fll_on, max(r[0] for r in res)))
             print("locked_%s_fll%d = %d" % (tag, fll_on, sum(1 for r in res if r[1])))
     return 0

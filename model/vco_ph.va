@@ -1,5 +1,6 @@
-// vco_ph: behavioural LC oscillator of the loop model, written as a phase state.
-//
+// ------------------------------------------------------------------------------------------
+// vco_ph.va -- behavioural oscillator of the loop model, a phase state
+// ------------------------------------------------------------------------------------------
 // The state is the excess phase ph (in cycles) over a carrier fnom:
 //     d ph / dt = f(VCTRL, B) - fnom
 //     V(VCOP) - V(VCON) = amp * sin(2 pi (fnom t + ph))

@@ -1,29 +1,6 @@
 // ------------------------------------------------------------------------------------------
 // pll_ctrl.sv -- PLL sequencer, lock detector and register block
 // ------------------------------------------------------------------------------------------
-// Registers (ADDR, written on CLK_XTAL while WE is high, RDATA a combinational read):
-//   addr  name      bits                                      reset  write
-//   0     CTRL      [0] EN  [1] MAN_BAND  [2] MAN_GATE          0x01   as written, [7:4] read 0
-//                   [3] GATE_ON
-//   1     BAND      [3:0] B (read: the output)                  -      sets B, > 15 clamped to 15
-//   2     TRIM      [1:0] G (read: the output)                  -      sets G, > 3 clamped to 3
-//   3     STATUS    [3:0] state  [4] CAL_FAIL  [5] LOCK         -      1 to [6] clears LOL
-//                   [6] LOL  [7] LOSS
-//   4     WIN_DCC   DCC wait, units of 16 crystal cycles        32     1-255 (0 reads back 1)
-//   5     WIN_BAND  band count window, units of 16 cycles       20     4-255 (below 4 -> 4)
-//                   (the trim counts 4 windows at each PSEL)
-//   6     WIN_LOCK  lock window, crystal cycles (counts 2x+-1)  40     8-255 (below 8 -> 8)
-//   7     -         reads 0                                     -      ignored
-// MAN_BAND skips the band search and trim (B and G as written); MAN_GATE drives GATE from
-// GATE_ON. LOSS still forces GATE low. STATUS's state: 0 off, 1 bias, 2 DCC loop, 3 band search,
-// 4 trim, 5 handover (FLL), 6 lock windows, 7 lock, 8 loss, 9 return, 10 calibration failed.
-//
-// Domains: the sequencer, the registers and the windows run on CLK_XTAL; ckdiv_mon runs on
-// CKDIV. CKDIV-to-crystal: gray-coded edge and PHOK-low counts and the INDZ-hold and loss
-// levels, each through sync2. Crystal-to-CKDIV: the toggle XTGL and three sequencer levels,
-// all flop outputs, each through sync2. The combinational output forces (LOSS, MISS) act
-// without a clock, since the crystal is the clock that is lost.
-
 module pll_ctrl (
   input  logic       CLK_XTAL,
   input  logic       CKDIV,
@@ -59,7 +36,7 @@ module pll_ctrl (
   localparam int T_SETP    = 128;   // PSEL change to count (preset of C1: 1.3 us at ss_hot)
   localparam int T_INDZ    = 1000;  // 20 us for the INDZ hold, then back to step 3
   localparam int T_RET     = 200;   // 4 us from a return to LOCK, then step 4
-  localparam int T_REBASE  = 32;   // the integrator's re-base servo: two write phases (dbl_integrator)
+  localparam int T_REBASE  = 32;   // the re-base servo's two write phases (R16; withdrawn)
   localparam int T_REFBACK = 8;     // MISS low this long: REF is back
 
   typedef enum logic [3:0] {
@@ -71,6 +48,11 @@ module pll_ctrl (
   rst_sync u_rst (.clk(CLK_XTAL), .rstn_in(RSTN), .rstn(rstn));
 
   // ---- crystal toggle and the CKDIV domain ----
+  // the sequencer, the registers and the windows run on CLK_XTAL; ckdiv_mon runs on
+  // CKDIV. CKDIV-to-crystal: gray-coded edge and PHOK-low counts and the INDZ-hold and loss
+  // levels, each through sync2. Crystal-to-CKDIV: the toggle XTGL and three sequencer levels,
+  // all flop outputs, each through sync2. The combinational output forces (LOSS, MISS) act
+  // without a clock, since the crystal is the clock that is lost.
   logic xtgl, arm_q, iarm_q, rel_q;
   logic [15:0] edges_g, phlow_g, edges_gs, phlow_gs, edges_x, phlow_x;
   logic indz_held, lost, held_x, lost_x, miss_x;
@@ -97,6 +79,22 @@ module pll_ctrl (
   assign phlow_x = gray2bin(phlow_gs);
 
   // ---- registers ----
+  // ADDR, written on CLK_XTAL while WE is high; RDATA a combinational read
+  //   addr  name      bits                                      reset  write
+  //   0     CTRL      [0] EN  [1] MAN_BAND  [2] MAN_GATE          0x01   as written, [7:4] read 0
+  //                   [3] GATE_ON
+  //   1     BAND      [3:0] B (read: the output)                  -      sets B, > 15 clamped to 15
+  //   2     TRIM      [1:0] G (read: the output)                  -      sets G, > 3 clamped to 3
+  //   3     STATUS    [3:0] state  [4] CAL_FAIL  [5] LOCK         -      1 to [6] clears LOL
+  //                   [6] LOL  [7] LOSS
+  //   4     WIN_DCC   DCC wait, units of 16 crystal cycles        32     1-255 (0 reads back 1)
+  //   5     WIN_BAND  band count window, units of 16 cycles       20     4-255 (below 4 -> 4)
+  //                   (the trim counts 4 windows at each PSEL)
+  //   6     WIN_LOCK  lock window, crystal cycles (counts 2x+-1)  40     8-255 (below 8 -> 8)
+  //   7     -         reads 0                                     -      ignored
+  // MAN_BAND skips the band search and trim (B and G as written); MAN_GATE drives GATE from
+  // GATE_ON. LOSS still forces GATE low. STATUS's state: 0 off, 1 bias, 2 DCC loop, 3 band search,
+  // 4 trim, 5 handover (FLL), 6 lock windows, 7 lock, 8 loss, 9 return, 10 calibration failed.
   logic [3:0] ctrl_q;
   logic [7:0] win_dcc, win_band, win_lock;
   logic [15:0] len_dcc, len_band, len_trim, tgt_band, tgt_lock;

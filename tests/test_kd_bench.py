@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------
-# test_kd_bench.py -- the kd bench's netlist and the K_d deck on the drawn cell
+# test_kd_bench.py -- the kd bench's netlist and K_d deck
 # ------------------------------------------------------------------------------------------
 import os
 import sys

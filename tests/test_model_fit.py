@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------
-# test_model_fit.py -- the model's fit helpers: filter values, phase table, trim code
+# test_model_fit.py -- the model's fit helpers: filter, phase table, trim
 # ------------------------------------------------------------------------------------------
 import math
 import os

@@ -1,8 +1,6 @@
 * ------------------------------------------------------------------------------------------
 * doubler.spice -- the dual-edge reference doubler, wiring only
 * ------------------------------------------------------------------------------------------
-* HOLD is the logic's DCC_HOLD (hold state OR MISS); REBASE writes the integrator's plates
-* back from the held VC before HOLD falls (R16); RSTN holds the toggle.
 .subckt doubler XTAL RSTN HOLD INT_RST REBASE IB_DBL IB_INT VHALF REF MISS VDD VSS
 xslc XTAL vc sw swb IB_DBL REF VDD VSS dbl_slicer
 xtgl REF RSTN t tb sw swb MISS VDD VSS dbl_toggle

@@ -1,10 +1,8 @@
 * ------------------------------------------------------------------------------------------
 * pll.spice -- the PLL's parents, wiring only
 * ------------------------------------------------------------------------------------------
-* pll_core: the loop's blocks around the oscillator, REF and CKDIV as inputs (the settle
-* bench runs it with the fitted oscillator). pll: the whole analog IP; the logic's outputs
-* are its ports (DCC_RUN drives RSTN). VCTRL, VCOP and VCON are test ports, open in use.
 
+* ---- pll_core: the loop around the oscillator (the settle bench runs it with the fitted one)
 .subckt pll_core REF BIAS_EN G1 G0 PRESET PSEL1 PSEL0 FLL_EN SS_EN CKDIV INDZ PHOK VCTRL VCOP VCON
 + IB_VCO IB_DBL IB_INT VHALF VDD VSS
 xbias BIAS_EN PSEL1 PSEL0 IB_VCO IB_DBL IB_INT IB_CP IB_FLL VHALF VPRE VDD VSS bias
@@ -18,6 +16,8 @@ Cw_ref REF VSS 30f $ * wire load
 Cw_vctrl VCTRL VSS 100f $ * wire load
 .ends pll_core
 
+* ---- pll: the whole analog IP; the logic's outputs are its ports (DCC_RUN drives RSTN);
+* ---- VCTRL, VCOP and VCON are test ports, open in use
 .subckt pll XTAL RSTN BIAS_EN DCC_HOLD INT_RST DCC_REBASE B3 B2 B1 B0 G1 G0 PRESET PSEL1 PSEL0 FLL_EN
 + SS_EN GATE CLK_XTAL CKDIV INDZ PHOK MISS CLKOUTP CLKOUTN VCTRL VCOP VCON VDD VSS
 xxbuf XTAL CLK_XTAL VDD VSS xbuf

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------------------
-// pll_model.sv -- behavioural analog side of the loop for the logic bench
+// pll_model.sv -- behavioural analog side of the logic bench's loop
 // ------------------------------------------------------------------------------------------
 // The oscillator is a phase: f = fband[B] + kvco (VCTRL - VHALF), constant over each CKDIV
 // cycle (32 oscillator cycles) and updated at its rising edge. The crystal gives REF on both

@@ -2,7 +2,7 @@
 
 **Seen.** Step response from reset at 45 % duty, tt (the deck of `benches/dblstep.sp` on the first
 corrector): T1 - T2 fell from -2571 ps with a time constant of 89 ns (111 ns above 300 ps of
-error, 72 ns below), against 171 ns from the linear model of the thesis's chapter 4 with the
+error, 72 ns below), against 171 ns from the dual-edge doubling thesis's linear model (chapter 4) with the
 design's values (20 uA, 8.8 pF, k = 2, 0.155 V/ns): about 1.8 MHz, inside the sampling loop's
 bandwidth. The run's own factors over the decay: the slicer's d(T1 - T2)/dVC 25.1 ns/V (design
 4/SR = 25.7), the integrator's d(EP - EN)/d(T1 - T2) 1.96 mV/ns (design I/C = 2.27: the plates'

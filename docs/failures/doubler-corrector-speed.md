@@ -1,6 +1,6 @@
 # Doubler: the switched-capacitor corrector made the loop too slow, its successor rang
 
-**Seen.** (1) With the integrator behind source followers and the thesis' SC adder (2 pF flying,
+**Seen.** (1) With the integrator behind source followers and the dual-edge doubling thesis's SC adder (2 pF flying,
 10 pF hold), the loop took > 4 us to settle at 45 % (`build/work/doubler/an4.py` on `short4`).
 (2) A difference amplifier with an nfet follower could not reach VC = 0.98 V at 55 % (its output
 topped out at ~0.95 V): "not settled" at 1300 ps. (3) With a pfet second stage of 40-60 uA driving

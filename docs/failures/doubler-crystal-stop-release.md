@@ -31,3 +31,6 @@ rising edges). The servo's first cuts: note "Doubler: the re-base servo's first 
 dt_worst_ps 16 (tt), 22 (ss_hot), 30 (ff_cold), 13 (sf_hot), 4 (fs_cold, met) against +-10: the
 row stays open; the three attempts and what is left are in the notes "Doubler loss release, attempt 1",
 "attempt 2" and "attempt 3".
+
+**Since.** The servo is withdrawn from this cut (note "doubler: the integrator's re-base servo
+withdrawn from this cut").

@@ -7,7 +7,7 @@ twice a crystal period, so R_eq = T_xtal / (2 C_s): 20 fF of switch and wiring s
 I*R_eq = 10 V against the 1.6 kV the architecture asks, a DC loop gain near 50 and ~40 ps of
 residual at 45 % duty. The MIM bottom plate alone (1-2 % of Ci) is worse.
 
-**Cause.** A fixed return node; the thesis' R_eq (its Fig. 3.12) is this leak, not the source's
+**Cause.** A fixed return node; the dual-edge doubling thesis's R_eq (its Fig. 3.12) is this leak, not the source's
 output resistance.
 
 **Fix.** `blocks/dbl_integrator.spice`: Ci floats between two plates that both move continuously;

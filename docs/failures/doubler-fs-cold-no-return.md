@@ -17,3 +17,6 @@ cannot balance it. The run-on of a stop puts the plates there.
 the amplifier back in its range while the hold still isolates VC (`dbl_integrator`, REBASE).
 The corrector has since been given equal tails on its two pairs (k = 1; its own comment records
 that at half current pair B ran out first), which widens that range.
+
+**Since.** The re-base servo is withdrawn from this cut (note "doubler: the integrator's re-base
+servo withdrawn from this cut"); the corrector's equal tails remain.

@@ -17,3 +17,6 @@ that overrides HOLD in the integrator's enables, so from the re-base through the
 plates ramp as in lock and the corrector resumes on a running ramp. A hold released without a
 re-base still has the frozen transfer: the logic issues DCC_REBASE before every release of
 DCC_HOLD (the release at LOCK after steps 3-4 included).
+
+**Since.** The re-base servo is withdrawn from this cut (note "doubler: the integrator's re-base
+servo withdrawn from this cut").

@@ -1,4 +1,4 @@
-# Doubler loss release, attempt 3: cascoded servo outputs (the product)
+# Doubler loss release, attempt 3: cascoded servo outputs (withdrawn from this cut)
 
 **Tried.** Attempt 2 with every copy in the servo's output mirrors behind a cascode on the
 bridge's own biases (vcp1, vcn1), the nfet diodes cascoded alike (rom's mismatch 0.26 uA), the

@@ -3,7 +3,7 @@
 **Seen.** `signoff sim signoff/pll.toml doubler --corner tt --at duty=0.45` with 20 samples (first
 toggle): T1 - T2 spread -41 to +39 ps, 3 sigma about the mean -67.7/+61.6 ps against +-10 ps.
 
-**How the contributors were found.** An open-loop sensor deck (the helper's run folder, not a
+**How the contributors were found.** An open-loop sensor deck (a session's run folder, not a
 product bench): REF from a driver with equal periods into the toggle, the integrator with its
 plates held at their 45 % values and the corrector; the figure is the plates' differential charge
 a crystal period, converted by a run with REF's periods 20 ps apart (0.034 fC a crystal period per
@@ -66,9 +66,9 @@ terms sum to about 0.9 ps sigma (root sum of squares of the table).
    gates at pfets W=4 and nfets W=6 alone moved samples 1 and 2 from -40.5/+6.25 ps (the CI run)
    to -44.3/+5.5 ps. A wider or longer sink or source device did not help (table: XK 64/4, XS
    64/2). The first cascodes at XKP1/XKN1/XKD1 W=32 (k rises 0.24 -> 0.31 V) and
-   XCP1/XCN1/XCD1 W=128 (s 1.54 -> 1.46 V), with the NAND: 20 samples at tt, 45 %, all settled:
-   mean -0.18 ps, sigma 6.74 ps, 3 sigma about the mean -20.4/+20.0 ps, samples -12.44 to
-   +11.35 ps (3 of 20 outside +-10 ps); sample by sample about 0.3 times the CI run's values.
+   XCP1/XCN1/XCD1 W=128 (s 1.54 -> 1.46 V), with the NAND: 20 samples at tt, 45 %, all settled
+   (figures under Status), samples -12.44 to +11.35 ps (3 of 20 outside +-10 ps); sample by
+   sample about 0.3 times the CI run's values.
    Per-sigma figures of this attempt use the trial copy's 20 ps conversion run (the charge a ps
    is set by the unchanged 20 uA).
 

@@ -17,3 +17,6 @@ start of each T-high half-period, and its output charges x until e averages zero
 re-base the same amplifier writes the plates, with the bridge running as in lock, until e is
 zero over the same window: VHALF, the lag, the amplifier's offset and its nonlinearity enter
 both alike, and a held VC that moved shifts the plates by dVC/k, as the corrector reads them.
+
+**Since.** The re-base servo is withdrawn from this cut (note "doubler: the integrator's re-base
+servo withdrawn from this cut").

@@ -16,3 +16,6 @@ duty error to the loop, whatever its size. 3: an asymmetric load moves the T/TB 
 **Fix.** 1: lvt pfets, W 48 L 1 (diodes at ~0.6 V of source-gate). 2: rom writes EN only during
 a re-base. 3: T and TB each drive one inverter pair (the TB pair a dummy); the window logic
 hangs on T's buffered copy.
+
+**Since.** The re-base servo is withdrawn from this cut (note "doubler: the integrator's re-base
+servo withdrawn from this cut").

@@ -1,6 +1,6 @@
 # dzcp: the mirror's diode was not on the IB pin
 
-**Seen.** First dead-zone ramp of pfd and dzcp (exploratory deck in the designer's run folder,
+**Seen.** First dead-zone ramp of pfd and dzcp (exploratory deck in a session's run folder,
 tt, REF-to-CKDIV offset stepped 20 ps a cycle): no charge into VCTRL at any offset up to 1.44 ns,
 the mirror gate at 0 V and the PMOS mirror gate at 1.76 V.
 

@@ -2,7 +2,7 @@
 
 **Seen.** First INDZ design: a "wide pulse" flag flip-flop clocked by UPX & tap 6 | DNX & tap 6,
 sampled by the INDZ flip-flop at the pfd's reset pulse delayed by one kit delay cell, then
-cleared. In the tt dead-zone ramp (exploratory deck in the designer's run folder) the wide-pulse
+cleared. In the tt dead-zone ramp (exploratory deck in a session's run folder) the wide-pulse
 detector fired from an offset of 0.84 ns, but INDZ dropped only at 1.08 ns: between the two, the
 sample came about 120 ps after the flag's clock, inside the flag flip-flop's clock-to-Q.
 

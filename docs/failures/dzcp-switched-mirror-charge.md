@@ -1,6 +1,6 @@
 # dzcp: the switched mirrors dumped charge and lost current in short pulses
 
-**Seen.** Exploratory runs in the designer's run folder, tt.
+**Seen.** Exploratory runs in a session's run folder, tt.
 1. Source switches (switch between the rail and the mirror's output device): each pulse of the
    dead-zone ramp moved a fixed ~94 fC on top of its I x t, and the UP current in a pulse was
    0.25-0.33 mA against 0.41 mA at DC. With UP driven for 5 ns: 0.25 mA at the start, rising to

@@ -12,6 +12,6 @@ wrapper showed CLK_XTAL toggling `din[5]`; a mirror module (`dout` built from `d
 confirmed the order in both directions.
 
 **Fix.** Decks list the vectors from the top bit down, `[d5 d4 d3 d2 d1 d0]` and `[o20 o19 ... o0]`
-(with d0 = CLK_XTAL and o0 = BIAS_EN, as the fixed interface names them); the wrapper's header says
-so. The START=1 deck then locked at 2.39 us, lost lock on a MISS pulse at 3.0 us and relocked at
+(with d0 = CLK_XTAL and o0 = BIAS_EN, as the fixed interface names them); the comment on the wrapper's
+ports says so. The START=1 deck then locked at 2.39 us, lost lock on a MISS pulse at 3.0 us and relocked at
 5.17 us, as the Icarus bench does.

@@ -4,13 +4,12 @@
 0.44 MHz fast, the first pump pulses took VCTRL ~20 mV (1.5 MHz) down, then 400 reference cycles
 of slips with the oscillator ~2 MHz slow and VCTRL hunting +-15 mV.
 
-**Shown with the model** (model/pullin.py run_one(): the phase-domain loop with this corner's
-fits from model/phasestep.py measure(), re-sized pump, started at a handover with the
-oscillator df off 32 f_ref, the divider's edge inside the dead zone, the sampling loop on, the
-FLL off or kept on; 600 reference cycles from two starting phases, half a turn apart; runs of
-run_one() with the fits of one measure() run a corner, made outside signoff with the corner's
-header and cells; the bench `pullin`, `make bench B=pullin CORNER=C`, repeats them, and has
-not been run through signoff yet):
+**Shown with the model** (model/pullin.py run_one(): the phase-domain loop with one corner's
+fits from model/phasestep.py measure(), re-sized pump, started at a handover with the oscillator
+df off 32 f_ref, the divider's edge inside the dead zone, the FLL off or kept on; 600 reference
+cycles from two starting phases half a turn apart; run outside signoff with the corner's header
+and cells; the bench `pullin`, `make bench B=pullin CORNER=C`, repeats them and has not been run
+through signoff yet):
 
 | corner | K_d (G) | K_vco | R | lock-in K_d R K_vco | pump's mean charge while beating |
 |---|---|---|---|---|---|

@@ -4,12 +4,12 @@
 sources through 100 ohm drive the detector. Finding R21 read the loop bench's detector gain,
 0.91 V/rad against the sspd bench's 1.39, as an in-loop K_d of about 2.8 uA/rad.
 
-**Measured in the loop's conditions** (model/fit.py kd(), which the model bench runs at its
-corner; these runs with each corner's header and cells outside signoff: the detector with its
-dummy sampler and the pump, IB from the bias block,
-on the tank's own impedance: the coil, the rest of the tank's capacitance, the routes and the
-divider's and buffer's inputs, the common mode held by the pair, driven at the oscillator
-bench's swing; a coarse turn and a fine sweep about the lock point), before the re-size:
+**Measured in the loop's conditions** (model/fit.py kd(), as the model bench runs it, here run
+outside signoff with each corner's header and cells): the detector with its dummy sampler and
+the pump, IB from the bias block, on the tank's own impedance (coil, the rest of the tank's
+capacitance, routes, the divider's and buffer's inputs, common mode held by the pair), at the
+oscillator bench's swing; a coarse turn and a fine sweep about the lock point; before the
+re-size:
 
 | corner | swing | held SP - SN at lock | K_d G = 00 / 01 / 10 / 11 (uA/rad) |
 |---|---|---|---|

@@ -2,7 +2,7 @@
 
 **Seen.** First cut: CMOS sampling switches of standard devices (nfet_01v8 W=2 L=0.15,
 pfet_01v8 W=4 L=0.15) and 20 fF hold capacitors. An AC run at 3.2 GHz with REF held low
-(tracking), tank driven through 100 ohm a side, in an exploratory deck of the designer's run folder (not kept), gave a tracking gain
+(tracking), tank driven through 100 ohm a side, in an exploratory deck of a session's run folder (not kept), gave a tracking gain
 of 0.37 at -74 degrees with both sides at 0.9 V, the very level at which the loop locks
 (0.93 at 0.4 V, 0.74 at 1.4 V); the tank saw an effective parallel resistance of 4.5 kohm.
 
