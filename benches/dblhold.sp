@@ -24,32 +24,26 @@ xcor ep en t HOLD VHALF vc VDD 0 dbl_corrector
 Xjvn vc 0 vc 0 sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87e-12 as=0.87e-12 pd=6.9e-6 ps=6.9e-6
 * VC: p+ of the transfer switch (W 6, one side) and of its dummy (W 3, both sides), n-well at VDD
 Xjvp vc VDD vc VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 ad=1.74e-12 as=1.74e-12 pd=12.9e-6 ps=12.9e-6
-* cx: n+ of the learning switch (W 2, one side)
-Xjxn xint.cx 0 xint.cx 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.29e-12 as=0.29e-12 pd=2.3e-6 ps=2.3e-6
 * ---- each held node forced at its lock value: the source's current is the node's leakage (a
 * ---- droop well under 1 mV/ms is ~1e-6 V over a few us, below a transient's tolerances). fo - VC
 * ---- = VHALF + k (EP - EN) - VC = +40 mV (k = 1), a plate state that a run-on leaves
 Vvc vc 0 {vdd/2}
 Vep ep 0 {vdd/2 + 0.06}
 Ven en 0 {vdd/2 + 0.02}
-Vcx xint.cx 0 {vdd/2 + 0.02}
 * gmin 1e-15: the simulator's own 1e-12 S across each junction would read as ~1 pA of leakage
 .option gmin=1e-15
 .control
 set num_threads=1
 op
 let ivc = -i(vvc)
-let icx = -i(vcx)
 let id = (-i(vep) + i(ven))/2
-* droops, mV/ms, signed: VC on its 10 pF, the re-base's level on 4.6 pF, EP - EN on 8.8 pF and
+* droops, mV/ms, signed: VC on its 10 pF, EP - EN on 8.8 pF and
 * half the plates' 1 pF; dt_200us_ps: |T1 - T2| after a 200 us hold, over the crystal's slope at
 * its crossing (1.0 Vpp, 50 MHz: 157 mV/ns)
 let vc_droop_mv_ms = ivc/10.1e-12
-let cx_droop_mv_ms = icx/4.65e-12
 let d_droop_mv_ms = id/9.3e-12
-let dt_200us_ps = 4*(abs(vc_droop_mv_ms) + abs(cx_droop_mv_ms))*0.2/0.157
+let dt_200us_ps = 4*abs(vc_droop_mv_ms)*0.2/0.157
 echo "vc_droop_mv_ms = $&vc_droop_mv_ms"
-echo "cx_droop_mv_ms = $&cx_droop_mv_ms"
 echo "d_droop_mv_ms = $&d_droop_mv_ms"
 echo "dt_200us_ps = $&dt_200us_ps"
 .endc

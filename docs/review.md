@@ -14,7 +14,7 @@ CPU time matters.
 
 | finding | what must be shown | test or run | figure now | state |
 |---|---|---|---|---|
-| R1 corrector drift in lock | VC droop over a long hold at ss_hot; DCC_HOLD released at LOCK | `signoff sim ... dblhold --corner ss_hot` (an operating point reading each held node's leakage as a current); `make logic-bench` | VC droops -7.6e-6 mV/ms at ss_hot, the re-base servo's level 0.0027 mV/ms: a 200 us hold costs about 0.014 ps of T1 - T2; the logic releases DCC_HOLD after LOCK, after a 32-cycle re-base (logic bench check "DCC_REBASE after LOCK, before DCC_HOLD falls") | shown on the kit's models, which carry no junction area on the devices (the deck adds stand-in junctions); extraction may differ |
+| R1 corrector drift in lock | VC droop over a long hold at ss_hot; DCC_HOLD released at LOCK | `signoff sim ... dblhold --corner ss_hot` (an operating point reading each held node's leakage as a current); `make logic-bench` | VC droops -4.8e-6 mV/ms at ss_hot, the plates' difference 0.0064 mV/ms: a 200 us hold costs 2.5e-5 ps of T1 - T2 (`signoff sim ... dblhold --corner ss_hot`, session of 2026-12-21, after the withdrawn servo's learning node left the deck; with it, 0.014 ps); the logic releases DCC_HOLD after LOCK, after a 32-cycle re-base (logic bench check "DCC_REBASE after LOCK, before DCC_HOLD falls") | shown on the kit's models, which carry no junction area on the devices (the deck adds stand-in junctions); extraction may differ |
 | R2 band search lands short | overlap at every corner; nearest-band landing | `signoff sim ... vco --corner C` (band_overlap); `make logic-bench` | overlap met at every corner (vco bench, now read with the slow nodes settled); the logic keeps the band nearest 3.2 GHz over ten shifts of the band table by a tenth of a step (logic bench, 10 of 10) | shown |
 | R3 FLL strength, INDZ handover | lock from handover, FLL then sampling loop | `signoff sim ... fll --corner C` (indz_covers_dead_zone); model (`make model`) | indz_silent_low_cycles 0 at every corner and at four extra corners (docs/corners-extra.md); in the model the FLL measures t_dz 600 ps and I_dz 438-455 uA at tt | shown |
 | R4 loss drains VCTRL, relock fights the divider | relock from kept codes after 10 us and 1 ms losses | `make logic-bench`; `signoff sim ... model --corner C` (relock_us) | logic bench: B, G kept, SS_EN alone back 0.39 us after the return, FLL_EN off, LOCK 1.99-2.79 us after 10 us losses at 8 phases; leakage into VCTRL 0.016 nA at tt (model fit) | shown in the logic bench; the model's relock row: see R19 |
