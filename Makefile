@@ -1,18 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # Makefile -- nepheline-clock's benches, model, logic and checks
 # ------------------------------------------------------------------------------------------
-#   make loop [CORNER=tt]            the whole transistor loop, ten reference cycles in lock
-#   make doubler [DUTY=0.5] [CORNER=tt] [SAMPLES=0]   SAMPLES=20: the mismatch row's samples too
-#   make settle [CORNER=tt]          lock from preset codes, and the 20 ps phase step against the model
-#   make bench B=vco [CORNER=tt]     any bench of signoff/pll.toml at one corner
-#   make model [CORNER=tt]           the phase-domain loop model: bandwidth, peaking, relock, cold start
-#   make logic-bench                 the logic's bench (Icarus) and its sky130hd mapping (Yosys)
-#   make budget                      the jitter budget at tt, docs/plots/phase_noise.png
-#   make layout                      the drawn detector and pump: build/gds/sspd_cp.gds, its PNG
-#   make check                       the tests: signoff run on every signoff/*.toml (what .ci/run calls)
-#
-# CORNER takes the limits file's names (tt ss_hot ff_cold sf_hot fs_cold) or the short ss, ff,
-# sf, fs. Only SIGNOFF PASS on `make check` is signed off.
+# CORNER takes the limits file's names (tt ss_hot ff_cold sf_hot fs_cold) or ss, ff, sf, fs.
 
 SHELL := /bin/bash
 CORNER ?= tt
@@ -37,6 +26,8 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	touch $@
 
+# ---- checks (what .ci/run calls; only SIGNOFF PASS is signed off) -------------------------
+
 # every configuration in signoff/ (the limits files are included by them), at once, each with its
 # own log under build/check/; the cell's short run beside the loop's long one
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
@@ -52,15 +43,21 @@ check: venv unit layout
 unit: venv
 	$(PY) -m unittest discover -s tests -p 'test_*.py'
 
+# ---- benches at one corner ----------------------------------------------------------------
+
+# the whole transistor loop, ten reference cycles in lock
 loop: venv
 	signoff sim signoff/pll.toml loop --corner $(C)
 
+# lock from preset codes, and the 20 ps phase step against the model
 settle: venv
 	signoff sim signoff/pll.toml settle --corner $(C)
 
+# SAMPLES=20: the mismatch row's samples too
 doubler: venv
 	signoff sim signoff/pll.toml doubler --corner $(C) --at duty=$(DUTY) --samples $(SAMPLES)
 
+# any bench of signoff/pll.toml: make bench B=vco
 bench: venv
 	signoff sim signoff/pll.toml $(B) --corner $(C)
 
