@@ -1,24 +1,31 @@
-* div32: input converter from the tank and five TSPC divide-by-2 stages.
-* VCOP/VCON: the tank, 3.2 GHz, each side 0.9 V +- 0.5 V; CKDIV: 100 MHz CMOS.
-* Never gated, no reset: every TSPC stage toggles from power-up, so the divider needs no start.
-* Each TSPC stage (Yuan-Svensson 9T flip-flop, D = its own output Q):
-*   CK low : n1 = not Q (MP1, MP2, MN1), n2 precharged high (MP3), Q held.
-*   CK rise: n2 = not n1 = Q (MN2, MN3), Q = not n2 = not Q (MP4 or MN4, MN5): Q toggles.
+* ------------------------------------------------------------------------------------------
+* div32.spice -- divide-by-32 from the tank: self-biased converter, five TSPC stages
+* ------------------------------------------------------------------------------------------
 .subckt div32 VCOP VCON CKDIV VDD VSS
 
-* ---- input converter: one inverter a side on the tank (equal load on VCOP and VCON, ~12 fF
-* each), then a tapered pair of inverters to stage 1's clock. The VCON side is a dummy of the same
-* inverter with the same load, so the tank sees a balanced load.
-XMI1P a VCOP VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1     $ 2:1 of MI1N for a mid-rail threshold; ~12 fF on the tank
-XMI1N a VCOP VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1   $ sized to swing a fully at 4 GHz at ss_hot
-XMI2P b VCON VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1     $ copy of MI1P: equal load on VCON
-XMI2N b VCON VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1   $ copy of MI1N
+* ---- input converter: one self-biased inverter a side, AC-coupled to the tank, then a tapered
+* pair of inverters to stage 1's clock. Self-bias holds each gate at its own inverter's threshold,
+* so a's duty stays near 50 % at every corner: at the tank's common mode the weak PMOS at ss,
+* -40 C cut ck1's duty to 26 % (docs/failures/div32-ss-cold.md). The VCON side is a dummy of the
+* same converter, so the tank sees a balanced load.
+XCC1 VCOP g_a sky130_fd_pr__cap_mim_m3_1 W=5 L=5                 $ 50 fF, ~8x g_a's own: 0.45 V of 0.5 reach g_a
+XRF1 a g_a VSS sky130_fd_pr__res_xhigh_po_0p35 L=17              $ ~125 kOhm: sets g_a's mean, barely loads its swing
+XMI1P a g_a VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1      $ 2:1; ~5.8 fF on the tank through XCC1
+XMI1N a g_a VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1    $ a within 0.2 V of the rails at 4 GHz, ss_cold
+XCC2 VCON g_b sky130_fd_pr__cap_mim_m3_1 W=5 L=5                 $ copy of XCC1: equal load on VCON
+XRF2 b g_b VSS sky130_fd_pr__res_xhigh_po_0p35 L=17              $ copy of XRF1
+XMI2P b g_b VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1     $ copy of MI1P
+XMI2N b g_b VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1   $ copy of MI1N
 XMB0P a2 a VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1       $ taper x0.67 of the input stage: light load on a
 XMB0N a2 a VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1       $ 2:1 for equal edges
 XMBDP bd b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1       $ dummy of MB0 on b: equal Miller load on both sides
 XMBDN bd b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1       $ dummy of MB0
-XMB1P ck1 a2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1     $ drives stage 1's four clock gates (~17 fF) in ~25 ps
-XMB1N ck1 a2 VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1   $ 2:1 for equal edges
+XMB1P ck1 a2 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1     $ stage 1's four clock gates (~17 fF): 5.5 GHz at ss_hot
+XMB1N ck1 a2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1     $ 2:1 for equal edges
+Cw_cp VCOP VSS 1f $ * wire load: XCC1's lower plate over the substrate, on the tank side
+Cw_cn VCON VSS 1f $ * wire load: XCC2's lower plate
+Cw_g_a g_a VSS 1f $ * wire load
+Cw_g_b g_b VSS 1f $ * wire load
 Cw_a a VSS 2f $ * wire load
 Cw_b b VSS 2f $ * wire load
 Cw_a2 a2 VSS 2f $ * wire load
@@ -26,6 +33,10 @@ Cw_bd bd VSS 2f $ * wire load
 Cw_ck1 ck1 VSS 5f $ * wire load
 
 * ---- stage 1: clock ck1 up to 3.6 GHz at ss_hot, output q1 (1.6-1.8 GHz)
+* Each stage is a TSPC divide-by-2 (Yuan-Svensson 9T flip-flop, D = its own Q). CK low: n1 = not Q
+* (MP1, MP2, MN1), n2 precharged high (MP3), Q held. CK rise: n2 = not n1 = Q (MN2, MN3), Q = not
+* n2 = not Q (MP4 or MN4, MN5): Q toggles. Never gated, no reset: every stage toggles from
+* power-up, so the divider needs no start.
 XM1P1 s1x q1 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1     $ series PMOS pair sets n1 in half a period: wide
 XM1P2 s1n1 ck1 s1x VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1   $ same width as MP1
 XM1N1 s1n1 q1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1    $ pulls n1 low while CK high: need not be fast

@@ -30,27 +30,36 @@ not (below). Runs of 2026-12-20, schematics, no mismatch.
 | outbuf | gate_pulse | met | met | met | met |
 | fll | indz_covers_dead_zone | met | met | met | met |
 | lockdet | phok_window, phok_reject, phok_timing_early, phok_timing_late | met | met | met | met |
-| fll_div32 | none (the divider's 3.6 GHz target is its block's) | **fails: fmax 3.2 GHz** | passes | passes | passes |
+| fll_div32 | none (the divider's 3.6 GHz target is its block's) | passes since the fix below (failed: fmax 3.2 GHz) | passes | passes | passes |
 | sspd, sscp, bias | none (their figures feed the loop) | see tables | see tables | see tables | see tables |
 
-One failure: **div32 does not divide above 3.2 GHz at ss_cold** (below). One figure leaves its
-architecture range: the pump's K_d at G = 01 reaches 5.03 uA/rad at ss_cold and 5.78 at
-ff_rchigh against the drawn cell's 2.8-4.8 uA/rad (that row is on the drawn cell's kd bench,
-not on the sscp bench; the sscp bench reads 4.35 at tt).
+One failure: **div32 did not divide above 3.2 GHz at ss_cold**. It is fixed, and divides up to
+4.75 GHz now (below). One figure leaves its architecture range: the pump's K_d at G = 01 reaches
+5.03 uA/rad at ss_cold and 5.78 at ff_rchigh against the drawn cell's 2.8-4.8 uA/rad (that row is
+on the drawn cell's kd bench, not on the sscp bench; the sscp bench reads 4.35 at tt).
 
 ## Failures and findings
 
-**div32 at ss_cold (fll_div32 bench).** `div32 divides 3E+09 by 32`, `3.2E+09`, then `div32
-fails at 3.4E+09` and at 3.6 GHz with 0.4 V a side: div32_fmax_ghz 3.2 against 5.75 at tt and
-5.25-6 at the other three extra corners; the bench then stops (the minimum-swing sweep needs
-3.6 GHz). The oscillator reaches 3.56 GHz in band 0 at ss_cold (vco bench, f_high_ghz), and its
-swing there is 0.78 V against 0.93 V at tt (swing_v): by analysis, not run, the band search
-would miscount in the upper bands. Analysis (from the block's text, not simulated further): the input converter is a
-standard-Vt inverter on the tank's sine (0.855 V +- 0.5 V at 1.71 V); at ss and -40 C the
-PMOS's |Vt| approaches 1 V, so it conducts only near the bottom of the swing and cannot pull
-`a` up within half a period above 3.2 GHz. The block's note on its converter sized it at
-ss_hot, where the heat lowers Vt. Candidates: low-Vt devices in the converter, or a
-self-biased (AC-coupled) input. Owner: the divider's block; kept here as a listed case.
+**div32 at ss_cold (fll_div32 bench).** The first cut gave `div32 divides 3E+09 by 32` and
+`3.2E+09`, then `div32 fails at 3.4E+09`. It also failed at 3.6 GHz with 0.4 V a side. So
+div32_fmax_ghz was 3.2, against 5.75 at tt and 5.25-6 at the other three extra corners, and the
+bench stopped there (the minimum-swing sweep needs 3.6 GHz).
+
+The cause was found on a transient of the cell at this corner. The DC-coupled input inverter
+switched far below the tank's common mode, since the PMOS threshold is high at ss and -40 C. At
+3.2 GHz the converter's output was high for 34 % of the period and stage 1's clock for 26 %; at
+3.4 GHz that clock reached only 0.8 V. The fix is a self-biased, AC-coupled input inverter a
+side (docs/failures/div32-ss-cold.md). With it, div32_fmax_ghz is 4.75 at ss_cold and 5.5-6 at
+the other extra corners. At ss_cold the divider still divides 3.6 GHz at 350 mV a side.
+
+The oscillator reaches 3.56 GHz in band 0 at ss_cold (vco bench, f_high_ghz). Its swing there is
+0.78 V differential peak (swing_v), about 0.39 V a side, against 0.93 V at tt. That is 40 mV above
+the divider's 350 mV at 3.6 GHz, measured on the bench's ideal sine. The divider was not run on
+the oscillator at this corner, so the band search in the upper bands is not shown there.
+
+The fll_div32 figures below come from runs of 2026-12-21 on the fixed cell, from the project's
+root: `signoff sim SCRATCH.toml fll_div32 --corner CORNER --out build/sim/div5/fin-fll_div32-CORNER`.
+The tt column is `signoff sim signoff/pll.toml fll_div32 --corner tt`, from the same day.
 
 **K_d at the passive corners (sscp bench).** kd_ua_per_rad_g1 4.35 at tt, 5.03 at ss_cold,
 3.92 at ff_hot_lv, 2.89 at ss_rclow, 5.78 at ff_rchigh: +33 % with the MIM high and -33 % with
@@ -113,11 +122,21 @@ ss_rclow leaves 3.2 GHz 0.08 GHz above the range's floor (f_low 3.04 GHz against
 
 | figure | tt | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|
-| div32_fmax_ghz | 5.75 | **3.2** | 6 | 5.25 | 6 |
-| div32_min_swing_mv | 250 | not reached | 150 | 250 | 250 |
-| div32_power_mw | 0.8045 | 0.6153 | 0.782 | 0.7236 | 0.8899 |
-| div32_cin_ff | 5.811 | 4.867 | 6.111 | 5.587 | 6.043 |
-| div32_ckdiv_mhz | 100 | 100 | 100 | 100 | 100 |
+| div32_fmax_ghz | 6 | 4.75 | 6 | 5.5 | 6 |
+| div32_min_swing_mv | 150 | 350 | 150 | 150 | 150 |
+| div32_power_mw | 0.7915 | 0.6591 | 0.775 | 0.7099 | 0.8795 |
+| div32_cin_ff | 6.744 | 5.929 | 7.04 | 6.302 | 7.186 |
+| div32_ckdiv_mhz | 100 | 100 | 100 | 100 | 99.98 |
+
+Here 6 GHz is the top of the sweep. The first cut, in the same order, gave fmax 5.75 / 3.2 / 6 /
+5.25 / 6 GHz, minimum swing 250 / not reached / 150 / 250 / 250 mV, power 0.8045 / 0.6153 /
+0.782 / 0.7236 / 0.8899 mW, and 5.811 / 4.867 / 6.111 / 5.587 / 6.043 fF on each tank side. About
+1 fF of the fixed cell's load is the wire load it gives its coupling capacitors' lower plates. At
+ff_rchigh (and at ff_cold, 99.977 MHz), CKDIV's frequency comes from the bench's two periods
+right after start-up, while the self-bias is still settling. A run of the cell at ff_cold with
+the bench's simulator settings showed this: the gate's mean moved from 0.869 V to 0.883 V within
+about 10 ns. Over that time the periods read 32.015 and 32.00003 input periods, and exactly 32
+from the fourth CKDIV period on.
 
 ### sspd (no row)
 
