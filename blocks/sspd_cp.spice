@@ -9,9 +9,10 @@
 * is timed from that edge alone; its RCs are the bias generator's poly, so gm*tau tracks the MIM.
 * Near lock the held SP - SN rises 1.2-1.4 V per radian of oscillator lag: an NMOS switch opens
 * when its gate falls to its input plus Vt, so the higher side opens earlier and holds more.
-* Pump: K_d 3.9 uA/rad at G1G0 = 01, tt, schematic, as the loop sees it (R21, bench kd); x0.75/1/1.25/1.5
-* by G. Outside PULSE the legs run into dump diodes through cascodes with fixed gates, so the
-* balance point stays within ~50 mV over VCTRL 0.4-1.1 V at every corner.
+* Pump: K_d 3.97 uA/rad at G1G0 = 01, tt, extracted (3.35-4.21 over the corners), as the
+* loop sees it (R21, bench kd); x0.78/1/1.24/1.45 by G at tt. Outside PULSE the legs run into
+* dump diodes through cascodes with fixed gates, so the balance point stays within ~50 mV
+* over VCTRL 0.4-1.1 V at every corner.
 * EN low (SS_EN) holds PULSE low and leaves VCTRL only the switches' leakage; the samplers run on.
 * Device lines: W and L in um (the kit sets scale=1u); ad/as/pd/ps where a node's load or
 * leakage matters (0.29 um drain extension). The 0.35 um poly resistors take the kit's
@@ -60,20 +61,21 @@ XDNn VCON ckp DN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16
 XDNp VCON ckn DN VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCDP DP VSS sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
 XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
-* replica of the pump's input pair (its XM1/XM2, 58 kohm degeneration and 10 uA tails):
+* replica of the pump's input pair (its XM1/XM2, ~42 kohm degeneration and 20 uA tails):
 * the same gate capacitance and the same source bootstrap over the whole swing. Drains on
 * VDD: PMOS diode loads like the pump's over-corrected (1.22 fF at ss_hot against 0.46)
 XRP VDD DP r1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
 XRN VDD DN r2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
-* drawn as two 44 um segments folded side by side (both ends by the pair)
-XRRD1 r1 rm VSS sky130_fd_pr__res_high_po W=0.5 L=44
-XRRD2 rm r2 VSS sky130_fd_pr__res_high_po W=0.5 L=44
-* tails as the pump's (W=4 L=1, 10 uA), from a ~10 uA reference: ~125 kohm xhigh-po poly
-* from VDD into an NMOS diode (the detector has no IB; the replica needs no precision)
+* drawn as two 32 um segments folded side by side (both ends by the pair)
+XRRD1 r1 rm VSS sky130_fd_pr__res_high_po W=0.5 L=32
+XRRD2 rm r2 VSS sky130_fd_pr__res_high_po W=0.5 L=32
+* tails as the pump's (W=8 L=1, 20 uA), mirrored 2:1 from a ~10 uA reference: ~125 kohm
+* xhigh-po poly from VDD into an NMOS diode (the detector has no IB; the replica needs no
+* precision)
 XRB VDD rb VSS sky130_fd_pr__res_xhigh_po_0p35 L=17
 XRBD rb rb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
-XRT1 r1 rb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
-XRT2 r2 rb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XRT1 r1 rb VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
+XRT2 r2 rb VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
 
 * ---- pulse start: REF (node b) delayed by an RC (4.5 kohm poly, 30 fF MIM): PULSE rises
 * ---- ~0.5 ns after REF, ~0.3 ns after the hold begins (pump mirrors settled), and ends
@@ -126,28 +128,31 @@ XI12p PULSE pb VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1
 
 * ---- bias: IB diode and its mirrors (L=1 for output resistance and matching)
 XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
-* tails of the split-tail pair, 10 uA each; wide for ~0.1 V of saturation voltage
-XMT1 s1 IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
-XMT2 s2 IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+* tails of the split-tail pair, 20 uA each (1:1 with XMB0); wide for ~0.1 V of saturation
+* voltage. The pair's sources follow the tracked swing's peaks and must fall back on the tails
+* before PULSE: at 10 uA on the drawn ~15 fF they did not at fs_cold (tails in triode through
+* PULSE, K_d 0.73 uA/rad extracted)
+XMT1 s1 IB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
+XMT2 s2 IB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
 
 * ---- transconductor: gm = 1/(1/gm1 + Rdeg/2), mostly set by Rdeg; linear for |SP - SN|
-* ---- up to ~0.7 V (the 20 uA of the tails over ~27 uS). Low-Vt pair in weak inversion so
+* ---- up to ~0.8 V (the 40 uA of the tails over ~48 uS). Low-Vt pair in weak inversion so
 * ---- the sources sit ~0.25 V above VSS at the tank's 0.9 V common mode
 XM1 d1 SP s1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
 XM2 d2 SN s2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
-* degeneration: 0.5 um wide high-po poly, ~53 kohm (sets K_d in the loop at tt, G = 01, with
-* the legs at 4/3 of the pair's current: 3.98 uA/rad in the model bench's kd; L = 74 gave
-* 4.61 on the pump's own bench against 4.41 here)
-* drawn as two 40.5 um segments folded side by side, both ends by the pair (the second
+* degeneration: 0.5 um wide high-po poly, ~42 kohm: sets K_d at G = 01 (bench kd, extracted)
+* drawn as two 32 um segments folded side by side, both ends by the pair (the second
 * segment's heads add ~0.7 kohm)
-XRD1 s1 sm VSS sky130_fd_pr__res_high_po W=0.5 L=40.5
-XRD2 sm s2 VSS sky130_fd_pr__res_high_po W=0.5 L=40.5
-* PMOS diode loads: 3 output units (0.5/0.35 each, m=3), so a 4-unit leg carries 4/3 of the
-* pair's current. Short and narrow: these mirrors settle between the hold and PULSE
-* (~0.35 ns) from the disturbance of tracking; with 4/0.5 the pulse's charge per volt moved
-* -15 %/+12 % for IB -/+25 %, with these units -9 %/+7 %
-XMP1 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 m=3
-XMP2 d2 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 m=3
+XRD1 s1 sm VSS sky130_fd_pr__res_high_po W=0.5 L=32
+XRD2 sm s2 VSS sky130_fd_pr__res_high_po W=0.5 L=32
+* PMOS diode loads: 4 output units (0.5/0.35 each, m=4), so a 4-unit leg carries the pair's
+* current. 6 units (legs at 2/3, degeneration 2 x 21 um) gave K_d 2.71 uA/rad at fs_cold
+* against 3.68 at tt, extracted: the cold corners want the legs' current, not gm. Short and
+* narrow: these mirrors settle between the hold and PULSE (~0.35 ns) from the disturbance of
+* tracking; with 4/0.5 the pulse's charge per volt moved -15 %/+12 % for IB -/+25 %, with 3
+* of these units and 10 uA tails -9 %/+7 %
+XMP1 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 m=4
+XMP2 d2 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 m=4
 
 * ---- source legs: mirror of XMP1 in units of 0.5/0.35 (a quarter of XMP1): 3 units always,
 * ---- 1 unit by G0, 2 units by G1 (m copies of one unit, so the steps are the units' ratio)
@@ -158,8 +163,9 @@ XMS2 xs1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 m=2
 XGS0 xs0 g0b xs VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1
 XGS1 xs1 g1b xs VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1
 
-* ---- sink legs: XMP2's current through XMP4 (1:1) into the NMOS diode XMN5 (3 units of
-* ---- 0.42/0.3, the kit's narrowest), mirrored 3 + 1 + 2 units like the source legs
+* ---- sink legs: 3/4 of XMP2's current through XMP4 (3 units against its 4) into the NMOS
+* ---- diode XMN5 (3 units of 0.42/0.3, the kit's narrowest), mirrored 3 + 1 + 2 units like
+* ---- the source legs
 XMP4 d4 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 m=3
 XMN5 d4 d4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 m=3
 XMK3 xn d4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 m=3

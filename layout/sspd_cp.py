@@ -46,7 +46,7 @@ SIZE = {
 HOLD = 2.1  # hold MIMs XCHP, XCHN, XCDP, XCDN: side, um
 # resistors: W and L of one segment, um (the folded degenerations are two segments each); the
 # lines' far heads move with L, and a high-po/xhigh-po swap is its implant box (rpm, urpm) below
-RES = {"XRRD": (0.5, 44), "XRD": (0.5, 40.5), "XR2": (0.35, 29.4), "XR1": (0.35, 3.5),
+RES = {"XRRD": (0.5, 32), "XRD": (0.5, 32), "XR2": (0.35, 29.4), "XR1": (0.35, 3.5),
        "XRB": (0.35, 17)}
 
 
@@ -204,16 +204,13 @@ def span_x(x, r):
 
 YA, YB, YC, YD = 1.0, 2.6, 4.8, 6.4
 # the degenerations folded: two segments side by side, joined in li at the far ends
-R1X = res(0.3, YA, *RES["XRRD"], None, "r1", sb=0.2)       # XRRD1
-R2X = res(0.3, YB, *RES["XRRD"], None, "r2", sb=1.8)       # XRRD2
-box("li", 0.4, YA, 2.4, YB)
-res(49.5, YA, *RES["XRD"], "s1", None, sa=1.0)             # XRD1
-res(49.5, YB, *RES["XRD"], "s2", None, sa=1.83)            # XRD2
-box("li", span_x(49.5, "XRD") - 2.0, YA, span_x(49.5, "XRD") - 0.2, YB)
+RRX = 44.3 - RES["XRRD"][1]                                # far heads by the replica's pins
+R1X = res(RRX, YA, *RES["XRRD"], None, "r1", sb=0.2)       # XRRD1
+R2X = res(RRX, YB, *RES["XRRD"], None, "r2", sb=1.8)       # XRRD2
+box("li", RRX + 0.1, YA, RRX + 2.1, YB)
 KX = res(15.0, YC, *RES["XR2"], "m", "k", sa=1.76, sb=0.9)  # XR2, pulse width
 FX = res(3.5, YD, *RES["XR1"], "e", "f", sa=1.8, sb=1.44)   # XR1, pulse start
 VDX = res(70.0, YC, *RES["XRB"], "rb", "VDD", sb=0.8)      # XRB, replica bias (xhigh-po)
-box("rpm", 0.0, 0.45, max(94.8, span_x(49.5, "XRD") + 0.4), 3.15)
 box("rpm", 14.7, 3.15, span_x(15.0, "XR2") + 0.3, YC + 0.475)
 box("rpm", 3.2, YD - 0.635, span_x(3.5, "XR1") + 0.3, YD + 0.635)
 box("urpm", 69.7, YC - 0.635, span_x(70.0, "XRB") + 0.3, YC + 0.635)
@@ -254,19 +251,19 @@ place(N, 1.0, [
     # replica bias, replica, dummy and main samplers, pair, tails, bias diode; the SN half is
     # the SP half drawn mirrored (last field 1), so the two hold nodes see the same wiring
     ("XRBD", "rb", "VSS rb"),
-    ("XRT1", "rb", "VSS r1"),
+    ("XRT1", "rb", "VSS r1 VSS"),
     ("XRP", "DP", "r1 VDD r1", lv, 1),
     ("XDPn", "ckp", "VCOP DP", lv, 1),
     ("XSPn", "ckn", "VCOP SP", lv),
     ("XM1", "SP", "d1 s1 d1", lv),
-    ("XMT1", "IB", "s1 VSS"),
+    ("XMT1", "IB", "VSS s1 VSS"),
     ("XMB0", "IB", "VSS IB VSS"),
-    ("XMT2", "IB", "s2 VSS", 0, 1),
+    ("XMT2", "IB", "VSS s2 VSS", 0, 1),
     ("XM2", "SN", "d2 s2 d2", lv, 1),
     ("XSNn", "ckn", "VCON SN", lv, 1),
     ("XDNn", "ckp", "VCON DN", lv),
     ("XRN", "DN", "r2 VDD r2", lv),
-    ("XRT2", "rb", "VSS r2", 0, 1),
+    ("XRT2", "rb", "VSS r2 VSS", 0, 1),
     # sink legs and switches, cascodes, dump diode
     ("XMN5", "d4", "VSS d4 VSS d4"),
     ("XMK3", "d4", "VSS xn VSS xn"),
@@ -288,6 +285,14 @@ place(N, 1.0, [
 ])
 # the detector's and the pair's axis (the s1, s2 heads sit either side of it)
 AX = (POS["XMB0"][0] + 0.8 + POS["XMB0"][1]) / 2
+# the pump's degeneration, drawn once the axis is known: its s1, s2 heads either side of it
+RDX = AX - 1.515
+res(RDX, YA, *RES["XRD"], "s1", None, sa=1.0)              # XRD1
+res(RDX, YB, *RES["XRD"], "s2", None, sa=1.83)             # XRD2
+box("li", span_x(RDX, "XRD") - 2.0, YA, span_x(RDX, "XRD") - 0.2, YB)
+box("rpm", 0.0, 0.45, span_x(RDX, "XRD") + 0.4, 3.15)
+for net, x, y in ends[-2:]:
+    stack(x, y, 0, 2)
 
 
 def join(row, net, xa, xb):
@@ -459,8 +464,8 @@ place(P, 1.0, [
     ("XMS2", "d1", "xs1 VDD xs1", lv),
     ("XMS1", "d1", "VDD xs0", lv),
     ("XMS3", "d1", "xs VDD xs VDD", lv),
-    ("XMP1", "d1", "d1 VDD d1 VDD", lv),
-    ("XMP2", "d2", "VDD d2 VDD d2", lv),
+    ("XMP1", "d1", "VDD d1 VDD d1 VDD", lv),
+    ("XMP2", "d2", "VDD d2 VDD d2 VDD", lv),
     ("XMP4", "d2", "VDD d4 VDD d4", lv),
     ("XGS1", "g1b", "xs1 xs", lv),
     ("XGS0", "g0b", "xs0 xs", lv),
@@ -510,7 +515,7 @@ strap(N, "d4", "XMN5", "XMK2", POS["XMN5"][0] + 0.45)
 D4X = POS["XMN5"][0] + 0.45
 
 # ======================================= rails and wells ===================================
-XR = 97.4
+XR = 102.56
 rail(N, "psdm", 0.3, XR)
 for x1, x2, y2 in ((0.3, 9.1, TOPD + 0.125), (9.1, 25.9, 10.225 - N.base),
                    (25.9, XR, TOPD + 0.125)):
@@ -567,7 +572,8 @@ box("m3", 74.86, 1.66, max(90.3, VDX + 0.2), 11.94)
 YRN, YRP = N.y(-0.575), P.y(-0.575)
 LINES = [
     ("VSS", 1.0, YRN, "P"), ("VSS", 36.5, YRN, YCAP), ("VDD", XR - 0.7, "N", YRP),
-    ("r1", R1X, YA, "N"), ("r2", R2X, YB, "N"), ("s1", 50.6, YA, "N"), ("s2", 51.43, YB, "N"),
+    ("r1", R1X, YA, "N"), ("r2", R2X, YB, "N"),
+    ("s1", RDX + 1.1, YA, "N"), ("s2", RDX + 1.93, YB, "N"),
     ("rb", 71.1, YC, "N"), ("k", KX, YC, "N"), ("VDD", VDX, YC, "N"), ("e", 5.4, YD, 11.6),
     ("f", FX, YD, YG), ("m", 16.86, YC, YG),
     *[(net, x, y, "N") for net, x, y in drops if net in ("b", "EN", "k", "PULSE")],
@@ -575,9 +581,10 @@ LINES = [
     ("DN", 2 * AX - DPX + 1.615, "N", YPAD), ("vcn", 64.0, "N", "N"), ("vcp", 80.7, "P", "P"),
     ("vcp", VCPX), ("vcn", VCNX),
     ("REF", 26.4), ("a", 27.3), ("b", 29.9), ("c", 31.3), ("ckn", 32.3),
-    ("ckp", 34.5), ("VCOP", 40.9), ("d1", 45.9), ("d2", 53.7), ("VCON", 2 * AX - 40.9), ("d4", D4X),
-    ("VCTRL", 79.6), ("dsrc", 81.9), ("dsnk", 83.4), ("EN", 87.7), ("PULSE", 88.4), ("pcb", 89.4),
-    ("pc", 90.1), ("G0", 90.8), ("g0b", 92.7), ("G1", 93.4), ("g1b", 94.1),
+    ("ckp", 34.5), ("VCOP", 42.19), ("d1", 45.95), ("d2", 55.0), ("VCON", 2 * AX - 42.19),
+    ("d4", D4X),
+    ("VCTRL", 84.76), ("dsrc", 87.06), ("dsnk", 88.56), ("EN", 92.86), ("PULSE", 93.56),
+    ("pcb", 94.56), ("pc", 95.26), ("G0", 95.96), ("g0b", 97.86), ("G1", 98.56), ("g1b", 99.26),
 ]
 for net, x, *ends_ in LINES:
     lo, hi = [{"N": ytn.get(net), "P": ytp.get(net)}.get(v, v) for v in (ends_ or ("N", "P"))]
