@@ -18,7 +18,7 @@ corner_sf := sf_hot
 corner_fs := fs_cold
 C := $(or $(corner_$(CORNER)),$(CORNER))
 
-.PHONY: logic-bench unit check loop doubler settle bench model venv budget layout datasheet clean pending
+.PHONY: flow logic-bench unit check loop doubler settle bench model venv budget layout datasheet clean pending
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -85,6 +85,11 @@ logic-bench:
 	  abc -liberty $(LOGIC_LIB); opt_clean; check -assert -noinit; \
 	  tee -q -o $(LOGIC_DIR)/map.stat stat -liberty $(LOGIC_LIB)" > /dev/null
 	awk '/ cells$$/ {print "cells = " $$1} /Chip area for module/ {print "area_um2 = " $$NF}' $(LOGIC_DIR)/map.stat
+
+# The logic through OpenROAD-flow-scripts on sky130hd (flow/, $(FLOW_HOME), two threads): worst
+# setup and hold slack, the routed design's DRC count and its power; work under build/flow.
+flow: venv
+	python3 benches/flow.py
 
 pending:
 	@cat signoff/pending

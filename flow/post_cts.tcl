@@ -1,0 +1,7 @@
+# ------------------------------------------------------------------------------------------
+# post_cts.tcl -- port budgets against the built tree, then timing repair
+# ------------------------------------------------------------------------------------------
+set ::clock_tree_built 1
+source $::env(PLL_CTRL_SDC)
+repair_timing_helper
+detailed_placement
