@@ -61,7 +61,8 @@ Cref REF 0 80f
 .control
 set num_threads=1
 save v(ref) v(xdbl.t) v(xdbl.vc) v(miss) v(xdbl.ep) v(xdbl.en)
-tran 20p $&tendc 0 50p
+* 100 ps at most a step, as in the doubler bench (50 ps: 22 % more points, 17 % more iterations)
+tran 20p $&tendc 0 100p
 
 
 * ---- pairs before the stop: 21 REF rising edges from tst - 0.21 us
