@@ -19,13 +19,14 @@
 # - .option bypass=1: devices whose terminal voltages have not moved are not re-evaluated
 #   (the bias, the idle pump and logic cells): half the load time at the same time points and
 #   iterations (1.1 us step run at tt: 346 against 740 s of load at 35 ps).
-# - Time step at most 40 ps, 10 % fewer iterations than 35 ps. The step's response at tt from
-#   one start, against a 20 ps run over its first 55 edges: 35 ps 0.48 ps rms, 35 ps with
-#   bypass 0.73, 40 ps with bypass 0.65, 50 ps with bypass 0.89; model_error_pct 7.8, 11.5,
-#   5.8 and 12.8 % (its scatter from sub-ps changes is that large: 35 ps from a start 1.3 ps
-#   away gave 13.9 %). 50 ps in the lock run alone (16 % fewer iterations) left its locked
-#   timing error 8.3 ps from the cal's lock point at ss_hot (35 ps: 3.0), beyond the pull-in's
-#   7.5 ps.
+# - Time step at most 30 ps. At 40 ps the detector's held voltage and the locked phase are the
+#   step's, not the circuit's: at fs_cold the held SP - SN scattered 0.09 V rms from cycle to
+#   cycle and PHOK toggled in lock (30 and 20 ps: within 0.006 V, PHOK steady); at tt the loop
+#   settled 4.2 ps away from its point after the phase step, where a type-2 loop returns. The
+#   locked timing error against 20 ps: 0.6 ps at tt, 5.3 ps at fs_cold (its detector flatter).
+#   CPU a simulated us in lock, against 40 ps: +8 % at fs_cold (20 ps: +60 %), about +30 % at
+#   tt (20 ps: about +95 %); bypass changes nothing there (20 ps without it: the same figures,
+#   9 % more CPU).
 # - Every run starts in place (.ic on VCTRL, C1 and the phase; the bias at its operating point),
 #   with no PRESET phase; a run whose .ic ngspice dropped fails.
 # - REF: an ideal pulse through the doubler's last two inverters (dbl_slicer XI3, XI4), with
@@ -54,7 +55,7 @@ T_REF = 1.0 / F_REF
 F_TARGET = 32 * F_REF
 T0 = 5e-9                 # the ideal source's first rising edge
 T_HIGH = 3.0e-9           # REF high (the doubler's 3.1 ns at tt)
-MAXSTEP = 40e-12
+MAXSTEP = 30e-12
 BOUND_REF = 410           # no LOCK by here (4.1 us) fails: the logic's back-to-back 0.8 us
                           # windows give LOCK at 2.385 us at the earliest, 3.985 us after two
                           # failed windows; the run stops at LOCK, so the bound costs only a miss
@@ -413,14 +414,16 @@ def main():
     # CPU seconds, the kernel's count for each ngspice process (spicerun.RUNS): the oscillator's
     # fit, the cal, lock and step runs, the model's fits and phase step; the bench's total
     # includes the compilers
-    own = ("cal", "lock", "step")
+    # (a run repeated without bypass counts both of its runs)
+    own = {"cal": [], "lock": [], "step": [], "model": []}
+    for e in spicerun.RUNS[n_fit:]:
+        own.get(e["name"].replace("_nobypass", ""), own["model"]).append(e["cpu_s"])
     print("fit_cpu_s = %.0f" % sum(e["cpu_s"] for e in spicerun.RUNS[:n_fit]))
-    for name, ru in zip(own, (cal["ru"], lru, sru)):
-        print("%s_cpu_s = %.0f" % (name, ru["cpu_s"]))
+    for name, ru in (("cal", cal["ru"]), ("lock", lru), ("step", sru)):
+        print("%s_cpu_s = %.0f" % (name, sum(own[name])))
         for key in ("timepoints", "iterations", "rejected"):
             print("%s_%s = %d" % (name, key, ru[key]))
-    print("model_cpu_s = %.0f" % sum(e["cpu_s"] for e in spicerun.RUNS[n_fit:]
-                                     if e["name"] not in own))
+    print("model_cpu_s = %.0f" % sum(own["model"]))
     total = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("bench_cpu_s = %.0f" % (total.ru_utime + total.ru_stime))
 

@@ -12,8 +12,8 @@ drives the outputs. Every analog block is a hand-written transistor subcircuit o
 devices; the sequencer, loss detector and registers are SystemVerilog (`rtl/pll_ctrl.sv`), run
 in ngspice through d_cosim. The detector and pump are one drawn cell, `sspd_cp`
 (`layout/sspd_cp.py`), signed off on its own (`signoff/sspd_cp.toml`: DRC, LVS, extraction and
-its gain row). Still to come (`signoff/pending`): the drawn cell's gain at the cold corners and
-its place in the loop's benches, the logic's flow and the datasheet.
+its gain row); the logic runs through OpenROAD-flow-scripts on sky130hd (`flow/`). The
+datasheet, `docs/datasheet.md`, is written by `make datasheet` from a sign-off run's reports.
 
 ```
             ┌──────┐ CLK_XTAL                                    ┌────────────┐
@@ -85,16 +85,18 @@ them (listed in signoff/pending).
 
 `sspd_cp` (`blocks/sspd_cp.spice`, drawn by `layout/sspd_cp.py`, picture
 `docs/plots/sspd_cp_layout.png` from `make layout`) holds the detector with its dummy sampler and
-the pump: 3034 um2 in two device rows with a routing channel between them, the SN half the SP
+the pump: 3194 um2 in two device rows with a routing channel between them, the SN half the SP
 half drawn mirrored about the pair's axis, the hold and dummy capacitors over the PMOS samplers,
-the cascode-bias capacitors over the poly resistors. `signoff run signoff/sspd_cp.toml` (session
-of 2026-12-21): DRC 0 errors in the kit's KLayout deck and in Magic's full rules, LVS matched,
-PEX (capacitance); the planted missing via under the hold capacitors fails LVS. Its row,
-detector_gain, is judged on the extraction: 3.39 uA/rad at tt, 3.21-3.44 at the hot corners,
-2.39 at ff_cold and 1.70 at fs_cold (pending; docs/failures/sspd_cp-kd-cold-corners.md). The
-extraction puts 7-9 fF of wiring on each hold node and mirror gate; the sampling instant moves
-from 139 to 221 ps after REF at tt and the dummy's load step is 0.50 fF. The benches of
-`signoff/pll.toml` simulate the cell's schematic until its row is met (pending sspd_cp-in-loop).
+the cascode-bias capacitors over the poly resistors. The pump's pair runs on 20 uA tails into
+four-unit diode loads with a 2 x 32 um degeneration, so that its sources recover after the
+tracked swing's peaks at -40 C (docs/failures/sspd_cp-kd-cold-corners.md). `signoff run
+signoff/sspd_cp.toml` (session of 2026-12-21, 16:05): DRC 0 errors in the kit's KLayout deck and
+in Magic's full rules, LVS matched, PEX (capacitance); the planted missing via under the hold
+capacitors fails LVS. Its row, detector_gain, judged on the extraction: 3.973 uA/rad at tt,
+3.356 ss_hot, 4.214 ff_cold, 3.345 sf_hot, 3.623 fs_cold (schematic 3.868, 3.576, 4.049, 3.431,
+4.153). The benches of `signoff/pll.toml` simulate the cell's schematic (pending
+sspd_cp-in-loop: with the extracted cell, lockdet's window misses its balance point at the hot
+corners).
 
 ## Benches
 
@@ -141,6 +143,17 @@ from 139 to 221 ps after REF at tt and the dummy's load step is 0.50 fF. The ben
   `bias`, `outbuf`, `lockdet`: the block benches, plain ngspice decks (`sspd` and `sscp` measure
   the detector's and the pump's sides of `sspd_cp`); `pullin` runs the model's pull-in pieces
   (no row).
+- `flow` (`make flow`, no corners): `benches/flow.py` takes pll_ctrl through the stock
+  OpenROAD-flow-scripts in `$FLOW_HOME` on sky130hd (`flow/run.sh`, `flow/config.mk`,
+  `flow/pll_ctrl.sdc`) on two threads: synthesis with read_slang (adders left to ABC), floorplan
+  at 35 % utilisation, placement, clock tree, timing repair with the ports against the tree's mean
+  arrival, routing, fill and extraction. It times three Liberty corners, slow (ss, 1.60 V, 100 C),
+  typical and fast (ff, 1.95 V, -40 C), with 5 % derates; CLK_XTAL runs at 50 MHz and CKDIV at
+  100 MHz, their crossings (each through sync2) bounded at 10 ns with no hold check. It prints the
+  least setup and hold slack over the corners, the detailed router's DRC count and the total
+  power at the typical corner at OpenSTA's default activity. The flow's `make lvs` is left out:
+  as installed it stops in KLayout's netlist reader on the platform's CDL, whose tie cell conb_1
+  has resistors without a value.
 - `logic` (`make logic-bench`): the self-checking Icarus bench of `pll_ctrl` around a model of
   the analog side (`tests/logic/`, band tables in `tests/cases/`), and its Yosys mapping to
   sky130hd cells.
@@ -155,8 +168,9 @@ from 139 to 221 ps after REF at tt and the dummy's load step is 0.50 fF. The ben
 `CORNER` takes the corners of the limits file (tt, ss_hot, ff_cold, sf_hot, fs_cold) or the short
 ss, ff, sf, fs. Also: `make doubler DUTY=0.45 CORNER=ff`, `make settle`, `make model`,
 `make budget`, `make logic-bench`, `make unit` (the measurement code's tests, `tests/test_*.py`),
-`make bench B=vco CORNER=tt` (any bench at one corner), `make pending`. `make datasheet` is
-not built yet and says so.
+`make bench B=vco CORNER=tt` (any bench at one corner), `make flow` (the logic's OpenROAD flow),
+`make pending`, and `make datasheet [SIGNOFF_BUILD=<clone>/build/signoff]`, which writes
+`docs/datasheet.md` and its tuning and lock plots from a sign-off run's reports.
 
 The project needs `signoff` (on PATH), the project's sign-off command: `make check` runs
 `signoff run` on `signoff/pll.toml` (the PLL) and `signoff/sspd_cp.toml` (the drawn cell) side
@@ -164,7 +178,8 @@ by side, each with its log in `build/check/`; the last line of each is its verdi
 passes only where each is PASS or OPEN. Only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on `signoff/pending`, the list of figures not
 yet met and parts not yet built, which CI prints. It also needs ngspice with its d_cosim bridge
-to Icarus, OpenVAF, Icarus Verilog, Yosys with read_slang, the kit under `$PDK_ROOT`, a
+to Icarus, OpenVAF, Icarus Verilog, Yosys with read_slang, OpenROAD, KLayout and
+OpenROAD-flow-scripts under `$FLOW_HOME` (the logic's flow), the kit under `$PDK_ROOT`, a
 Python with the klayout module as `$PYTHON_EXE` (the layout script), and
 Python with the pinned packages of `requirements.txt` (`make venv`, which `.ci/run` calls, puts
 them in `build/venv`).
@@ -183,10 +198,12 @@ them in `build/venv`).
 - `tests/` the unit tests of the measurement code, the logic bench, the planted faults
   (`tests/faults/`, each applied by signoff to a copy) and the test inputs (`tests/cases/`).
 - `layout/` `sspd_cp.py`, the drawn detector and pump (klayout.db), written by `make layout`.
+- `flow/` the logic's OpenROAD flow: `run.sh`, `config.mk`, `pll_ctrl.sdc` and its Tcl hooks.
 - `signoff/` `pll.limits.toml` and `sspd_cp.limits.toml` (locked), `pll.toml` and
   `sspd_cp.toml` (the cell: layout, schematic, bench kd), `pending`.
-- `docs/` `review.md` (the review table), `failures/` (one note per design failure met),
-  `corners-extra.md`, `plots/`.
+- `docs/` `datasheet.md` (generated by `datasheet.py`), `review.md` (the review table),
+  `failures/` (one note per design failure met), `corners-extra.md`, `plots/` (with
+  `bench_plots.py`, the generator of the tuning and lock plots).
 
 ## Interfaces
 

@@ -44,3 +44,11 @@ where it fails, saying so in its log.
 **With the cascoded pump** (same session, `signoff sim ... settle --corner C`, the machine
 carrying 8-10 simulations): bench CPU 1528 s at tt (lock run 889, step 442), 1404 ss_hot,
 1449 sf_hot, 1830 fs_cold (LOCK after one failed window).
+
+**Since (time step).** 40 ps was too coarse for the sampler (settle-time-step-40ps.md): the bench
+runs at 30 ps. `signoff sim signoff/pll.toml settle --corner fs_cold` (session of 2026-12-21,
+committed cells): cal 103 s, lock run 2025 s to LOCK at 3.985 us (40 ps: 1426 s to its 4.1 us
+bound, no LOCK), step 568 s, bench 2803 s. At tt the lock run to LOCK at 3.185 us is about
+1610 s at 30 ps (three quarters, by time points, of a 2171 s run that went on 1.1 us past LOCK)
+against 1382 s at 40 ps.
+
