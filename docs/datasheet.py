@@ -962,8 +962,9 @@ def section_changes(pll, run_words):
          "its dump",
          "With T stuck the integrator ran on one way for about 36 ns (MISS 16 ns plus its own "
          "wait) instead of a 10 ns half-period (`benches/dblloss.sp` at tt before any re-base, "
-         "failure note %s). VC's droop in a hold: −7.6e-6 mV/ms at ss_hot (`signoff sim "
-         "signoff/pll.toml dblhold --corner ss_hot`, on the kit's models without junction area, "
+         "failure note %s). VC's droop in a hold: −4.8e-6 mV/ms at ss_hot (`signoff sim "
+         "signoff/pll.toml dblhold --corner ss_hot`, session of 2026-12-21, on the kit's models "
+         "without junction area, "
          "review finding R1). MISS came 11.8-21.2 ns after the last REF edge over the five "
          "corners (`signoff sim signoff/pll.toml dblloss --corner C`, failure note %s)" % (
              note("doubler-crystal-stop-release"), note("doubler-loss-release-attempt-3"))],
