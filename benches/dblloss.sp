@@ -2,31 +2,16 @@ dblloss: the doubler through a 0.2 us crystal stop, re-base and release (R10, R1
 * ------------------------------------------------------------------------------------------
 * dblloss.sp -- doubler: crystal stop, re-base, release
 * ------------------------------------------------------------------------------------------
-* The loop runs from reset with a 50 % crystal (through 200 ohm into 2 pF at XTAL) for 2.0 us.
-* At tst, a positive peak, the crystal's phase freezes for tgap, then runs on from that peak.
-* HOLD is DCC_HOLD as the logic drives it: its loss state OR MISS through a kit gate; the loss
-* state rises 0.1 us into the stop. CLK_XTAL edges are taken 1.5 ns after the source's rising
-* crossings (0.4 ns of the 200 ohm / 2 pF pole, then the crystal buffer and a flip-flop).
-* DCC_REBASE rises at the 4th rising crossing after the return and lasts nreb crystal cycles;
-* the loss state falls one crystal cycle after DCC_REBASE (the release).
-* Figures (T1 is the REF period that starts where T rises, T2 the next; a pair is T1 - T2):
-*   dt_before_ps   mean pair over the 10 crystal periods before the stop
-*   dt_release_ps  mean of the first 2 pairs after the release
-*   dt_worst_ps    largest |pair| from the release to the end (0.4 us later)
-*   dt_end_ps      mean pair over the last 8 crystal periods
-*   pair1_ps .. pair4_ps   the first four pairs after the release
-*   miss_ns        MISS's rise after the last REF rising edge before the stop
-*   vc_hold_mv     VC just before the release minus VC before the stop (the step across the hold)
-*   vc_jump_mv     VC 20 ns after the release minus VC just before it
-*   d_rebase_mv    EP - EN at the T rising edge before the release minus at the last one
-*                  before the stop (the re-base's residue, same phase of the ramp)
-* The run fails (exit 2) when an edge is missing or T stops alternating.
 .include $ROOT/top/doubler.spice
 
+* the loop runs from reset for 2.0 us; tst on a positive peak of the crystal
 .param tst = 2.005u
 .param tgap = 0.2u
 .param nreb = 32
 .param tret = {tst + tgap}
+* DCC_REBASE from the 4th rising crossing after the return, for nreb crystal cycles; CLK_XTAL
+* edges 1.5 ns after the source's rising crossings (0.4 ns of the 200 ohm / 2 pF pole, then
+* the crystal buffer and a flip-flop); the release one crystal cycle after DCC_REBASE
 .param treb = {tret + 15n + 60n + 1.5n}
 .param trbe = {treb + nreb*20n}
 .param trel = {trbe + 20n}
@@ -36,7 +21,8 @@ dblloss: the doubler through a 0.2 us crystal stop, re-base and release (R10, R1
 .csparam trelc={trel}
 .csparam tendc={tend}
 V1 VDD 0 {vdd}
-* crystal: 1.0 Vpp, 50 MHz, phase frozen from tst for tgap, through the pad's 200 ohm into 2 pF
+* crystal: 1.0 Vpp, 50 MHz, 50 %, phase frozen from tst for tgap (then on from that peak),
+* through the pad's 200 ohm into 2 pF
 Bx xs 0 V = {vm} + 0.5*sin(2*3.14159265358979*50e6*(min(time, {tst}) + max(time - {tst} - {tgap}, 0)))
 Rx xs XTAL 200
 Cx XTAL 0 2p
@@ -47,7 +33,8 @@ Rh vh0 VHALF 5k
 Ch VHALF 0 5p
 Vrst RSTN 0 PWL(0 0 30n 0 30.1n {vdd})
 Vir INTRST 0 PWL(0 {vdd} 60n {vdd} 60.1n 0)
-* the logic's loss state and DCC_REBASE; DCC_HOLD = loss OR MISS through a kit gate
+* the logic's loss state (rises 0.1 us into the stop) and DCC_REBASE; HOLD is DCC_HOLD as the
+* logic drives it, loss OR MISS through a kit gate
 Vlh lh 0 PWL(0 0 {tst + 0.1u} 0 {tst + 0.1u + 0.1n} {vdd} {trel} {vdd} {trel + 0.1n} 0)
 Vrb REB 0 PWL(0 0 {treb} 0 {treb + 0.1n} {vdd} {trbe} {vdd} {trbe + 0.1n} 0)
 Xor lh MISS 0 0 VDD VDD HOLD sky130_fd_sc_hd__or2_1
@@ -99,7 +86,7 @@ repeat 39
   let vta[$&k] = vy
   let k = k + 1
 end
-* every edge must exist and come in order: a failed measure keeps its old value
+* every edge must exist and come in order (else exit 2): a failed measure keeps its old value
 let bad = 0
 let k = 0
 repeat 20
@@ -125,7 +112,8 @@ if bad > 0
   quit 2
 end
 
-* ---- pair values: a pair starts at an edge where T rose (T high 2 ns later)
+* ---- pair values: a pair is T1 - T2, T1 the REF period that starts where T rises (T high 2 ns
+* ---- later), T2 the next; T must alternate (else exit 2)
 let sb = 0
 let nbp = 0
 let k = 0
@@ -154,12 +142,15 @@ if (nbp < 8) | (npr < 17)
   echo "Error: T does not alternate with REF"
   quit 2
 end
+* dt_before_ps: mean pair over the 10 crystal periods before the stop; dt_release_ps: mean of
+* the first 2 pairs after the release; pair1_ps .. pair4_ps: the first four pairs after it
 let dt_before_ps = sb/nbp*1e12
 let dt_release_ps = (pr[0] + pr[1])/2*1e12
 let pair1_ps = pr[0]*1e12
 let pair2_ps = pr[1]*1e12
 let pair3_ps = pr[2]*1e12
 let pair4_ps = pr[3]*1e12
+* dt_worst_ps: largest |pair| from the release to the end (0.4 us later)
 let worst = 0
 let k = 0
 repeat 20
@@ -171,6 +162,7 @@ repeat 20
   let k = k + 1
 end
 let dt_worst_ps = worst*1e12
+* dt_end_ps: mean pair over the last 8 crystal periods
 let se = 0
 let k = npr - 8
 repeat 8
@@ -180,11 +172,14 @@ end
 let dt_end_ps = se/8*1e12
 
 * ---- MISS's delay, VC across the hold and at the release, the re-base's residue
+* miss_ns: MISS's rise after the last REF rising edge before the stop
 let tlq = tstc - 6n
 meas tran tlr when v(ref)=0.9 rise=1 td=$&tlq > /dev/null
 let tmq = tstc + 1n
 meas tran tmiss when v(miss)=0.9 rise=1 td=$&tmq > /dev/null
 let miss_ns = (tmiss - tlr)*1e9
+* vc_hold_mv: VC just before the release minus VC before the stop (the step across the hold);
+* vc_jump_mv: VC 20 ns after the release minus VC just before it
 let tvb = tstc - 5n
 let tva = trelc - 1n
 let tvj = trelc + 20n
@@ -193,6 +188,8 @@ meas tran vca find v(xdbl.vc) at=$&tva > /dev/null
 meas tran vcj find v(xdbl.vc) at=$&tvj > /dev/null
 let vc_hold_mv = (vca - vcb)*1e3
 let vc_jump_mv = (vcj - vca)*1e3
+* d_rebase_mv: EP - EN at the T rising edge before the release minus at the last one before
+* the stop (the re-base's residue, same phase of the ramp)
 let dpn = v(xdbl.ep) - v(xdbl.en)
 let tdb = tstc - 8n
 let tda = trelc - 8n

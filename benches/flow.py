@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # flow.py -- the logic's flow bench: slacks, routed DRC count, power
 # ------------------------------------------------------------------------------------------
-# Slacks are the least over all of the flow's corners (slow, typ, fast), so a corner that binds
-# unexpectedly is not missed; stderr names the corner. Power is the typical corner's (tt, 1.8 V,
-# 25 C) at OpenSTA's default activity: inputs 0.1 toggles a clock period, propagated.
 import json
 import os
 import re
@@ -12,7 +9,10 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PLATFORM, DESIGN, VARIANT = "sky130hd", "pll_ctrl", "base"
+# slacks: the least over all of the flow's corners, so a corner that binds unexpectedly is not
+# missed; stderr names the corner
 CORNERS = ("slow", "typ", "fast")   # flow/config.mk
+# tt, 1.8 V, 25 C, at OpenSTA's default activity: inputs 0.1 toggles a clock period, propagated
 POWER_CORNER = "typ"
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -1,34 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # loop.py -- the whole transistor loop, ten reference cycles in lock
 # ------------------------------------------------------------------------------------------
-"""At its corner, with every leaf in transistors (top/doubler.spice, top/pll.spice), and the
-crystal through 200 Ohm into 2 pF at XTAL:
- 1. band and VCTRL for 3.2 GHz from the oscillator bench's own runs (benches/vco.py measure(),
-    IB from the bias block): the band nearest 3.2 GHz at 0.9 V, its tuning curve, and each
-    point's start near its oscillating steady state (the slow bias nodes of the varactors, bank
-    and tail mirror at their operating point, tail and tank common mode at the oscillation's
-    mean), which every later run takes as .ic, interpolated to its VCTRL; beside it, in a second
-    process, the doubler's duty-cycle loop settled (pllruns.doubler_state);
- 2. a phase run of the whole pll, sampling loop off: the tank's frequency with its real loads
-    (VCTRL then moves by the difference over K_vco) and the detector's held voltage at REF's
-    edges, which gives the sampling instant;
- 3. a first lock run: VCTRL corrected, the tank's start-up kick placed so that its falling zero
-    crossing meets the sampling instant, the sampling loop on (SS_EN high), DCC_HOLD low (the
-    corrector tracks in lock, finding R1), the FLL off, the gate open into 200 fF per output.
-    The held voltage against the timing error at REF's edges 2 and 3 gives the timing error at
-    which the held voltage is zero, and the tank's mean frequency against VCTRL's mean the last VCTRL
-    correction;
- 4. the lock run, the same again with both corrections, for ten reference cycles; beside it, two
-    short runs started 5 ps late and 5 ps early (the kick moved), each its own process.
-
-Figures: phase_spread_ps, the spread (largest minus smallest) of the oscillator's timing error
-at REF's rising edges over cycles 5-10 (cycle k begins at REF's k-th rising edge; a static
-offset, the sampler's delay, is not an error); power_mw, the supply's mean power over those
-cycles, every transistor block included; count_error, CKDIV's rising edges minus REF's periods
-over the lock run; correction_sign, +1 when the late start raised VCTRL and the early one
-lowered it against the lock run, read 2 ns after REF's first edge and its pump pulse (the way
-that reduces each offset), -1 when both went the wrong way, 0 otherwise. cpu_s_<run> lines give each ngspice run's CPU seconds.
-"""
 import math
 import threading
 import time
@@ -70,7 +42,9 @@ def vco_start(states, code, vctrl):
 
 
 def pll_run(name, code, vctrl, state, td, ss_en, t_end, vstart, guess=None):
-    """The whole pll from the given start: its vectors and its log. guess, the phase run's
+    """The whole pll from the given start, every leaf in transistors (top/doubler.spice,
+    top/pll.spice), the crystal through 200 Ohm into 2 pF at XTAL: its vectors and its log.
+    guess, the phase run's
     initial solution, goes in as .nodeset on the nodes with no .ic and no source: the operating
     point then takes ~40 Newton iterations instead of ~800 of gmin stepping (25-30 s a run),
     and gives the same solution (to 1e-10 V, tt)."""
@@ -201,12 +175,20 @@ def main():
     c = spicerun.corner()
     vdd = c["vdd"]
     states = {}
+    # 1. band and VCTRL for 3.2 GHz from the oscillator bench's own runs (benches/vco.py
+    # measure(), IB from the bias block), each point's start near its oscillating steady state
+    # (the slow bias nodes of the varactors, bank and tail mirror at their operating point, tail
+    # and tank common mode at the oscillation's mean), which every later run takes as .ic,
+    # interpolated to its VCTRL; beside it, in a second process, the doubler's duty-cycle loop
+    # settled (pllruns.doubler_state)
     (code, coef), state = side_by_side(lambda: band_search(log, states), pllruns.doubler_state)
     log("doubler settled: %d nodes kept; REF's T1 - T2 %s ps over its runs, VC - VHALF %.3f mV"
         % (len(state), pllruns.DOUBLER_INFO["dt_ps"], pllruns.DOUBLER_INFO["vc_mv"]))
     v_est = solve_vctrl(coef, pllruns.F_TARGET)
 
-    # 2. phase run: the sampling loop off
+    # 2. phase run, the sampling loop off: the tank's frequency with its real loads (VCTRL then
+    # moves by the difference over K_vco) and the detector's held voltage at REF's edges, which
+    # gives the sampling instant
     raw, phase_log = pll_run("phase", code, v_est, state, T_KICK, ss_en=0,
                              t_end=FIRST_EDGE + 3.3 * 10e-9, vstart=vco_start(states, code, v_est))
     guess = spicerun.initial_solution(phase_log)
@@ -244,7 +226,11 @@ def main():
     log("lock run: VCTRL %.4f V (K_vco %.1f MHz/V), kick moved by %.2f ps"
         % (v_lock, kvco / 1e6, delta * 1e12))
 
-    # 3. first lock run: where the held voltage is zero, and the frequency at the real VCTRL
+    # 3. first lock run: where the held voltage is zero, and the frequency at the real VCTRL.
+    # SS_EN high, DCC_HOLD low (the corrector tracks in lock, finding R1), the FLL off, the
+    # gate open into 200 fF per output. The held voltage against the timing error at REF's
+    # edges 2 and 3 gives the timing error of a zero held voltage; the tank's mean frequency
+    # against VCTRL's mean, the last VCTRL correction
     vst = vco_start(states, code, v_lock)
     raw, _ = pll_run("lock1", code, v_lock, state, td, ss_en=1,
                      t_end=FIRST_EDGE + LOCK1_CYCLES * 10e-9, vstart=vst, guess=guess)
@@ -274,7 +260,8 @@ def main():
         % (np.round(err1 * 1e12, 1), np.round(held1 * 1e3), e0 * 1e12, f1 / 1e9, v1,
            v_lock, v_lock2, shift * 1e12))
 
-    # 4. the lock run, and beside it the two runs started off lock on purpose
+    # 4. the lock run, for ten reference cycles, and beside it the two runs started off lock on
+    # purpose, 5 ps late and 5 ps early (the kick moved), each its own process
     vst = vco_start(states, code, v_lock2)
     t_lock = FIRST_EDGE + (CYCLES - 0.8) * 10e-9
     lock = lambda: pll_run("lock", code, v_lock2, state, td2, ss_en=1, t_end=t_lock, vstart=vst,
@@ -288,13 +275,16 @@ def main():
     if len(ref) < CYCLES:
         raise spicerun.SimError("lock run: %d REF edges, expected %d" % (len(ref), CYCLES))
     err = pllmeas.timing_errors(t, raw["v(vcop)"] - raw["v(vcon)"], ref)
+    # phase_spread_ps: the spread (largest minus smallest) of the timing error over cycles 5-10
+    # (cycle k begins at REF's k-th rising edge; a static offset, the sampler's delay, is not an
+    # error)
     sel = err[4:CYCLES]            # REF edges 5 .. 10
     t5, t10 = ref[4], ref[CYCLES - 1]
-    m = (t >= t5) & (t <= t10)
+    m = (t >= t5) & (t <= t10)     # power_mw: the supply's mean, every transistor block included
     p = -vdd * np.trapezoid(raw["i(vdd)"][m], t[m]) / (t[m][-1] - t[m][0])
     vctrl = np.interp(ref, t, raw["v(vctrl)"])
     ckdiv = spicerun.crossings(t, raw["v(ckdiv)"], vdd / 2)
-    count = pllmeas.count_error(ref, ckdiv)
+    count = pllmeas.count_error(ref, ckdiv)     # CKDIV's rising edges minus REF's periods
     log("lock run: timing errors at REF edges %s ps; %d CKDIV edges over %d REF periods"
         % (np.round(err * 1e12, 2), len(ckdiv[(ckdiv >= ref[0]) & (ckdiv < ref[-1])]), len(ref) - 1))
 
@@ -314,6 +304,9 @@ def main():
         moves.append((off, dv))
         log("%s run: %+.2f ps at REF's first edge against the lock run, VCTRL %+.4f mV against "
             "it 2 ns after that edge" % (name, off * 1e12, dv * 1e3))
+    # correction_sign: +1 when the late start raised VCTRL and the early one lowered it against
+    # the lock run, 2 ns after REF's first edge (the way that reduces each offset), -1 when both
+    # went the wrong way, 0 otherwise
     sign = pllmeas.correction_sign(moves[0][0], moves[0][1], moves[1][0], moves[1][1])
 
     print("band = %d" % code)
@@ -334,7 +327,7 @@ def main():
     print("doubler_t1_t2_ps = %.2f" % pllruns.DOUBLER_INFO["dt_ps"][-1])
     print("count_error = %d" % count)
     print("correction_sign = %d" % sign)
-    spicerun.print_runs()
+    spicerun.print_runs()          # cpu_s_<run>: each ngspice run's CPU seconds
     print("wall_s = %.0f" % (time.time() - t_start))
     return 0
 

@@ -1,18 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # pllruns.py -- the loop bench's preparatory runs and the pll's controls
 # ------------------------------------------------------------------------------------------
-"""Short transistor runs that the loop and settle benches make at their corner before the main run.
-
-- doubler_state(): the doubler (with the bias block) at 50 % crystal duty, its duty-cycle loop
-  settled by a short run from reset and Newton steps on VC and the plates; returns every node
-  voltage inside the doubler at the end, an integer number of crystal periods from the start,
-  so a later deck whose crystal has the same phase at t = 0 can start from it with .ic
-  ("corrector at its settled value").
-- xtal_source(): the crystal through 200 Ohm into 2 pF at the pin.
-- pll_controls(): the logic's outputs as bench sources, the pins' loads and the pll.
-
-Benches share no results: each bench calls these itself, at its own corner.
-"""
 import math
 import os
 
@@ -125,8 +113,10 @@ def t1_minus_t2(raw, vdd, pairs=2):
 
 
 def doubler_state(periods=DOUBLER_SETTLE_PERIODS, duty=0.5):
-    """Every node voltage inside the doubler with its duty-cycle loop settled, an integer number
-    of crystal periods from the start (the crystal's phase at t = 0 is that of every loop deck).
+    """Every node voltage inside the doubler (with the bias block; crystal duty `duty`, 50 %)
+    with its duty-cycle loop settled, an integer number of crystal periods from the start (the
+    crystal's phase at t = 0 is that of every loop deck), so a later deck can start from it
+    with .ic ("corrector at its settled value").
 
     From reset the loop takes microseconds to settle (it is slow by design, ~0.4 MHz, and the
     corrector's offset must first be built up on the integrator's plates:
@@ -172,6 +162,7 @@ def doubler_state(periods=DOUBLER_SETTLE_PERIODS, duty=0.5):
     return state
 
 
+# benches share no results: each calls these runs itself, at its own corner
 DOUBLER_INFO = {}
 
 

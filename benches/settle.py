@@ -1,36 +1,6 @@
 # ------------------------------------------------------------------------------------------
-# settle.py -- lock from kept codes, and the reference phase step against the model
+# settle.py -- lock from kept codes, phase step against the model
 # ------------------------------------------------------------------------------------------
-# Transistor blocks: pll_core (bias, sspd_cp, lpf, pfd, dzcp, lockdet). The oscillator is
-# model/vco_ph.va fitted at the corner to the oscillator bench's runs (vco.measure); the logic
-# is pll_ctrl through d_cosim (benches/pll_ctrl_cosim.sv, START=1).
-#
-# Where the time goes (150 ns of the lock run at tt, 85.6 s of CPU: 76 % device load, 10 %
-# factor, 3 % solve, 4.3 iterations a point): the blocks' devices, by the CPU saved with one
-# block at a time replaced by a stub or its model/blocks_bhv.spice stand-in: lockdet 40 s,
-# sspd_cp 24 s (its detector 17 s, its pump 7 s), dzcp 22 s, bias 15 s, pfd 12 s; the logic
-# (d_cosim), the REF driver, the CKDIV B-source and the oscillator each within the machine's
-# run-to-run noise (+-10 %).
-#
-# Shortcuts, each with its measured effect (ngspice's rusage counts, runs at tt):
-# - CKDIV an exact divide-by-32 of the oscillator's phase state (a B-source), not the XSPICE
-#   divider: that adc_bridge at 3.2 GHz took Newton iterations from 4.0 to 7.3 a time point.
-# - CKDIV rises on the sampled crossing (no divider delay), inside the dead zone.
-# - .option bypass=1: devices whose terminal voltages have not moved are not re-evaluated
-#   (the bias, the idle pump and logic cells): half the load time at the same time points and
-#   iterations (1.1 us step run at tt: 346 against 740 s of load at 35 ps).
-# - Time step at most 30 ps. At 40 ps the detector's held voltage and the locked phase are the
-#   step's, not the circuit's: at fs_cold the held SP - SN scattered 0.09 V rms from cycle to
-#   cycle and PHOK toggled in lock (30 and 20 ps: within 0.006 V, PHOK steady); at tt the loop
-#   settled 4.2 ps away from its point after the phase step, where a type-2 loop returns. The
-#   locked timing error against 20 ps: 0.6 ps at tt, 5.3 ps at fs_cold (its detector flatter).
-#   CPU a simulated us in lock, against 40 ps: +8 % at fs_cold (20 ps: +60 %), about +30 % at
-#   tt (20 ps: about +95 %); bypass changes nothing there (20 ps without it: the same figures,
-#   9 % more CPU).
-# - Every run starts in place (.ic on VCTRL, C1 and the phase; the bias at its operating point),
-#   with no PRESET phase; a run whose .ic ngspice dropped fails.
-# - REF: an ideal pulse through the doubler's last two inverters (dbl_slicer XI3, XI4), with
-#   the toggle's input inverter on REF; CLK_XTAL a 50 MHz square on every other REF edge.
 import concurrent.futures
 import math
 import os
@@ -55,6 +25,14 @@ T_REF = 1.0 / F_REF
 F_TARGET = 32 * F_REF
 T0 = 5e-9                 # the ideal source's first rising edge
 T_HIGH = 3.0e-9           # REF high (the doubler's 3.1 ns at tt)
+# time step at most 30 ps: at 40 ps the detector's held voltage and the locked phase are the
+# step's, not the circuit's: at fs_cold the held SP - SN scattered 0.09 V rms from cycle to
+# cycle and PHOK toggled in lock (30 and 20 ps: within 0.006 V, PHOK steady); at tt the loop
+# settled 4.2 ps away from its point after the phase step, where a type-2 loop returns. The
+# locked timing error against 20 ps: 0.6 ps at tt, 5.3 ps at fs_cold (its detector flatter).
+# CPU a simulated us in lock, against 40 ps: +8 % at fs_cold (20 ps: +60 %), about +30 % at
+# tt (20 ps: about +95 %); bypass changes nothing there (20 ps without it: the same figures,
+# 9 % more CPU)
 MAXSTEP = 30e-12
 BOUND_REF = 410           # no LOCK by here (4.1 us) fails: the logic's back-to-back 0.8 us
                           # windows give LOCK at 2.385 us at the earliest, 3.985 us after two
@@ -131,6 +109,8 @@ def phase_lag(raw, zc):
 
 
 # ---- decks -----------------------------------------------------------------------------------
+# every run starts in place (.ic on VCTRL, C1 and the phase; the bias at its operating point),
+# with no PRESET phase; a run whose .ic ngspice dropped fails
 
 def ref_edges_ideal(cycles, k_step=None, step=0.0):
     """Rising edges of the ideal REF source, those from k_step on late by step."""
@@ -138,6 +118,8 @@ def ref_edges_ideal(cycles, k_step=None, step=0.0):
             for k in range(cycles)]
 
 
+# REF: an ideal pulse through the doubler's last two inverters (dbl_slicer XI3, XI4, in core()),
+# with the toggle's input inverter on REF
 def ref_source(vdd, edges):
     pts = ["0 0"]
     for t in edges:
@@ -148,9 +130,20 @@ def ref_source(vdd, edges):
 
 
 def core(osc, vdd, phc):
-    """pll_core, its REF driver and loads, the fitted oscillator and the phase divider."""
+    """pll_core in transistors (bias, sspd_cp, lpf, pfd, dzcp, lockdet), its REF driver and
+    loads, the oscillator (model/vco_ph.va fitted at the corner to the oscillator bench's runs,
+    vco.measure) and the phase divider."""
     b = [(osc["code"] >> k) & 1 for k in (3, 2, 1, 0)]
     v = lambda x: vdd if x else 0.0
+    # CKDIV: an exact divide-by-32 of the oscillator's phase state (a B-source), not the XSPICE
+    # divider: that adc_bridge at 3.2 GHz took Newton iterations from 4.0 to 7.3 a time point
+    # (ngspice's rusage counts, at tt). It rises on the sampled crossing (no divider delay),
+    # inside the dead zone.
+    # CPU, 150 ns of the lock run at tt: 85.6 s (76 % device load, 10 % factor, 3 % solve, 4.3
+    # iterations a point). Saved with one block at a time replaced by a stub or its
+    # model/blocks_bhv.spice stand-in: lockdet 40 s, sspd_cp 24 s (its detector 17 s, its pump
+    # 7 s), dzcp 22 s, bias 15 s, pfd 12 s; the logic (d_cosim), the REF driver, the CKDIV
+    # B-source and the oscillator each within the machine's run-to-run noise (+-10 %)
     return f"""
 .include {os.path.join(spicerun.ROOT, 'model', 'blocks_bhv.spice')}
 Vdd VDD 0 {vdd}
@@ -185,6 +178,9 @@ Bck CKDIV 0 V = {vdd / 2} + {vdd / 2} * tanh(60 * sin(6.283185307179586 * (3.2e9
 
 
 def control(name, tstop, osdi, extra=""):
+    # bypass=1: devices whose terminal voltages have not moved are not re-evaluated (the bias,
+    # the idle pump and logic cells): half the load time at the same time points and iterations
+    # (1.1 us step run at tt: 346 against 740 s of load at 35 ps)
     return f"""
 .option method=trap klu bypass=1
 .control
@@ -222,6 +218,8 @@ Vm vh VCTRL 0
 
 def lock_body(osc, vdd, osdi, vvp, vstart, ph0, phc):
     edges = ref_edges_ideal(BOUND_REF + 2)
+    # the logic: pll_ctrl through d_cosim (benches/pll_ctrl_cosim.sv, START=1); CLK_XTAL a
+    # 50 MHz square on every other REF edge
     return (core(osc, vdd, phc) + ref_source(vdd, edges) + f"""
 * the logic: pll_ctrl from the handover (START=1), kept band and trim
 Vx CLKX 0 PULSE(0 {vdd} {T0 - 25e-12:.4e} 50p 50p {T_REF - 50e-12:.4e} {2 * T_REF:.4e})

@@ -1,25 +1,7 @@
 * ------------------------------------------------------------------------------------------
 * lockdet.spice -- phase-lock flag: clocked window comparator
 * ------------------------------------------------------------------------------------------
-* PHOK is high when the held SP - SN lies within Vc +- Vw. Two differential-difference
-* preamps compare SP - SN with a reference difference while REF is high (the detector holds SP/SN
-* and PULSE runs), a track-and-hold on their outputs holds from REF's fall, before the detector
-* tracks the tank again, and two latches decide on the held outputs; a flip-flop takes the
-* window's verdict once both have decided, so PHOK changes 3-5 ns after REF's rising edge,
-* once a cycle.
-* Window: centre Vc = -13 mV, half-width Vw = 185 mV (0.21 rad at the in-loop 0.9 V/rad):
-* PHOK is high for SP - SN from -198 to +172 mV at 1.8 V. The centre is the middle of the
-* pump's balance point over the corners (the held SP - SN at which the pump's gm*(SP - SN)
-* cancels its fixed switching charge, at VCTRL 0.9 V: -76 mV at fs_cold to +56 mV at sf_hot,
-* -10 mV at tt; lockdet bench, balance_mv); the width keeps 0.1 rad on each side of it at
-* every corner and stays inside 0.3 rad (the preamps put the upper edge ~8 mV low). The
-* pump's cascoded outputs hold its balance within ~50 mV over VCTRL 0.4-1.1 V (the first
-* pump's moved 0.75 V over 0.4-1.4 V, and a window at +93 mV missed the lock at tt). Both
-* are counts of one poly unit of a divider across the supply (u = VDD/136, 13.2 mV at
-* 1.8 V): Vc = -1 unit, Vw = 14 units; the thresholds are the taps' differences, so the
-* window scales with VDD (+-5 %) and with nothing else. When the pump changes, read
-* balance_mv on the lockdet bench and move the taps by whole units.
-* Device lines: W and L in um (the kit sets scale=1u).
+* W and L in um (the kit sets scale=1u)
 .subckt lockdet SP SN REF PHOK VDD VSS
 
 * ---- bias: ~3 uA into an NMOS diode, mirrored 1:1 into the eight tails. R_b = 4 R_L of the
@@ -28,16 +10,27 @@ XRB VDD nb VSS sky130_fd_pr__res_xhigh_po W=0.35 L=68
 XMB nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 
 * ---- window reference: 136 units of one poly (xhigh_po W=1, 2.5 um a unit) across the
-* ---- supply; taps at 0.5 VDD +7.5 (t3), +6.5 (t4), -6.5 (t1), -7.5 (t2) units, each pair
-* ---- centred on 0.5 VDD, SP/SN's own common mode
+* ---- supply (u = VDD/136, 13.2 mV at 1.8 V); taps at 0.5 VDD +7.5 (t3), +6.5 (t4), -6.5 (t1),
+* ---- -7.5 (t2) units, each pair centred on 0.5 VDD, SP/SN's own common mode
+* PHOK is high for the held SP - SN within Vc +- Vw: Vc = -1 unit (-13 mV), Vw = 14 units
+* (185 mV, 0.21 rad at the in-loop 0.9 V/rad), -198 to +172 mV at 1.8 V. The thresholds are
+* the taps' differences, so the window scales with VDD (+-5 %) and with nothing else.
+* Vc: the middle of the pump's balance point over the corners (the held SP - SN at which the
+* pump's gm*(SP - SN) cancels its fixed switching charge, at VCTRL 0.9 V: -76 mV at fs_cold to
+* +56 mV at sf_hot, -10 mV at tt; lockdet bench, balance_mv). Vw keeps 0.1 rad on each side
+* of it at every corner and stays inside 0.3 rad (the preamps put the upper edge ~8 mV low).
+* The pump's cascoded outputs hold its balance within ~50 mV over VCTRL 0.4-1.1 V (the first
+* pump's moved 0.75 V over 0.4-1.4 V, and a window at +93 mV missed the lock at tt). When the
+* pump changes, read balance_mv on the lockdet bench and move the taps by whole units.
 XR1 VDD t3 VSS sky130_fd_pr__res_xhigh_po W=1 L=151.25
 XR2 t3 t4 VSS sky130_fd_pr__res_xhigh_po W=1 L=2.5
 XR3 t4 t1 VSS sky130_fd_pr__res_xhigh_po W=1 L=32.5
 XR4 t1 t2 VSS sky130_fd_pr__res_xhigh_po W=1 L=2.5
 XR5 t2 VSS VSS sky130_fd_pr__res_xhigh_po W=1 L=151.25
 
-* ---- preamps: a signal pair on SP/SN and a reference pair on the taps, the same degenerated
-* ---- low-Vt pairs (like the pump's input), into shared loads: ob - oa = 2 (R_L/R_deg) *
+* ---- preamps, while REF is high (the detector holds SP/SN and PULSE runs): a signal pair on
+* ---- SP/SN and a reference pair on the taps, the same degenerated low-Vt pairs (like the
+* ---- pump's input), into shared loads: ob - oa = 2 (R_L/R_deg) *
 * ---- ((SP - SN) - (r1 - r2)). Identical pairs at one common mode, so the threshold is the
 * ---- taps' difference, not a gain or W ratio. R_deg = 200 kohm: linear to +-0.6 V with 3 uA
 * ---- tails (+-0.4 V at ss_cold, where the tails give ~2 uA), beyond the lower edge's 0.2 V,
@@ -121,7 +114,8 @@ XI3p clk b VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1
 * ---- or at the latest ~1 ns after clk (two delay gates: longer than a latch takes on a few
 * ---- mV at ss_cold), so a latch slow to decide near a threshold cannot hold PHOK's change
 * ---- past 6 ns. inside = udn fell (below the upper edge) and ldp fell (above the lower
-* ---- edge): an undecided latch reads outside
+* ---- edge): an undecided latch reads outside. PHOK changes 3-5 ns after REF's rising edge,
+* ---- once a cycle
 Xbu1 udp VSS VSS VDD VDD udpb sky130_fd_sc_hd__inv_1
 Xbu2 udn VSS VSS VDD VDD udnb sky130_fd_sc_hd__inv_1
 Xbl1 ldp VSS VSS VDD VDD ldpb sky130_fd_sc_hd__inv_1

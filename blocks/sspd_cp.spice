@@ -1,22 +1,8 @@
 * ------------------------------------------------------------------------------------------
 * sspd_cp.spice -- sub-sampling detector and pulsed pump, the drawn cell
 * ------------------------------------------------------------------------------------------
-* One leaf for the layout (layout/sspd_cp.py) and its LVS: no wire loads here, the extraction
-* gives them. SP, SN and PULSE are ports for lockdet and the benches' probes.
-* Detector: tracks the tank while REF is low, holds from REF's rising edge (the corrected
-* edge, R8) on SP/SN; a dummy sampler in antiphase keeps the tank's load the same in track and
-* hold (100 MHz spur budget). PULSE, the pump's 1 ns window, starts ~0.5 ns after REF rises and
-* is timed from that edge alone; its RCs are the bias generator's poly, so gm*tau tracks the MIM.
-* Near lock the held SP - SN rises 1.2-1.4 V per radian of oscillator lag: an NMOS switch opens
-* when its gate falls to its input plus Vt, so the higher side opens earlier and holds more.
-* Pump: K_d 3.97 uA/rad at G1G0 = 01, tt, extracted (3.35-4.21 over the corners), as the
-* loop sees it (R21, bench kd); x0.78/1/1.24/1.45 by G at tt. Outside PULSE the legs run into
-* dump diodes through cascodes with fixed gates, so the balance point stays within ~50 mV
-* over VCTRL 0.4-1.1 V at every corner.
-* EN low (SS_EN) holds PULSE low and leaves VCTRL only the switches' leakage; the samplers run on.
-* Device lines: W and L in um (the kit sets scale=1u); ad/as/pd/ps where a node's load or
-* leakage matters (0.29 um drain extension). The 0.35 um poly resistors take the kit's
-* fixed-width models, which the extraction gives them.
+* leaf of layout/sspd_cp.py and its LVS: no wire loads, the extraction gives them
+* SP, SN, PULSE: ports for lockdet and the benches' probes; W and L in um (the kit sets scale=1u)
 .subckt sspd_cp VCOP VCON REF EN G1 G0 IB VCTRL SP SN PULSE VDD VSS
 
 * ========================================= detector ========================================
@@ -39,10 +25,14 @@ XI3p ckn b VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1
 XI4n ckp c VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 XI4p ckp c VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1
 
-* ---- main sampler: CMOS switch (input 0.4-1.4 V), on while REF is low. Low-Vt devices:
-* at the 0.9 V crossing a standard NMOS (with body effect) and PMOS (|Vt| ~0.9 V) barely
-* conduct. NMOS 4/0.15 and PMOS 4/0.35: tracking gain 0.92 at -26 deg at 3.2 GHz on the
-* crossing (0.98 at 0.4 V, 0.78 at 1.4 V), for ~41 fF of tank load a side with the dummy
+* ---- main sampler: CMOS switch (input 0.4-1.4 V), tracks while REF is low, holds on SP/SN
+* ---- from REF's rising edge (the corrected edge, R8)
+* low Vt: at the 0.9 V crossing a standard NMOS (with body effect) and PMOS (|Vt| ~0.9 V)
+* barely conduct. NMOS 4/0.15 and PMOS 4/0.35: tracking gain 0.92 at -26 deg at 3.2 GHz on the
+* crossing (0.98 at 0.4 V, 0.78 at 1.4 V), for ~41 fF of tank load a side with the dummy.
+* Near lock the held SP - SN rises 1.2-1.4 V per radian of oscillator lag: an NMOS switch opens
+* when its gate falls to its input plus Vt, so the higher side opens earlier and holds more.
+* ad/as/pd/ps where a node's load or leakage matters (0.29 um drain extension)
 XSPn VCOP ckn SP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSPp VCOP ckp SP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSNn VCON ckn SN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -52,9 +42,10 @@ XSNp VCON ckp SN VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16
 XCHP SP VSS sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
 XCHN SN VSS sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
 
-* ---- dummy sampler: the same switches, on while REF is high, with the same hold capacitor
-* ---- and a replica of the pump's input stage, so the tank's load is the same in track and
-* ---- hold at every level of the swing, and the clock feedthrough of the two cancels
+* ---- dummy sampler (antiphase): the same switches, on while REF is high, with the same hold
+* ---- capacitor and a replica of the pump's input stage, so the tank's load is the same in
+* ---- track and hold at every level of the swing (100 MHz spur budget), and the clock
+* ---- feedthrough of the two cancels
 XDPn VCOP ckp DP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDPp VCOP ckn DP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDNn VCON ckp DN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -71,15 +62,16 @@ XRRD1 r1 rm VSS sky130_fd_pr__res_high_po W=0.5 L=32
 XRRD2 rm r2 VSS sky130_fd_pr__res_high_po W=0.5 L=32
 * tails as the pump's (W=8 L=1, 20 uA), mirrored 2:1 from a ~10 uA reference: ~125 kohm
 * xhigh-po poly from VDD into an NMOS diode (the detector has no IB; the replica needs no
-* precision)
+* precision); 0.35 um poly resistors take the kit's fixed-width models, as the extraction does
 XRB VDD rb VSS sky130_fd_pr__res_xhigh_po_0p35 L=17
 XRBD rb rb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XRT1 r1 rb VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
 XRT2 r2 rb VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
 
-* ---- pulse start: REF (node b) delayed by an RC (4.5 kohm poly, 30 fF MIM): PULSE rises
-* ---- ~0.5 ns after REF, ~0.3 ns after the hold begins (pump mirrors settled), and ends
-* ---- early enough in REF's high time at ss_hot (2.1 ns after REF)
+* ---- pulse start: REF (node b) delayed by an RC (4.5 kohm poly, 30 fF MIM): PULSE, the pump's
+* ---- 1 ns window, rises ~0.5 ns after REF, ~0.3 ns after the hold begins (pump mirrors
+* ---- settled), and ends early enough in REF's high time at ss_hot (2.1 ns after REF). Timed
+* ---- from that edge alone; the RCs are the bias generator's poly, so gm*tau tracks the MIM
 * RC driver: ~1 kohm, small beside the poly R
 XI5n e b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 XI5p e b VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1
@@ -112,7 +104,9 @@ XI10p n m VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1
 XI11n d2b n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 XI11p d2b n VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1
 
-* ---- PULSE = rd1 & d2b & EN: NAND3 then an inverter that drives the pump's logic (~10 fF)
+* ---- PULSE = rd1 & d2b & EN: NAND3 then an inverter that drives the pump's logic (~10 fF).
+* ---- EN low (SS_EN) holds PULSE low and leaves VCTRL only the switches' leakage; the
+* ---- samplers run on
 * series NMOS 3x wide so the NAND's fall matches an inverter's
 XN1 pb rd1 x1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1
 XN2 x1 d2b x2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1
@@ -124,6 +118,7 @@ XP3 pb EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 * output inverter: drives the pump's NAND (~3 fF) and the route
 XI12n PULSE pb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 XI12p PULSE pb VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1
+
 * =========================================== pump ===========================================
 
 * ---- bias: IB diode and its mirrors (L=1 for output resistance and matching)
@@ -137,7 +132,9 @@ XMT2 s2 IB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
 
 * ---- transconductor: gm = 1/(1/gm1 + Rdeg/2), mostly set by Rdeg; linear for |SP - SN|
 * ---- up to ~0.8 V (the 40 uA of the tails over ~48 uS). Low-Vt pair in weak inversion so
-* ---- the sources sit ~0.25 V above VSS at the tank's 0.9 V common mode
+* ---- the sources sit ~0.25 V above VSS at the tank's 0.9 V common mode. K_d 3.97 uA/rad
+* ---- at G1G0 = 01, tt, extracted (3.35-4.21 over the corners), as the loop sees it (R21,
+* ---- bench kd)
 XM1 d1 SP s1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
 XM2 d2 SN s2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
 * degeneration: 0.5 um wide high-po poly, ~42 kohm: sets K_d at G = 01 (bench kd, extracted)
@@ -155,7 +152,8 @@ XMP1 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 m=4
 XMP2 d2 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 m=4
 
 * ---- source legs: mirror of XMP1 in units of 0.5/0.35 (a quarter of XMP1): 3 units always,
-* ---- 1 unit by G0, 2 units by G1 (m copies of one unit, so the steps are the units' ratio)
+* ---- 1 unit by G0, 2 units by G1 (m copies of one unit, so the steps are the units' ratio):
+* ---- K_d x0.78/1/1.24/1.45 by G at tt
 XMS3 xs d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 m=3
 XMS1 xs0 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 m=1
 XMS2 xs1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 m=2
@@ -182,6 +180,7 @@ XGN1 xn1 G1 xn VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1
 * ---- With the switch straight onto VCTRL (the first cut) the legs' nodes jumped between
 * ---- the dump level and VCTRL at PULSE's edges, and the legs' short-channel currents
 * ---- followed VCTRL: 24 fC a cycle per volt of VCTRL, 0.76 V of balance over 0.4-1.4 V.
+* ---- Now the balance point stays within ~50 mV over VCTRL 0.4-1.1 V at every corner.
 XW1 xs pcb ysa VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1
 XW2 xs pc ysb VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1
 XW3 xn pc yna VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1

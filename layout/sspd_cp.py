@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # sspd_cp.py -- layout of the detector and pump cell
 # ------------------------------------------------------------------------------------------
-# This script generates docs/plots/sspd_cp_layout.png (committed) as well as the GDS. Units um.
+# generates the GDS and docs/plots/sspd_cp_layout.png (committed); units um
 import os
 import sys
 

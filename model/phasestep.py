@@ -1,11 +1,6 @@
 # ------------------------------------------------------------------------------------------
-# phasestep.py -- the model's reference phase step, for the settle bench's comparison
+# phasestep.py -- the model's reference phase step, for the settle bench
 # ------------------------------------------------------------------------------------------
-"""The model's answer to the settle bench's phase step (row model_agreement).
-
-    fits = measure(log)                      # the block fits, measured now at this corner
-    t_s, err_s = phase_step(fits, step_ps=20.0, cycles=100, k_step=10, workdir=DIR)
-"""
 import math
 import os
 import sys
@@ -25,11 +20,10 @@ PARTS = ("osc", "kd", "filt", "fll", "lockdet")
 def measure(log, parts=PARTS, osc=None):
     """The model's block fits at the current corner, each measured now by a short transistor
     run through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the caller's bench must list the cells:
-    vco, coil, bias, sspd_cp, lpf, dzcp, pfd, lockdet). parts picks the fits: "osc"
-    (fit.oscillator), "kd" (fit.kd), "filt" (fit.filt: R, C1, C2, preset, VPRE, leakage),
-    "fll" (fit.fll), "lockdet" (fit.lockdet). A given osc (a fit.oscillator() result of this
-    run) is used instead of measuring it again. phase_step() needs osc, kd and filt; the parts
-    it does not use (fll, lockdet) are filled with inert stand-ins when left out."""
+    vco, coil, bias, sspd_cp, lpf, dzcp, pfd, lockdet). parts: of PARTS ("filt" is fit.filt:
+    R, C1, C2, preset, VPRE, leakage); phase_step() needs osc, kd and filt, and fll and
+    lockdet, when left out, get inert stand-ins. osc: a fit.oscillator() result of this run,
+    used instead of measuring it again."""
     unknown = [p for p in parts if p not in PARTS]
     if unknown:
         raise ValueError("measure: unknown parts %s" % unknown)
@@ -52,22 +46,20 @@ def measure(log, parts=PARTS, osc=None):
 
 
 def phase_step(fits, step_ps=20.0, cycles=100, k_step=10, workdir=None, g=1, band=None):
-    """The model's response to a reference phase step, from lock.
+    """The model's response to a reference phase step, from lock (the settle bench's row
+    model_agreement).
 
     The loop starts locked at the corner of `fits` (measure()): the oscillator on `band`
     (default the kept band, fits["osc"]["code"]) at the VCTRL where it runs at 32 f_ref, its
     phase at REF's edges where the pump's charge per cycle is zero, pump gain code g (0..3,
-    G1G0; default 01), the sampling loop on and the FLL off (as after LOCK), no logic. REF's
-    rising edges are those of a 100 MHz reference; edge k_step (counted from 0) and every later
-    one arrive step_ps later. The run spans `cycles` REF edges (k_step < cycles).
+    G1G0; default 01), the sampling loop on and the FLL off (as after LOCK), no logic. REF is a
+    100 MHz reference; edge k_step (counted from 0) and every later one arrive step_ps later.
 
     Returns (t_s, err_s), numpy arrays of length `cycles`: the time of each REF rising edge (s,
-    after the step as moved) and the oscillator's timing error there (s): the time from the edge
-    to the next falling zero crossing of VCOP - VCON, the same measure as benches/pllmeas.py
-    timing_errors(), not unwrapped (it stays within one oscillator period in a locked loop).
-    Before the step the error sits at the loop's static value; at edge k_step it drops by the
-    step, then returns as the loop follows. workdir: where the deck and its raw file go
-    (default $SIGNOFF_DIR)."""
+    after the step as moved) and the oscillator's timing error there (s): from the edge to the
+    next falling zero crossing of VCOP - VCON, as benches/pllmeas.py timing_errors(), not
+    unwrapped (it stays within one oscillator period in a locked loop). workdir: where the deck
+    and its raw file go (default $SIGNOFF_DIR)."""
     if not (0 < k_step < cycles):
         raise ValueError("phase_step: need 0 < k_step < cycles")
     c = spicerun.corner()
