@@ -34,52 +34,28 @@ datasheet, `docs/datasheet.md`, is written by `make datasheet` from a sign-off r
 
 ## Results
 
-The loop's rows are judged on the schematics of the blocks, the drawn detector and pump
-included (pending sspd_cp-in-loop); the cell's own row, detector_gain, on its extraction.
-`make check` (CI) runs every bench that a row reads at every corner, and its reports
-(`build/signoff/pll/report.json`, `build/signoff/sspd_cp/report.json`, `spec/values.csv`) are
-the reference. The figures come from the CI run of commit 2ca019b (`.ci/run` on a fresh clone,
-started 12:22 on 2026-12-21), unless a row names another run; "merged" marks figures of
-`signoff sim signoff/pll.toml BENCH --corner C` runs of that session on the merged cell, and
-"before" the CI run of commit 5ccb5a8, which had the separate detector and pump with wire loads.
+The datasheet, `docs/datasheet.md`, holds the results: every row of `signoff/pll.limits.toml`,
+`signoff/sspd_cp.limits.toml` and the project's own rows at every corner, with limit, state and
+bench, the power with the logic's flow, the figure of merit, the plots, and the table of what
+changed from the dual-edge doubling thesis's 65 nm, 1.2 V doubler. `make datasheet`
+(`docs/datasheet.py`, with the plots of `docs/plots/bench_plots.py`) writes it from a sign-off
+run's `build/signoff/*/spec/values.csv` and `report.json`; `SIGNOFF_BUILD=<clone>/build/signoff`
+gives the CI run's, and a missing or garbled input stops it. The datasheet as committed comes
+from the CI run of commit c075fe4 (`.ci/run` on a fresh clone, started 17:51 on 2026-12-21).
 
-| row (specification) | limit | tt | other corners | run | state |
-|---|---|---|---|---|---|
-| in_lock_typical, in_lock `loop.phase_spread_ps` | <= 20 ps | 5.597 ps | ss_hot 5.797, ff_cold 2.693, sf_hot 7.115, fs_cold 1.526 ps | `loop` | met |
-| power `loop.power_mw` | <= 36 mW | 18.79 mW | (tt only; 21.03 mW at ff_cold) | `loop` | met |
-| loop_count, loop_correction_sign (project) | 0 edges off; 1 | 0; 1 | 0; 1 at every corner | `loop` | met |
-| lock_typical, lock `settle.lock_us` | <= 10 us | 3.185 us | ss_hot 2.385, ff_cold 3.185, sf_hot 2.385 us; fs_cold no LOCK within 410 REF cycles | `settle` | met at tt; missed at fs_cold (pending) |
-| model_agreement `settle.model_error_pct` | <= 20 % | 28.30 % (8.16 % before the merge) | ss_hot 12.28, ff_cold 17.34, sf_hot 6.30 %; fs_cold 21.51 % printed without LOCK | `settle` | missed at tt and fs_cold (pending) |
-| bandwidth `model.bandwidth_mhz` | 2-5 MHz | 3.240 MHz | ss_hot 3.702, ff_cold 2.812, sf_hot 3.270, fs_cold 2.494 MHz (merged) | `model` | met |
-| peaking `model.peaking_db` | <= 2 dB | 0.774 dB | ss_hot 0.960, ff_cold 1.046, sf_hot 0.753, fs_cold 0.889 dB (merged) | `model` | met |
-| relock `model.relock_us` | <= 5 us | 3.340 us | ss_hot and sf_hot 3.340, ff_cold and fs_cold 4.140 us (merged) | `model` | met |
-| jitter, jitter_stretch `model.jitter_ps` | <= 1.5 ps (stretch 1.2) | 0.467 ps (merged) | (tt only) | `model` at tt | met |
-| cold_start `model.cold_start_us` (stretch) | <= 20 us | 108.25 us (the sequence's bias, DCC and band-search steps take ~100 us; LOCK 4 us after SS_EN) | (tt only) | `model` | stretch, gates nothing |
-| tuning_low, tuning_high, band_overlap | 3.12 / 3.28 GHz, 30 % | 2.880 / 3.544 GHz | f_low 3.046 GHz at ff_cold (the highest), f_high 3.379 GHz at ss_hot (the lowest) | `vco` | met |
-| adjacent_period `doubler.dt_ps` | +-10 ps | -0.99 / 0.90 / 0.08 ps (duty 0.45 / 0.5 / 0.55) | -7.49 (sf_hot, 0.45) to 7.10 ps (ss_hot, 0.55) | `doubler` | met |
-| adjacent_period_mismatch | 3 sigma within +-10 ps | sigma 6.74 / 6.43 ps at duty 0.45 / 0.55, 3 sigma about the mean -20.4/+20.0 and -20.6/+18.0 ps (20 samples each, all settled) | (tt only) | `doubler` | missed (pending) |
-| dcc_loss_release (project, case 2) | +-10 ps | 1958 ps (no re-base in this cut) | ss_hot 2197, ff_cold 1725, sf_hot 2026, fs_cold 2120 ps; with the withdrawn re-base servo tt 16, ss_hot 22, ff_cold 30, sf_hot 13, fs_cold 4 ps (earlier runs) | `dblloss` | missed (pending) |
-| gate_pulse `outbuf.min_pulse_pct` | >= 40 % | met | met at every corner | `outbuf` | met |
-| indz_covers_dead_zone (project, case 3) | 0 cycles | 0 | 0 at every corner | `fll` | met |
-| phok_window, phok_reject, phok_timing_* (project, R19) | >= 0.1 rad; <= 0.3 rad; 2-6 ns | 0.173 / 0.222 rad | nearer edge 0.108 (fs_cold)-0.182, farther up to 0.299 rad (fs_cold); PHOK 2.84-5.01 ns after REF (merged; the cell's own sampler now makes the held SP - SN) | `lockdet` | met |
-| logic_failures `logic.failures` | 0 | 0 of 356 checks | (no corners) | `logic` (`make logic-bench`) | met |
-| spur_50mhz, spur_100mhz `spurs.spur50_dbc`, `spur100_dbc` | <= -42 dBc | -92.96 / -68.92 dBc | 50 MHz -75.78 (sf_hot) to -89.10; 100 MHz -66.57 (sf_hot) to -80.99 dBc (merged, schematic); on the extraction (GDS of 10:15) -77.1 to -97.9 and -57.8 to -60.0 dBc | `spurs` | met |
-| detector_gain `kd.kd_ua_rad` (sspd_cp) | 2.8-4.8 uA/rad | 3.389 extracted (3.899 schematic) | ss_hot 3.211, sf_hot 3.441, ff_cold 2.391, fs_cold 1.703 extracted; schematic 3.512, 3.576, 3.856, 2.777 | `kd` (`signoff/sspd_cp.toml`) | missed at ff_cold and fs_cold (pending) |
-| logic flow rows | | | | | not built yet (pending) |
-
-Block figures at tt: K_vco 73.6 MHz/V on band 7 (`vco`); K_d 2.73 / 3.90 / 4.74 / 5.37 uA/rad
-for G = 00..11 with the detector and the cascoded pump (sspd_cp's schematic) on the tank's
-impedance at the oscillator's 0.93 V swing, balance point -0.03 V (merged; the extraction's
-3.39 at G = 01), lockdet's window -0.19..+0.16 V around it
-(`model`); the FLL's dead zone 600 ps, I_dz 441-459 uA, INDZ threshold 750 ps (`model`); leakage
-into VCTRL 0.016 nA (`model`); the DCC loop's decay 212 ns from reset and about 410 ns near its
-operating point, about 0.39 MHz (`dblstep`, before the integrator's re-size); the logic maps to
-2414 sky130hd cells, 22 046 um2 (`make logic-bench`). At fs_cold the model's K_d fit reads
-G = 10 and 11 hardly above 01 (3.55 against 3.22 uA/rad; listed in signoff/pending). Each
-block's shortest bench was also run at ss, 1.71 V, −40 °C; ff, 1.71 V, 105 °C; ss with
-passives low; ff with passives high (docs/corners-extra.md, before this session's pump and
-integrator changes): every row held there; div32 divides only up to 3.2 GHz at the first of
-them (listed in signoff/pending).
+In that run `signoff/sspd_cp.toml` ended SIGNOFF PASS (detector_gain 3.345-4.214 uA/rad on the
+extraction) and `signoff/pll.toml` SIGNOFF OPEN, 28 of 30 spec items passed, the two failures on
+`signoff/pending`: adjacent_period_mismatch (3 sigma -20.6/+20.0 ps against +-10 ps) and
+dcc_loss_release (1727-2199 ps against +-10 ps). The loop's rows are judged on the blocks'
+schematics, the drawn detector and pump included (pending sspd_cp-in-loop). Among its figures:
+lock 2.385 us at four corners and 3.185 us at fs_cold; model agreement 5.78-19.78 % (ss_hot the
+nearest the 20 % limit); in_lock 1.44-8.02 ps; bandwidth 3.08-3.79 MHz, peaking at most
+1.01 dB; relock 3.34-4.14 us; jitter 0.467 ps at tt; power 18.88 mW at tt (with the logic's
+3.80 mW from its flow, 22.68 mW); spurs at most -75.9 dBc at 50 MHz and -65.7 dBc at 100 MHz;
+the logic's setup slack 1.452 ns (slow), hold slack 0.088 ns (fast), 0 DRC violations after
+routing. The figure of merit, 10 log10(jitter^2 x power / 1 mW), is -233.8 dB (goal fom_ps2_mw;
+signoff's formulas have no logarithm, pending fom-log10). Block figures, the review's findings
+and their runs are in `docs/review.md`; each design failure met is a note in `docs/failures/`.
 
 ## The drawn cell
 
@@ -226,29 +202,31 @@ them in `build/venv`).
 ## Bench times
 
 CPU time of one run (the kernel's count for each ngspice process, as each bench prints it),
-from `signoff sim signoff/pll.toml BENCH --corner C` in the session of 2026-12-21 while the
-machine carried 6-10 simulations at once, which inflates them by up to about 30 %.
+from the CI run of commit c075fe4 unless a line names another run; that run kept 10-13
+processes on the 8 cores, since the loop and settle benches run two ngspice processes each.
 
 | bench | CPU a run | what one run simulates |
 |---|---|---|
-| vco | about 60 s | 16 bands x 2 VCTRL and the K_vco band, slow nodes started settled |
-| doubler | 56-146 s (83-106 s at tt) | every integrator and corrector node set at a crystal trough, a periodic steady-state search on the plates' drift (4-6 trials of 4 crystal periods), then two 16-period windows; 15 corner runs and 40 mismatch samples in `make check` |
-| dblloss | about 530 s | 2.0 us of settling from reset, a 0.2 us crystal stop, DCC_REBASE and the release |
-| loop | 1275 s at tt, 1396-1606 s elsewhere | band choice, doubler preparation, the phase run (224 s at tt), first lock run (249 s), lock run (502 s) and the two offset runs |
-| settle | 1528 s at tt (lock run 889, step 442), 1404-1830 s elsewhere; 3325 s at ff_cold, which runs to its bound | fit, calibration, then the lock run and the phase step side by side |
-| model | 307-371 s at tt (with the cold start and the budget), 268-280 s elsewhere | fits on transistors, step response, 16 relock runs; at tt the cold start and the budget |
-| budget | 66 s | noise decks and 24 charge kicks |
-| kd | 73-115 s | the oscillator's bands and curve for the swing, the bias point, the cal, turn and fine runs of the cell on the tank |
-| spurs | 335-457 s | two doubler runs, the fits, two calibration runs and the lock run of the tank with the cell |
+| vco | 52-73 s | 16 bands x 2 VCTRL and the K_vco band, slow nodes started settled |
+| doubler | 56-146 s (83-106 s at tt; CI run of commit 2ca019b) | every integrator and corrector node set at a crystal trough, a periodic steady-state search on the plates' drift (4-6 trials of 4 crystal periods), then two 16-period windows; 15 corner runs and 40 mismatch samples in `make check` |
+| dblloss | about 400-460 s (100 ps largest step; 399 s at tt, `signoff sim`, session of 2026-12-21) | 2.0 us of settling from reset, a 0.2 us crystal stop, DCC_REBASE and the release |
+| loop | 1390 s at tt, 1386-1661 s elsewhere | band choice, doubler preparation, the phase run, first lock run, lock run and the two offset runs |
+| settle | 2176 s at tt, 2097-2682 s elsewhere, 3403 s at ff_cold (its step run repeated without bypass) | fit, calibration, then the lock run and the phase step side by side, at 30 ps steps |
+| model | 335 s at tt (with the cold start and the budget), 244-271 s elsewhere | fits on transistors, step response, 16 relock runs; at tt the cold start and the budget |
+| budget | 69 s (`make budget`, session of 2026-12-21) | noise decks and 24 charge kicks |
+| kd | 167-183 s extracted, 82-130 s schematic (`signoff run signoff/sspd_cp.toml`, session of 2026-12-21) | the oscillator's bands and curve for the swing, the bias point, the cal, turn and fine runs of the cell on the tank |
+| spurs | 353-463 s | two doubler runs, the fits, two calibration runs and the lock run of the tank with the cell |
+| flow | about 36 min of CPU on two threads, 22 min wall (session of 2026-12-21) | pll_ctrl through OpenROAD-flow-scripts; detailed routing about 17 min |
 | logic | 77 s | the logic bench and the Yosys mapping |
 
-The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit 2ca019b,
-started 12:22 on 2026-12-21, 8 cores, nothing else running): `signoff/sspd_cp.toml` closed
-after about 6 minutes (`SIGNOFF OPEN`: DRC, LVS, PEX and its fault passed, detector_gain open),
-beside it `signoff/pll.toml`'s spec stage closed at 72 minutes (4329 s; OPEN, 23 of 30 items
-passed, every failure on signoff/pending), held up by the settle run at fs_cold, which runs to
-its 410-cycle bound (the loop bench 1206-1447 s of CPU a corner, settle 1481-3192 s, spurs
-262-400 s, model 188-265 s); its three planted faults followed (604 s, 3 of 3 caught). The whole
-run took 83 minutes (4973 s) and ended with both configurations `SIGNOFF OPEN`, exit 0. The
-run is over the 45-minute budget (R17, pending ci-time): the loop and settle benches each run
-two ngspice processes side by side, so signoff's 8 jobs kept 10-13 processes on the 8 cores.
+The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit c075fe4,
+started 17:51 on 2026-12-21, 8 cores) took 115 minutes (6904 s) and ended with
+`signoff/sspd_cp.toml` SIGNOFF PASS (about 6 minutes, beside the loop's run) and
+`signoff/pll.toml` SIGNOFF OPEN, exit 0: its spec stage took 97 minutes (5815 s; the settle runs
+of sf_hot and fs_cold, queued behind the doubler's 55 runs and the loop bench, started about
+60 minutes in and ran about 40 minutes each), its three planted faults 17 minutes (1046 s, 3
+of 3 caught; the weak-pump fault reruns the model bench at five corners). During its first hour
+the machine also carried one or two simulations of this session's other work. The run is far
+over the 45-minute budget (R17, pending ci-time) and near CI's 120-minute limit: against the
+CI run of commit 2ca019b (83 minutes) it adds the logic's flow (about 36 minutes of CPU) and the
+settle bench's 30 ps steps.
