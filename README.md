@@ -89,11 +89,11 @@ corners).
   same run to that corner's transistor oscillator, REF through the doubler's own output
   inverters, and the logic through d_cosim (`benches/pll_ctrl_cosim.sv`, started at the
   handover from the kept codes). It starts at VCTRL worth 1 MHz above lock and 100 ps of phase
-  error with the sampling loop and the FLL on, and ends at LOCK or at 330 REF cycles (40 ps
-  steps, device bypass; a run whose operating point puts a logic node between the rails is run
-  again without bypass). Beside it
-  a second ngspice process runs the 20 ps reference phase step from a locked start, 110 REF
-  cycles, which the model (`model/phasestep.py`) repeats at the same corner
+  error with the sampling loop and the FLL on, and ends at LOCK or at 410 REF cycles (30 ps
+  steps, since at 40 ps the held voltage and the locked phase were the simulator's; device
+  bypass, and a run whose operating point puts a logic node between the rails is run again
+  without it). Beside it a second ngspice process runs the 20 ps reference phase step from the
+  cal's lock point, 110 REF cycles, which the model (`model/phasestep.py`) repeats at the same corner
   (`model_error_pct`).
 - `model` (`make model`): the phase-domain loop (`model/`): the oscillator a phase state, the
   detector the sine of that phase sampled at REF's edge (REF and the pump's window digital
