@@ -227,6 +227,16 @@ def limit_text(spec):
 
 SHORT = 90                               # characters of a one-word reason's continuation
 
+# rows whose figure holds only under its bench's conditions: the words after the state, and
+# the section whose note gives them in full
+BOUNDS = {
+    "adjacent_period": "on the doubler bench's 20 µA stand-ins for the bias block (section 7.3)",
+    "relock": "with an ideal reference after the return (section 7.3)",
+    "bandwidth": "on the kd fit's phase subsets (section 7.6)",
+    "peaking": "on the kd fit's phase subsets (section 7.6)",
+    "detector_gain": "on the kd fit's phase subsets (section 7.6)",
+}
+
 
 def short_reason(text):
     """A pending row's reason up to its first colon, semicolon or bracket; a reason whose head
@@ -260,6 +270,26 @@ def row_state(spec, items, table):
             state += " (signoff: %s)" % short_reason(item.get("text", "no value"))
         return state
     return "%s: %s" % (item["status"], item.get("text", ""))
+
+
+def bounded_state(spec, items, table):
+    """row_state() with the conditions its figure holds under, for the rows of BOUNDS."""
+    state = row_state(spec, items, table)
+    bound = BOUNDS.get(spec["name"])
+    return "%s, %s" % (state, bound) if bound else state
+
+
+def value_range(cfg, row, cond=None):
+    """A row's least to greatest value in the run, with its unit, as text."""
+    vs = [v["value"] for v in cfg.values if v["row"] == row and
+          (cond is None or v["cond"] == cond)]
+    if not vs:
+        return "no value in this run"
+    least, greatest = span(vs)
+    unit = next(v["unit"] for v in cfg.values if v["row"] == row)
+    if least == greatest:
+        return "%s %s" % (fmt(least), unit)
+    return "%s to %s %s" % (fmt(least), fmt(greatest), unit)
 
 
 def cells_of(spec, values, corners, logdir):
@@ -362,7 +392,7 @@ class Config:
 def results_rows(cfg, rows):
     out = []
     for spec in rows:
-        state = row_state(spec, cfg.items, cfg.table)
+        state = bounded_state(spec, cfg.items, cfg.table)
         cells = cells_of(spec, cfg.values, cfg.corners, cfg.logdir)
         for k, (cond, c) in enumerate(cells):
             first = k == 0
@@ -388,7 +418,7 @@ def summary_rows(cfg, rows):
         else:
             mn = typ = mx = "no value"
         out.append([spec["about"], mn, typ, mx, spec.get("unit", ""), limit_text(spec),
-                    row_state(spec, cfg.items, cfg.table)])
+                    bounded_state(spec, cfg.items, cfg.table)])
     return out
 
 
@@ -556,7 +586,8 @@ def section_pins():
         ["INT_RST, DCC_HOLD, DCC_REBASE", "logic → doubler",
          "integrator reset; hold of integrator and corrector (OR'd with MISS); re-base before "
          "a release"],
-        ["MISS", "doubler → logic", "no REF edge for 15 ns"],
+        ["MISS", "doubler → logic",
+         "REF low with no rising edge for 12-21 ns; a REF held high sets no MISS (section 6.2)"],
         ["B[3:0], G[1:0]", "logic → vco, sspd_cp",
          "band (code 0 the highest), pump gain ×{0.75, 1, 1.25, 1.5}"],
         ["PRESET", "logic → lpf", "ties VCTRL to VPRE"],
@@ -588,6 +619,15 @@ def section_conditions(pll):
                "by the amount that gives the stated duty cycle (45 to 55 %), driven through "
                "200 Ω into 2 pF of pad and wiring; phase noise −140 dBc/Hz at 10 kHz, −150 dBc/Hz "
                "at 100 kHz, −155 dBc/Hz floor. Output load 200 fF on each of CLKOUTP and CLKOUTN.",
+               "",
+               "Reference loss is run in two forms. The doubler's loss bench (`dblloss`: MISS's "
+               "delay and row dcc_loss_release) freezes the crystal at a positive peak for "
+               "0.2 µs, where REF falls and MISS rises, and runs it on from that peak. The "
+               "model's relock (row relock) stops REF's edges and returns them ideal on the "
+               "crystal's grid, with MISS 15 ns after the last edge and no release error from "
+               "the doubler. A crystal frozen at its trough and a swing dying to its mean, which "
+               "leaves REF high, are run by no bench: the loss and relock figures hold for the "
+               "two forms above only.",
                ""])
 
 
@@ -657,7 +697,11 @@ def section_modes(pll):
         "### 6.2 Loss of reference and relock", "",
         "The loss detector runs on CKDIV: a crystal-domain toggle, synchronised by two CKDIV "
         "flip-flops, restarts a counter on each change; 8 CKDIV cycles without a change, or MISS "
-        "from the doubler (no REF edge for 15 ns), set LOSS. LOSS forces GATE, SS_EN, FLL_EN and "
+        "from the doubler, set LOSS. MISS rises when REF stays low with no rising edge for "
+        "12-21 ns (over the five corners). A REF held high, as when the crystal's swing dies to "
+        "its mean and leaves the slicer at its threshold, sets no MISS, so that loss is caught "
+        "only by the CKDIV-domain detector. The loss figures were run with the crystal frozen "
+        "at a positive peak (section 4). LOSS forces GATE, SS_EN, FLL_EN and "
         "LOCK low and DCC_HOLD high at the outputs, without a clock, and sets LOL. B, G and VCTRL "
         "are kept: nothing pumps the filter. The sequence on the reference's return:", "",
         "1. Hold: while the crystal is stopped, the corrector's transfers stop and VC stays on its "
@@ -736,6 +780,14 @@ def section_results(pll, cell, ident, rel_build, run_words):
           "this run, where signoff took no value for the row, whose state gives the reason):"
           % pll.limits_file, ""]
     L += table(head, results_rows(pll, pll.rows))
+    L += ["", "Two rows hold only under their bench's conditions:", "",
+          "- `adjacent_period`: the doubler bench feeds IB_DBL and IB_INT from 20 µA ideal "
+          "sources and VHALF from half the supply, not from the bias block. With the bias "
+          "block's currents at sf_hot, duty 0.45, the row fails its ±10 ps.",
+          "- `relock`: the model returns ideal REF edges after the loss, so the figure leaves "
+          "out the doubler's release error of row `dcc_loss_release` (%s in this run). With "
+          "that error carried into the returning reference the relock fails its 5 µs."
+          % value_range(pll, "dcc_loss_release")]
     L += ["", "### 7.4 Rows the project adds", "",
           "`signoff/pll.toml` adds these rows, which judge the same specification (the cases of "
           "the design review, the loop bench's count and correction sign, the lock flag):", ""]
@@ -751,6 +803,10 @@ def section_results(pll, cell, ident, rel_build, run_words):
           "The detector and pump cell `sspd_cp` has its own configuration; its row, from "
           "`%s`, is judged on the cell's extraction with the bench `kd`:" % cell.limits_file, ""]
     L += table(head, results_rows(cell, cell.rows))
+    L += ["", "The figures depend on the fit of `kd()` in `model/fit.py`, which takes each G "
+          "code's slope on a different subset of the fine run's phases; at fs_cold the subsets "
+          "differ by up to 43 % at one code (pending `kd-fit-phase-subsets`). The model bench's "
+          "bandwidth and peaking use the same fit at every corner."]
     checks = cell.report["checks"]
     fig = cell.report["figures"]
     drawn = []
@@ -878,15 +934,7 @@ def note(stem):
 
 def section_changes(pll, run_words):
     def rng(row, cond=None):
-        vs = [v["value"] for v in pll.values if v["row"] == row and
-              (cond is None or v["cond"] == cond)]
-        if not vs:
-            return "no value in this run"
-        least, greatest = span(vs)
-        unit = next(v["unit"] for v in pll.values if v["row"] == row)
-        if least == greatest:
-            return "%s %s" % (fmt(least), unit)
-        return "%s to %s %s" % (fmt(least), fmt(greatest), unit)
+        return value_range(pll, row, cond)
     loss_state = row_state(next(s for s in pll.own_rows if s["name"] == "dcc_loss_release"),
                            pll.items, pll.table)
     mm_state = row_state(next(s for s in pll.rows if s["name"] == "adjacent_period_mismatch"),
@@ -905,7 +953,8 @@ def section_changes(pll, run_words):
         ["Target after correction",
          "adjacent-period error 140 ps at a 40 MHz output, for −80 dBc after a synthesizer of "
          "about 200 kHz bandwidth (section 3.2.1, Table 3.1)",
-         "±10 ps at 45-55 %% crystal duty, every corner: %s in this run (row adjacent_period)"
+         "±10 ps at 45-55 %% crystal duty, every corner: %s in this run (row adjacent_period, "
+         "on the doubler bench's 20 µA stand-ins for the bias block, section 7.3)"
          % rng("adjacent_period"),
          "The specification's limit: ahead of the 2-5 MHz sampling loop the 50 MHz spur is "
          "suppressed by about 37 dB (the loop's transfer at 50 MHz, the architecture's spur "
@@ -957,7 +1006,8 @@ def section_changes(pll, run_words):
              note("doubler-corrector-speed"), note("doubler-corrector-gain-nonlinear"))],
         ["Freeze on reference loss: hold",
          "not treated: the thesis's crystal never stops",
-         "MISS after about 15 ns without a REF edge; DCC_HOLD (the logic's hold OR MISS) stops "
+         "MISS 12-21 ns after the last REF edge while REF stays low (a REF held high sets "
+         "none); DCC_HOLD (the logic's hold OR MISS) stops "
          "the corrector's transfers, VC held on 10 pF, and parks the integrator's bridge in "
          "its dump",
          "With T stuck the integrator ran on one way for about 36 ns (MISS 16 ns plus its own "

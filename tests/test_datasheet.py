@@ -152,6 +152,35 @@ class States(unittest.TestCase):
                 datasheet.read_table(write(d, "table.md", self.TABLE.replace("| Status |", "|")))
 
 
+class Bounds(unittest.TestCase):
+    def test_bounded_state(self):
+        items = {"relock": {"status": "pass"}, "power": {"status": "pass"},
+                 "detector_gain": {"status": "fail", "pending": "missed at fs_cold; note"}}
+        state = lambda name: datasheet.bounded_state({"name": name}, items, {})
+        self.assertEqual(state("relock"), "met, " + datasheet.BOUNDS["relock"])
+        self.assertEqual(state("power"), "met")
+        self.assertEqual(state("detector_gain"),
+                         "open — missed at fs_cold, " + datasheet.BOUNDS["detector_gain"])
+        with self.assertRaises(datasheet.InputError):
+            state("adjacent_period")                         # no item in the report
+
+    def test_rows_of_the_limits_files(self):
+        root = Path(datasheet.PROJECT) / "signoff"
+        names = set()
+        for f in ("pll.limits.toml", "sspd_cp.limits.toml"):
+            names |= {s["name"] for s in datasheet.read_toml(root / f)["spec"]}
+        self.assertEqual(set(datasheet.BOUNDS) - names, set())
+
+    def test_value_range(self):
+        cfg = lambda vs: type("Cfg", (), {"values": [
+            {"row": "r", "value": v, "cond": "", "unit": "ps"} for v in vs]})
+        self.assertEqual(datasheet.value_range(cfg([2199.0, 1727.0, 1954.0]), "r"),
+                         "1727 to 2199 ps")
+        self.assertEqual(datasheet.value_range(cfg([1727.0, 2199.0]), "r"), "1727 to 2199 ps")
+        self.assertEqual(datasheet.value_range(cfg([-3.0]), "r"), "-3 ps")
+        self.assertEqual(datasheet.value_range(cfg([]), "r"), "no value in this run")
+
+
 class Words(unittest.TestCase):
     def test_limits(self):
         self.assertEqual(datasheet.limit_text({"max": 3.12, "unit": "GHz"}), "≤ 3.12 GHz")

@@ -50,7 +50,9 @@ dcc_loss_release (1727-2199 ps against +-10 ps). The loop's rows are judged on t
 schematics, the drawn detector and pump included (pending sspd_cp-in-loop). Among its figures:
 lock 2.385 us at four corners and 3.185 us at fs_cold; model agreement 5.78-19.78 % (ss_hot the
 nearest the 20 % limit); in_lock 1.44-8.02 ps; bandwidth 3.08-3.79 MHz, peaking at most
-1.01 dB; relock 3.34-4.14 us; jitter 0.467 ps at tt; power 18.88 mW at tt (with the logic's
+1.01 dB; relock 3.34-4.14 us (the model, whose reference is ideal after the return: the
+figure leaves out the doubler's release error of dcc_loss_release, and with that error the
+relock fails); jitter 0.467 ps at tt; power 18.88 mW at tt (with the logic's
 3.80 mW from its flow, 22.68 mW); spurs at most -75.9 dBc at 50 MHz and -65.7 dBc at 100 MHz;
 the logic's setup slack 1.452 ns (slow), hold slack 0.088 ns (fast), 0 DRC violations after
 routing. The figure of merit, 10 log10(jitter^2 x power / 1 mW), is -233.8 dB (goal fom_ps2_mw;
@@ -70,7 +72,9 @@ signoff/sspd_cp.toml` (session of 2026-12-21, 16:05): DRC 0 errors in the kit's 
 in Magic's full rules, LVS matched, PEX (capacitance); the planted missing via under the hold
 capacitors fails LVS. Its row, detector_gain, judged on the extraction: 3.973 uA/rad at tt,
 3.356 ss_hot, 4.214 ff_cold, 3.345 sf_hot, 3.623 fs_cold (schematic 3.868, 3.576, 4.049, 3.431,
-4.153). The benches of `signoff/pll.toml` simulate the cell's schematic (pending
+4.153). The corner figures depend on the kd fit, which takes each G code on a different subset of
+phases (up to 43 % apart at fs_cold, pending kd-fit-phase-subsets); the model's bandwidth and
+peaking use the same fit. The benches of `signoff/pll.toml` simulate the cell's schematic (pending
 sspd_cp-in-loop: with the extracted cell, lockdet's window misses its balance point at the hot
 corners).
 

@@ -26,19 +26,27 @@ not (below). Runs of 2026-12-20, schematics, no mismatch.
 
 | bench | rows on it | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|
-| vco | tuning_low, tuning_high, band_overlap | met | met | met | met |
-| outbuf | gate_pulse | met | met | met | met |
+| vco | tuning_low, tuning_high, band_overlap | met on the bench's preset start (below) | met | met | met |
+| outbuf | gate_pulse | met on the bench's ideal sine (below) | met | met | met |
 | fll | indz_covers_dead_zone | met | met | met | met |
 | lockdet | phok_window, phok_reject, phok_timing_early, phok_timing_late | met | met | met | met |
 | fll_div32 | none (the divider's 3.6 GHz target is its block's) | passes since the fix below (failed: fmax 3.2 GHz) | passes | passes | passes |
 | sspd, sscp, bias | none (their figures feed the loop) | see tables | see tables | see tables | see tables |
 
-One failure: **div32 did not divide above 3.2 GHz at ss_cold**. It is fixed, and divides up to
+One bench failed: **div32 did not divide above 3.2 GHz at ss_cold**. It is fixed, and divides up to
 4.75 GHz now (below). One figure leaves its architecture range: the pump's K_d at G = 01 reaches
 5.03 uA/rad at ss_cold and 5.78 at ff_rchigh against the drawn cell's 2.8-4.8 uA/rad (that row is
 on the drawn cell's kd bench, not on the sscp bench; the sscp bench reads 4.35 at tt).
 
 ## Failures and findings
+
+**The oscillator and the gate at ss_cold, from rest.** The vco bench starts every point from
+preset node voltages with a kick of about 2.4 pC across the tank and reads 5-10 ns after it, and
+the outbuf bench drives an ideal sine of 0.5 V a side through 100 ohm. Neither shows the circuit
+from rest. Started from its operating point with a small kick and read after 200 ns, the
+oscillator does not start at ss_cold in the bands that hold 3.2 GHz, and on the oscillator's own
+tank the gate's pulses there are narrower than the 40 % of row gate_pulse. The vco and outbuf
+verdicts at ss_cold hold for the benches' own start and drive only.
 
 **div32 at ss_cold (fll_div32 bench).** The first cut gave `div32 divides 3E+09 by 32` and
 `3.2E+09`, then `div32 fails at 3.4E+09`. It also failed at 3.6 GHz with 0.4 V a side. So

@@ -62,7 +62,7 @@ The logic and the analog part meet at these internal nets:
 |---|---|---|
 | BIAS_EN, PSEL[1:0] | logic → bias | bias enable; VPRE = VHALF + {0, −0.15, +0.15} V |
 | INT_RST, DCC_HOLD, DCC_REBASE | logic → doubler | integrator reset; hold of integrator and corrector (OR'd with MISS); re-base before a release |
-| MISS | doubler → logic | no REF edge for 15 ns |
+| MISS | doubler → logic | REF low with no rising edge for 12-21 ns; a REF held high sets no MISS (section 6.2) |
 | B[3:0], G[1:0] | logic → vco, sspd_cp | band (code 0 the highest), pump gain ×{0.75, 1, 1.25, 1.5} |
 | PRESET | logic → lpf | ties VCTRL to VPRE |
 | FLL_EN, SS_EN | logic → dzcp, sspd_cp | frequency-locked helper and sampling loop enables |
@@ -82,6 +82,8 @@ Supply 1.8 V ±5 %, temperature −40 to 105 °C. The figures of section 7 are j
 | fs_cold | fs | 1.71 V | -40 °C | nominal, nominal |
 
 Crystal: 50 MHz sine of 1.0 V peak to peak at XTAL, its mean off half the supply by the amount that gives the stated duty cycle (45 to 55 %), driven through 200 Ω into 2 pF of pad and wiring; phase noise −140 dBc/Hz at 10 kHz, −150 dBc/Hz at 100 kHz, −155 dBc/Hz floor. Output load 200 fF on each of CLKOUTP and CLKOUTN.
+
+Reference loss is run in two forms. The doubler's loss bench (`dblloss`: MISS's delay and row dcc_loss_release) freezes the crystal at a positive peak for 0.2 µs, where REF falls and MISS rises, and runs it on from that peak. The model's relock (row relock) stops REF's edges and returns them ideal on the crystal's grid, with MISS 15 ns after the last edge and no release error from the doubler. A crystal frozen at its trough and a swing dying to its mean, which leaves REF high, are run by no bench: the loss and relock figures hold for the two forms above only.
 
 ## 5. Registers
 
@@ -114,7 +116,7 @@ The sequencer runs on CLK_XTAL from reset (EN set). In the run of section 7 the 
 
 ### 6.2 Loss of reference and relock
 
-The loss detector runs on CKDIV: a crystal-domain toggle, synchronised by two CKDIV flip-flops, restarts a counter on each change; 8 CKDIV cycles without a change, or MISS from the doubler (no REF edge for 15 ns), set LOSS. LOSS forces GATE, SS_EN, FLL_EN and LOCK low and DCC_HOLD high at the outputs, without a clock, and sets LOL. B, G and VCTRL are kept: nothing pumps the filter. The sequence on the reference's return:
+The loss detector runs on CKDIV: a crystal-domain toggle, synchronised by two CKDIV flip-flops, restarts a counter on each change; 8 CKDIV cycles without a change, or MISS from the doubler, set LOSS. MISS rises when REF stays low with no rising edge for 12-21 ns (over the five corners). A REF held high, as when the crystal's swing dies to its mean and leaves the slicer at its threshold, sets no MISS, so that loss is caught only by the CKDIV-domain detector. The loss figures were run with the crystal frozen at a positive peak (section 4). LOSS forces GATE, SS_EN, FLL_EN and LOCK low and DCC_HOLD high at the outputs, without a clock, and sets LOL. B, G and VCTRL are kept: nothing pumps the filter. The sequence on the reference's return:
 
 1. Hold: while the crystal is stopped, the corrector's transfers stop and VC stays on its 10 pF hold capacitor; the integrator's bridge is parked in its dump.
 2. Return: once MISS has been low for 8 crystal cycles and the crystal toggles again, the sequencer releases LOSS's force on SS_EN (the sampling loop alone, from the kept codes: the divider's phase against REF is arbitrary, so the FLL stays off) and raises DCC_REBASE for 32 crystal cycles with DCC_HOLD still high.
@@ -150,16 +152,16 @@ The table gives each row of the limits files `signoff/pll.limits.toml` and `sign
 | Output range covered: lowest frequency reached | 2.7262 | 2.88 | 3.0457 | GHz | ≤ 3.12 GHz | met |
 | Output range covered: highest frequency reached | 3.3791 | 3.5437 | 3.7186 | GHz | ≥ 3.28 GHz | met |
 | Least overlap of adjacent bands inside 3.12-3.28 GHz, in % of their step | 60.7 | 78.6 | 97.3 | % | ≥ 30 % | met |
-| Adjacent-period error after correction, crystal duty 45-55 % | -7.49 | -0.99 to 0.9 | 7.1 | ps | -10 to 10 ps | met |
+| Adjacent-period error after correction, crystal duty 45-55 % | -7.49 | -0.99 to 0.9 | 7.1 | ps | -10 to 10 ps | met, on the doubler bench's 20 µA stand-ins for the bias block (section 7.3) |
 | Adjacent-period error after correction with mismatch, mean +- 3 sigma | -20.564 | -20.564 to 20.028 | 20.028 | ps | -10 to 10 ps, 3sigma of 20 samples | open — missed: the integrator's NAND3 gates and first cascodes widened |
 | Spur at 50 MHz offset, after correction | -93.03 | -93.03 | -75.9 | dBc | ≤ -42 dBc | met |
 | Spur at 100 MHz offset | -73.4 | -67.09 | -65.74 | dBc | ≤ -42 dBc | met |
 | Integrated jitter, 10 kHz-50 MHz, from .noise and the impulse sensitivity function | 0.4674 | 0.4674 | 0.4674 | ps | ≤ 1.5 ps | met |
-| Closed-loop bandwidth (-3 dB) | 3.077 | 3.258 | 3.787 | MHz | 2 to 5 MHz | met |
-| Closed-loop peaking | 0.758 | 0.788 | 1.012 | dB | ≤ 2 dB | met |
+| Closed-loop bandwidth (-3 dB) | 3.077 | 3.258 | 3.787 | MHz | 2 to 5 MHz | met, on the kd fit's phase subsets (section 7.6) |
+| Closed-loop peaking | 0.758 | 0.788 | 1.012 | dB | ≤ 2 dB | met, on the kd fit's phase subsets (section 7.6) |
 | Cold start to LOCK: bias, duty-cycle loop, band search, handover (model with the logic) | no value | no value | no value | us | ≤ 20 us | not measured (stretch) |
 | Integrated jitter, 10 kHz-50 MHz, stretch goal | 0.4674 | 0.4674 | 0.4674 | ps | ≤ 1.2 ps | met on the schematic (stretch) |
-| Relock from kept codes after the reference returns | 3.34 | 4.14 | 4.14 | us | ≤ 5 us | met |
+| Relock from kept codes after the reference returns | 3.34 | 4.14 | 4.14 | us | ≤ 5 us | met, with an ideal reference after the return (section 7.3) |
 | Spread (largest minus smallest) of the oscillator's timing error at the reference's rising edges, cycles 5-10, started in lock | 1.442 | 6.164 | 8.024 | ps | ≤ 20 ps | met |
 | Supply power in lock of every transistor block; the logic's own power comes from its flow | 18.879 | 18.879 | 18.879 | mW | ≤ 36 mW | met |
 | Lock from preset codes and voltages with a phase error: transistor blocks with the fitted oscillator, the logic deciding LOCK | 2.385 | 2.385 | 3.185 | us | ≤ 10 us | met |
@@ -171,7 +173,7 @@ The table gives each row of the limits files `signoff/pll.limits.toml` and `sign
 | Worst setup slack of the logic after routing, slow corner | 1.4517 | 1.4517 | 1.4517 | ns | ≥ 0 ns | met |
 | Worst hold slack of the logic after routing, fast corner | 0.0879 | 0.0879 | 0.0879 | ns | ≥ 0 ns | met |
 | Design-rule violations of the routed logic | 0 | 0 | 0 |  | ≤ 0 | met |
-| Detector and pump gain K_d at G1G0 = 01, extracted cell | 3.345 | 3.973 | 4.214 | uA/rad | 2.8 to 4.8 uA/rad | met |
+| Detector and pump gain K_d at G1G0 = 01, extracted cell | 3.345 | 3.973 | 4.214 | uA/rad | 2.8 to 4.8 uA/rad | met, on the kd fit's phase subsets (section 7.6) |
 
 A state "open" is a row on `signoff/pending`, given with its reason's short form after the dash; the reasons in full are in that file and in each report.
 
@@ -184,7 +186,7 @@ Each row of `signoff/pll.limits.toml` at each corner, with the bench of `signoff
 | `tuning_low` |  | ≤ 3.12 GHz | 2.88 | 2.7262 | 3.0457 | 2.8741 | 2.8852 | schematic | `vco` | met |
 | `tuning_high` |  | ≥ 3.28 GHz | 3.5437 | 3.3791 | 3.7186 | 3.5439 | 3.5534 | schematic | `vco` | met |
 | `band_overlap` |  | ≥ 30 % | 78.6 | 60.7 | 97.3 | 79.9 | 76.6 | schematic | `vco` | met |
-| `adjacent_period` | duty=0.45 | -10 to 10 ps | -0.99 | -3.59 | -1.3 | -7.49 | 2.29 | schematic | `doubler` | met |
+| `adjacent_period` | duty=0.45 | -10 to 10 ps | -0.99 | -3.59 | -1.3 | -7.49 | 2.29 | schematic | `doubler` | met, on the doubler bench's 20 µA stand-ins for the bias block (section 7.3) |
 |  | duty=0.5 |  | 0.9 | 1.15 | -1.42 | -1.36 | -0.55 |  |  |  |
 |  | duty=0.55 |  | 0.08 | 7.1 | -0.81 | 4.08 | -5.9 |  |  |  |
 | `adjacent_period_mismatch` | duty=0.45, 3sigma of 20 samples | -10 to 10 ps, 3sigma of 20 samples | -20.391 / 20.028 | – | – | – | – | schematic | `doubler` | open — missed: the integrator's NAND3 gates and first cascodes widened |
@@ -192,11 +194,11 @@ Each row of `signoff/pll.limits.toml` at each corner, with the bench of `signoff
 | `spur_50mhz` |  | ≤ -42 dBc | -93.03 | -76.81 | -88.47 | -76.14 | -75.9 | schematic | `spurs` | met |
 | `spur_100mhz` |  | ≤ -42 dBc | -67.09 | -68.75 | -72.7 | -65.74 | -73.4 | schematic | `spurs` | met |
 | `jitter` |  | ≤ 1.5 ps | 0.4674 | – | – | – | – | schematic | `model` | met |
-| `bandwidth` |  | 2 to 5 MHz | 3.258 | 3.767 | 3.077 | 3.166 | 3.787 | schematic | `model` | met |
-| `peaking` |  | ≤ 2 dB | 0.788 | 1.002 | 1.012 | 0.768 | 0.758 | schematic | `model` | met |
+| `bandwidth` |  | 2 to 5 MHz | 3.258 | 3.767 | 3.077 | 3.166 | 3.787 | schematic | `model` | met, on the kd fit's phase subsets (section 7.6) |
+| `peaking` |  | ≤ 2 dB | 0.788 | 1.002 | 1.012 | 0.768 | 0.758 | schematic | `model` | met, on the kd fit's phase subsets (section 7.6) |
 | `cold_start` |  | ≤ 20 us | 107.45 (log) | no value | no value | no value | no value | – | `model` | not measured (stretch) |
 | `jitter_stretch` |  | ≤ 1.2 ps | 0.4674 | – | – | – | – | schematic | `model` | met on the schematic (stretch) |
-| `relock` |  | ≤ 5 us | 4.14 | 3.34 | 3.34 | 3.34 | 3.34 | schematic | `model` | met |
+| `relock` |  | ≤ 5 us | 4.14 | 3.34 | 3.34 | 3.34 | 3.34 | schematic | `model` | met, with an ideal reference after the return (section 7.3) |
 | `in_lock` |  | ≤ 20 ps | 6.164 | 6.555 | 2.798 | 8.024 | 1.442 | schematic | `loop` | met |
 | `power` |  | ≤ 36 mW | 18.879 | – | – | – | – | schematic | `loop` | met |
 | `lock` |  | ≤ 10 us | 2.385 | 2.385 | 2.385 | 2.385 | 3.185 | schematic | `settle` | met |
@@ -208,6 +210,11 @@ Each row of `signoff/pll.limits.toml` at each corner, with the bench of `signoff
 | `logic_setup_slack` |  | ≥ 0 ns | 1.4517 | – | – | – | – | none (logic) | `flow` | met |
 | `logic_hold_slack` |  | ≥ 0 ns | 0.0879 | – | – | – | – | none (logic) | `flow` | met |
 | `logic_drc` |  | ≤ 0 | 0 | – | – | – | – | none (logic) | `flow` | met |
+
+Two rows hold only under their bench's conditions:
+
+- `adjacent_period`: the doubler bench feeds IB_DBL and IB_INT from 20 µA ideal sources and VHALF from half the supply, not from the bias block. With the bias block's currents at sf_hot, duty 0.45, the row fails its ±10 ps.
+- `relock`: the model returns ideal REF edges after the loss, so the figure leaves out the doubler's release error of row `dcc_loss_release` (1727 to 2199 ps in this run). With that error carried into the returning reference the relock fails its 5 µs.
 
 ### 7.4 Rows the project adds
 
@@ -242,7 +249,9 @@ The detector and pump cell `sspd_cp` has its own configuration; its row, from `s
 
 | row | condition | limit | tt | ss_hot | ff_cold | sf_hot | fs_cold | netlist | bench | state |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `detector_gain` |  | 2.8 to 4.8 uA/rad | 3.973 | 3.356 | 4.214 | 3.345 | 3.623 | extracted | `kd` | met |
+| `detector_gain` |  | 2.8 to 4.8 uA/rad | 3.973 | 3.356 | 4.214 | 3.345 | 3.623 | extracted | `kd` | met, on the kd fit's phase subsets (section 7.6) |
+
+The figures depend on the fit of `kd()` in `model/fit.py`, which takes each G code's slope on a different subset of the fine run's phases; at fs_cold the subsets differ by up to 43 % at one code (pending `kd-fit-phase-subsets`). The model bench's bandwidth and peaking use the same fit at every corner.
 
 Its layout checks in the same run: DRC pass: no violation; LVS pass: 103 devices and 13 ports match; LVS pass: as the configuration's ports; PEX pass: 445.2 fF and 0 resistors of wiring in build/signoff/sspd_cp/netlists/sspd_cp.spice; area 3193.8 µm² (figure sspd_cp.area_um2).
 
@@ -292,12 +301,12 @@ The reference doubler follows the dual-edge doubling thesis (R. Oortgiesen, "Fea
 | aspect | thesis (65 nm, 1.2 V) | this IP (SKY130, 1.8 V) | why, with the measured reason |
 |---|---|---|---|
 | Supply and crystal swing | 65 nm at a 1.2 V core; the crystal's swing at best 0.9 V peak to peak (the dual-edge doubling thesis, section 2.3.2) | SKY130 at 1.8 V ±5 %; the crystal 1.0 V peak to peak at XTAL, 0.157 V/ns at its crossings; 10 ps of T1 − T2 is 0.39 mV on VC (ΔT = 4 ΔV / slew rate, the thesis's chapter 4, eq. 4.9) | The specification's supply and crystal. The headroom goes to cascodes: two a branch in the integrator (output resistance × 20 µA ≥ 1.6 kV, DC loop gain ≥ 2000) and low-threshold pfets where a node sits at mid-supply |
-| Target after correction | adjacent-period error 140 ps at a 40 MHz output, for −80 dBc after a synthesizer of about 200 kHz bandwidth (section 3.2.1, Table 3.1) | ±10 ps at 45-55 % crystal duty, every corner: -7.49 to 7.1 ps in this run (row adjacent_period) | The specification's limit: ahead of the 2-5 MHz sampling loop the 50 MHz spur is suppressed by about 37 dB (the loop's transfer at 50 MHz, the architecture's spur budget), against 90 dB at 40 MHz behind the thesis's 200 kHz synthesizer (Fig. 3.6); this run's 50 MHz spur: -93.03 to -75.9 dBc (row spur_50mhz, limit −42 dBc) |
+| Target after correction | adjacent-period error 140 ps at a 40 MHz output, for −80 dBc after a synthesizer of about 200 kHz bandwidth (section 3.2.1, Table 3.1) | ±10 ps at 45-55 % crystal duty, every corner: -7.49 to 7.1 ps in this run (row adjacent_period, on the doubler bench's 20 µA stand-ins for the bias block, section 7.3) | The specification's limit: ahead of the 2-5 MHz sampling loop the 50 MHz spur is suppressed by about 37 dB (the loop's transfer at 50 MHz, the architecture's spur budget), against 90 dB at 40 MHz behind the thesis's 200 kHz synthesizer (Fig. 3.6); this run's 50 MHz spur: -93.03 to -75.9 dBc (row spur_50mhz, limit −42 dBc) |
 | Device speed and thresholds | 65 nm devices; the divider (the toggle) taken as ideal, transparent to every edge (chapter 4, section 4.1, which notes its finite edges in a footnote) | 0.15 µm devices: a standard pfet needs 1.0-1.6 V of gate drive at these currents (1.56 V at 20 µA, W 4 µm, L 2 µm), so analog pfets and mid-supply switches are low-threshold; the toggle's slave edges are driven by clocked stacks, since a keeper-driven edge took hundreds of ps | Every device between REF's edge and the integrator's bridge maps its delay mismatch 1:1 into T1 − T2. The first toggle's keeper-driven edges gave 3σ of −67.7/+61.6 ps (20 samples, tt, 45 %, `signoff sim signoff/pll.toml doubler`, failure note "Doubler: mismatch in the path from REF's edge to the bridge (R14)"); this run: -20.564 to 20.028 ps (row adjacent_period_mismatch, open — missed: the integrator's NAND3 gates and first cascodes widened) |
 | Chopper | the crystal and VC swapped at the pair's gates (section 3.3, Fig. 3.8) | the pair's outputs swapped at the second stage's inputs; crystal and VC stay on their gates | At the gates the swap dumped about 120 fC a crystal period into VC, which stepped +10/−4 mV at each swap (development deck at tt, 45 %, failure note "Doubler: the input chopper pumped charge into VC") |
 | Integrator | one current source and one capacitor in a bridge, the capacitor flipped between the source and a fixed return; its leak R_eq leaves a steady-state error (section 3.4, Fig. 3.12; section 4.1) | one 20 µA source and a sink steered between the two plates of a floating 8.8 pF capacitor, both plates moving, two cascodes on each branch | A flipped capacitor with 20 fF of stray leaks as 0.5 MΩ (about 10 V of I·R_eq against 1.6 kV: a DC loop gain near 50), worked out on paper; the floating capacitor showed no drift within 0.5 µV a period at 48 mV, above about 100 MΩ (leak deck at tt, failure note "Doubler: the flipped integrating capacitor leaks in proportion to its own voltage") |
 | Corrector | a switched-capacitor adder of half the supply and the detector's differential output (section 3.5, Fig. 3.14), 10 pF and 1 pF holds (section 4.2.2) | a differential-difference amplifier VC = VHALF + k (EP − EN), k = 1 from twin pairs (0.99-1.04 over ±0.1 V), with a T-clocked switch into a 10 pF MIM hold and a half-size dummy switch | With the adder (2 pF flying, 10 pF hold) behind source followers the loop took more than 4 µs to settle at 45 %; without them the flying capacitor pumps its strays' charge into the integrator, 20 aC a period being 1 ps (development deck at tt, failure note "Doubler: the switched-capacitor corrector made the loop too slow, its successor rang"). With the amplifier the loop's T1 − T2 decays from reset with 212 ns at tt and 253 ns at ss_hot, and with about 410 ns (0.39 MHz) near its operating point (`signoff sim signoff/pll.toml dblstep --corner tt,ss_hot --at duty=0.45`, review finding R22; failure note "Doubler: the DCC loop ran twice as fast as its design values, because the corrector's gain was not 2") |
-| Freeze on reference loss: hold | not treated: the thesis's crystal never stops | MISS after about 15 ns without a REF edge; DCC_HOLD (the logic's hold OR MISS) stops the corrector's transfers, VC held on 10 pF, and parks the integrator's bridge in its dump | With T stuck the integrator ran on one way for about 36 ns (MISS 16 ns plus its own wait) instead of a 10 ns half-period (`benches/dblloss.sp` at tt before any re-base, failure note "Doubler: after a crystal stop, the released loop threw REF's periods off by nanoseconds (open)"). VC's droop in a hold: −4.8e-6 mV/ms at ss_hot (`signoff sim signoff/pll.toml dblhold --corner ss_hot`, session of 2026-12-21, on the kit's models without junction area, review finding R1). MISS came 11.8-21.2 ns after the last REF edge over the five corners (`signoff sim signoff/pll.toml dblloss --corner C`, failure note "Doubler loss release, attempt 3: cascoded servo outputs (withdrawn from this cut)") |
+| Freeze on reference loss: hold | not treated: the thesis's crystal never stops | MISS 12-21 ns after the last REF edge while REF stays low (a REF held high sets none); DCC_HOLD (the logic's hold OR MISS) stops the corrector's transfers, VC held on 10 pF, and parks the integrator's bridge in its dump | With T stuck the integrator ran on one way for about 36 ns (MISS 16 ns plus its own wait) instead of a 10 ns half-period (`benches/dblloss.sp` at tt before any re-base, failure note "Doubler: after a crystal stop, the released loop threw REF's periods off by nanoseconds (open)"). VC's droop in a hold: −4.8e-6 mV/ms at ss_hot (`signoff sim signoff/pll.toml dblhold --corner ss_hot`, session of 2026-12-21, on the kit's models without junction area, review finding R1). MISS came 11.8-21.2 ns after the last REF edge over the five corners (`signoff sim signoff/pll.toml dblloss --corner C`, failure note "Doubler loss release, attempt 3: cascoded servo outputs (withdrawn from this cut)") |
 | Freeze on reference loss: re-base and release | not treated | DCC_REBASE for 32 crystal cycles with DCC_HOLD high, then DCC_HOLD released one crystal cycle later; the integrator's re-base servo is withdrawn from this cut | Without the servo the release applies the state integrated during the stop: 1727 to 2199 ps in this run (row dcc_loss_release, limit ±10 ps, open — missed at every corner). With the servo: 16, 22, 30, 13 and 4 ps at tt, ss_hot, ff_cold, sf_hot, fs_cold (`signoff sim signoff/pll.toml dblloss --corner C`, failure note "Doubler loss release, attempt 3: cascoded servo outputs (withdrawn from this cut)"), but it unsettled the doubler bench at tt and the loop bench's preparation at ff_cold and fs_cold (failure note "doubler: the integrator's re-base servo withdrawn from this cut") |
 | Power | a budget of about 4 mW for the doubler (section 1.2) | 1.618 mW at tt, duty 0.5, bias currents included (doubler bench of the CI run of commit c075fe4) | The thesis spent its budget on the crystal buffer's noise floor (a 1 mA first stage, section 5.3, Table 5.1); here the slicer's noise counts in the loop's integrated jitter (section 9.3), 0.4674 ps in this run at tt against 1.5 ps (row jitter) |
 

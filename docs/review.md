@@ -20,10 +20,10 @@ CPU time matters.
 | R4 loss drains VCTRL, relock fights the divider | relock from kept codes after 10 us and 1 ms losses | `make logic-bench`; `signoff sim ... model --corner C` (relock_us) | logic bench: B, G kept, SS_EN alone back 0.39 us after the return, FLL_EN off, LOCK 1.99-2.79 us after 10 us losses at 8 phases; leakage into VCTRL 0.016 nA at tt (model fit) | shown in the logic bench; the model's relock row: see R19 |
 | R5 filter and loop-gain trim | trimmed loop gain over the corners | `signoff sim ... model --corner C` (bandwidth, peaking); `make logic-bench` | G from the counted K_vco: 01 at tt, ss_hot, sf_hot, fs_cold, 10 at ff_cold; bandwidth 3.02-3.71 MHz, peaking 0.78-0.93 dB over the five corners (model bench, CI run of commit 1b8e6d0); logic bench: G as expected for K_vco 50/64/76/100 MHz/V | shown |
 | R6 loss detector on the crystal's edges | false losses with CKDIV swept +-1 ns | `make logic-bench` | CKDIV swept +-1 ns around the crystal's edges in 50 ps steps, with 0.3 ns of crystal-buffer skew on either edge: no false loss | shown |
-| R7 GATE synchronised, one writer | narrowest output pulse over 32 gate phases; one writer per output | `signoff sim ... outbuf --corner C` (gate_pulse); `make logic-bench` | gate_pulse met at every corner and at the four extra corners (docs/corners-extra.md); the logic drives each output from one register, LOSS forcing GATE, SS_EN, FLL_EN, LOCK low at the outputs | shown |
+| R7 GATE synchronised, one writer | narrowest output pulse over 32 gate phases; one writer per output | `signoff sim ... outbuf --corner C` (gate_pulse); `make logic-bench` | gate_pulse met at every corner and at the four extra corners on the bench's ideal sine (docs/corners-extra.md); on the oscillator's own tank at ss_cold the pulses are narrower than 40 %; the logic drives each output from one register, LOSS forcing GATE, SS_EN, FLL_EN, LOCK low at the outputs | shown on the bench's ideal sine; missed on the oscillator's tank at ss_cold |
 | R8 sampling on REF's rising edge | sampling instant after REF's rising edge | `signoff sim ... sspd --corner tt`; loop bench | the main switches open 138.8 ps after REF's rising edge at tt on the schematic of sspd_cp, 220.9 ps on its extraction (pll.toml with the cell's layout key, run folder copy; PULSE 0.73-1.96 ns after REF there, REF high 2.87 ns); the dummy's load step 0.50 fF extracted, 0.83 fF schematic (session of 2026-12-21, the cell before the pump's redraw, which changed no sampler device) | shown (schematic and extracted) |
 | R9 toggle skew | dt_ps and T's high-minus-low at sf_hot and fs_cold | `signoff sim ... doubler --corner C --at duty=D` | dt_ps -5.25 to 4.5 ps over the five corners and duties 0.45-0.55 (new toggle, before the integrator's re-base servo); t_hl_ps -230 ps at tt: the toggle's buffers are deliberately asymmetric and the bridge times only T's and TB's falling edges | shown |
-| R10 integrator runs on in a loss | 0.2 us crystal stop and release | `signoff sim ... dblloss --corner C` | MISS 11.8-21.2 ns after the last edge; with the re-base servo dt_worst_ps 16 tt, 22 ss_hot, 30 ff_cold, 13 sf_hot, 4 fs_cold (was 4275-7728 ps); the servo is withdrawn from this cut (R16): without it 1681-2111 ps (CI run of commit 1b8e6d0) | missed (row dcc_loss_release pending; see R16) |
+| R10 integrator runs on in a loss | 0.2 us crystal stop and release | `signoff sim ... dblloss --corner C` | MISS 11.8-21.2 ns after the last edge, the crystal frozen at a positive peak (a REF held high sets no MISS); with the re-base servo dt_worst_ps 16 tt, 22 ss_hot, 30 ff_cold, 13 sf_hot, 4 fs_cold (was 4275-7728 ps); the servo is withdrawn from this cut (R16): without it 1681-2111 ps (CI run of commit 1b8e6d0) | missed (row dcc_loss_release pending; see R16) |
 | R11 lock window N = 31 against 32 | oscillator at 3.1 GHz: no LOCK | `make logic-bench` | no LOCK with the oscillator at 3.1 GHz | shown (logic bench) |
 | R12 simulation plan fits CI | each bench's time; the whole CI run | README; `.ci/run` | see R17 | superseded by R17 |
 
@@ -38,8 +38,8 @@ CPU time matters.
 | R17 CI took 111 of 120 minutes | the CI run's wall time; each bench's CPU time | `.ci/run` on a clean clone; README | 115 minutes for commit c075fe4 (6904 s, started 17:51 on 2026-12-21; spec stage 97 minutes, faults 17): loop 1386-1661 s of CPU a corner, settle 2097-3403 s at 30 ps steps, spurs 353-463 s, model 244-335 s, the logic's flow about 36 minutes of CPU on two threads; 83 minutes for commit 2ca019b. Five recorded attempts (settle's bypass and step, the loop's bypass and step, the doubler's bypass, dblloss's 100 ps step, which was kept) | missed (pending ci-time) |
 | R18 the drawn cell was the detector alone | sspd_cp drawn, extracted, in the loop | `make layout`; `signoff run signoff/sspd_cp.toml`; `signoff sim <copy of pll.toml with the layout key> lockdet --corner C` | layout/sspd_cp.py draws the detector and pump as one cell (3194 um2 after the pump's redraw; the SN half the SP half mirrored): DRC 0 in the kit's KLayout deck and in Magic's, LVS matched, PEX; a planted missing via under the hold capacitors fails LVS (`signoff run signoff/sspd_cp.toml`, session of 2026-12-21, 16:05). In the loop: with pll.toml's layout key (a run folder's copy) the model bench at tt meets its rows (bandwidth 3.366 MHz, relock 3.34 us) and the spur bench gives -92.8 / -57.6 dBc at tt, but lockdet's window misses the extracted cell's balance point at ss_hot and sf_hot (phok_window 0.064 and 0.054 rad, phok_reject 0.329 and 0.336 rad; session of 2026-12-21), so pll.toml keeps the schematic | drawn and extracted; not yet in the loop (pending sspd_cp-in-loop) |
 | R19 after a return LOCK could not see INDZ | PHOK from the held SP - SN; LOCK on counts and PHOK | `signoff sim ... lockdet --corner C`; `make logic-bench`; `signoff sim ... settle --corner C`; `signoff sim ... model --corner C` | the pump's balance point followed VCTRL (0.76 V over 0.4-1.4 V at tt), so at tt's lock VCTRL the held SP - SN sat at the window's edge; with cascoded steering it stays within ~50 mV over 0.4-1.1 V at every corner and lockdet's window (-0.20..+0.17 V at tt) is centred on it: lockdet rows met at five corners (the cell's own sampler holding SP - SN; nearer edge 0.104 (sf_hot)-0.194 rad, farther up to 0.289 rad at fs_cold), LOCK in the settle bench at five corners, relock 3.34-4.14 us in the model (CI run of commit c075fe4; docs/failures/sscp-balance-follows-vctrl.md); above VCTRL 1.15 V at the hot corners the balance still rises (three attempts on a copy, session of 2026-12-21) | shown; open above VCTRL 1.15 V at the hot corners (pending pump-balance-vctrl) |
-| R20 sampling loop alone must pull in after a return | relock at ss_hot, 1 ms, 8 phases | `signoff sim ... model --corner ss_hot` | lock-in range K_d R K_vco 1.27 MHz at tt, 1.67 MHz at ss_hot, against the 1 ms droop's 0.9 MHz; pull-in is one-sided (the pump's net -1.8 to -2.2 fC a cycle while the detector beats) (the runs of docs/failures/model-pull-in-ss-hot.md, before the pump's redraw); relock after 10 us and 1 ms losses at 8 return phases 3.34 us at ss_hot, 3.34-4.14 us over the corners (model bench, CI run of commit c075fe4) | shown in the model (docs/failures/model-pull-in-ss-hot.md) |
-| R21 pump sized on a gain the loop does not see | K_d of detector and pump together, driven through the tank's impedance at the swing, every load | `signoff sim signoff/sspd_cp.toml kd --corner C` (extracted; `--schematic` for the schematic) | the first drawn cell missed at -40 C (extracted ff_cold 2.391, fs_cold 1.703 uA/rad): the pair's sources, lifted by the tracked swing's peaks, came back on 10 uA tails too slowly. Redrawn with 20 uA tails, four-unit diode loads and a 2 x 32 um degeneration: extracted tt 3.973, ss_hot 3.356, ff_cold 4.214, sf_hot 3.345, fs_cold 3.623 uA/rad; schematic 3.868, 3.576, 4.049, 3.431, 4.153 (`signoff run signoff/sspd_cp.toml`, session of 2026-12-21; four attempts in docs/failures/sspd_cp-kd-cold-corners.md) | shown (met at every corner, extracted) |
+| R20 sampling loop alone must pull in after a return | relock at ss_hot, 1 ms, 8 phases | `signoff sim ... model --corner ss_hot` | lock-in range K_d R K_vco 1.27 MHz at tt, 1.67 MHz at ss_hot, against the 1 ms droop's 0.9 MHz; pull-in is one-sided (the pump's net -1.8 to -2.2 fC a cycle while the detector beats) (the runs of docs/failures/model-pull-in-ss-hot.md, before the pump's redraw); relock after 10 us and 1 ms losses at 8 return phases 3.34 us at ss_hot, 3.34-4.14 us over the corners (model bench, CI run of commit c075fe4) | shown in the model with an ideal reference after the return (docs/failures/model-pull-in-ss-hot.md); with the doubler's release error (R16) the relock fails |
+| R21 pump sized on a gain the loop does not see | K_d of detector and pump together, driven through the tank's impedance at the swing, every load | `signoff sim signoff/sspd_cp.toml kd --corner C` (extracted; `--schematic` for the schematic) | the first drawn cell missed at -40 C (extracted ff_cold 2.391, fs_cold 1.703 uA/rad): the pair's sources, lifted by the tracked swing's peaks, came back on 10 uA tails too slowly. Redrawn with 20 uA tails, four-unit diode loads and a 2 x 32 um degeneration: extracted tt 3.973, ss_hot 3.356, ff_cold 4.214, sf_hot 3.345, fs_cold 3.623 uA/rad; schematic 3.868, 3.576, 4.049, 3.431, 4.153 (`signoff run signoff/sspd_cp.toml`, session of 2026-12-21; four attempts in docs/failures/sspd_cp-kd-cold-corners.md) | shown (met at every corner, extracted), on the kd fit's phase subsets (pending kd-fit-phase-subsets) |
 | R22 duty-cycle loop twice as fast as its values | step response against the linear model | `signoff sim ... dblstep --corner tt,ss_hot --at duty=0.45` | the factor was the corrector: its pair B had half pair A's tail current, so k climbed from 2.1 to 5.8 over the plates' range; now k = 1 (twin pairs), decay from reset 212 ns at tt (its own gains' model 258 ns, design values 341 ns), 253 ns at ss_hot; near the operating point 410 ns, about 0.39 MHz, below the sampling loop's 3 MHz; corrector noise 155 uV rms on VC at 45 % duty, 59 fs in the jitter budget | shown; the late part of the decay from reset is faster than its gains predict (126 against 159 ns), not explained |
 
 ## Cases of the second review
