@@ -36,29 +36,27 @@ def _bits(code):
 
 
 # the oscillator's nodes that settle slowly after start-up, each behind an RC: the varactor
-# taps and gates (10 kOhm, 2 pF taps), the bank's switch nodes (20 kOhm) and the tail mirror's
-# gate (40 kOhm, 1.8 pF). In steady oscillation none carries DC current through its resistor,
-# so each sits at its operating point's level (gt at the diode's, gq); the tail and the tank's
+# taps and gates (10 kOhm, 2 pF taps), the NMOS gates and their tap (20 kOhm, 1.6 pF), the
+# bank's switch nodes (20 kOhm) and the tail mirror's gate (40 kOhm, 1.8 pF). In steady
+# oscillation none carries DC current through its resistor, so each sits at its operating
+# point's level (gt at the diode's, gq); the tail and the tank's
 # common mode sit at the oscillation's means, which a short run gives. A start from the
 # operating point throws them off (tank CM +0.1 V, tail +0.2 V as the oscillation grows) for some
 # 500 ns (failure note "Oscillator: frequency drifts for the first 500 ns after start-up"), and
 # read 5-10 ns after it was 5-7 MHz low. Against 1.2 us runs from the operating point (tt, 120 fF
 # a side, ideal 100 uA) the settled start reads +0.04 MHz on band 6 at 0.9 V (3.22530 against
 # 3.22526 GHz) and +0.39 MHz on band 0 at 0.4 V (3.45106 against 3.45067 GHz), swing within 1 mV
-DC_NODES = ["vb1", "vb2", "vb3", "g1p", "g1n", "g2p", "g2n", "g3p", "g3n",
+DC_NODES = ["vb1", "vb2", "vb3", "vbn", "gn1", "gn2", "g1p", "g1n", "g2p", "g2n", "g3p", "g3n",
             "sp0", "sn0", "sp1", "sn1", "sp2", "sn2", "sp3", "sn3"]
 T_PRE = 3e-9                 # the short run: the means of the tail and the tank over 2-3 ns
 TAIL_GUESS = 0.37            # V: the tail's first guess in the short run (tt: 0.378-0.384 V)
 CM_RISE = 0.10               # V: the tank's common mode in oscillation above its operating point
 
 
-def _deck_body(points, load, tag, vdd, mode, ics=None, bias=False):
-    """One deck over every point (code, vctrl). mode "op": the operating point at each point;
-    "pre": the short run of each point from its .ic (ics[i]); "run": the measured run, written
-    to tag_i.dat. Each point's codes, VCTRL and .ic are parameters (alterparam, reset)."""
-    lines = [
-        ".param vct=0.9 b3=0 b2=0 b1=0 b0=0 ic_cm=0.9 ic_tail=%g ic_gt=0.76" % TAIL_GUESS,
-        ".param " + " ".join("ic_%s=0" % n for n in DC_NODES),
+def core_lines(load):
+    """The oscillator and coil with supply, enable, VCTRL and the bits on the deck's parameters
+    vdd, vct and b3..b0, and load (F) on each side of the tank."""
+    return [
         "V1 VDD 0 {vdd}",
         "VEN EN 0 {vdd}",
         "VCT VCTRL 0 {vct}",
@@ -71,6 +69,16 @@ def _deck_body(points, load, tag, vdd, mode, ics=None, bias=False):
         "CLP VCOP 0 %g" % load,
         "CLN VCON 0 %g" % load,
     ]
+
+
+def _deck_body(points, load, tag, vdd, mode, ics=None, bias=False):
+    """One deck over every point (code, vctrl). mode "op": the operating point at each point;
+    "pre": the short run of each point from its .ic (ics[i]); "run": the measured run, written
+    to tag_i.dat. Each point's codes, VCTRL and .ic are parameters (alterparam, reset)."""
+    lines = [
+        ".param vct=0.9 b3=0 b2=0 b1=0 b0=0 ic_cm=0.9 ic_tail=%g ic_gt=0.76" % TAIL_GUESS,
+        ".param " + " ".join("ic_%s=0" % n for n in DC_NODES),
+    ] + core_lines(load)
     if bias:
         lines += [
             "* IB from the bias block at this corner; its other outputs sink into 0.7 V stand-ins",

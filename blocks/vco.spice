@@ -4,9 +4,16 @@
 * Diffusion areas: 0.29 um stripes, ad = as = 0.145*W, pd = ps = W (gate edge included).
 .subckt vco VCOP VCON VCTRL B3 B2 B1 B0 IB EN VDD VSS
 * ---- cross-coupled pairs: gm_n + gm_p ~ 40 mS at 2 mA each, > 3 x 2/R_p (R_p ~200 Ohm) for a sure
-* start-up; wide devices keep the tail ~0.35 V above VSS at ~0.9-1.15 V differential peak
-XMN1 VCOP VCON tail VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=0.15 nf=16 ad=9.3 as=9.3 pd=64 ps=64 ; lvt: tail headroom at CM ~0.95 V
-XMN2 VCON VCOP tail VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=0.15 nf=16 ad=9.3 as=9.3 pd=64 ps=64 ; matched to XMN1
+* start-up; wide devices keep the tail ~0.35 V above VSS at ~0.9-1.15 V differential peak.
+* The PMOS pair is DC-coupled: its Vsg at the tail current sets the tank's common mode (~0.98 V in
+* oscillation, tt). The NMOS gates are AC-coupled and sit at VBN, so the supply holds Vsg_p + Vds_t,
+* not Vsg_p + Vgs_n + Vds_t: at ss, 1.71 V, -40 C the two thresholds alone take 1.56 V
+XMN1 VCOP gn1 tail VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=0.15 nf=16 ad=9.3 as=9.3 pd=64 ps=64 ; lvt: tail headroom at CM ~0.95 V
+XMN2 VCON gn2 tail VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=0.15 nf=16 ad=9.3 as=9.3 pd=64 ps=64 ; matched to XMN1
+XCN1 VCON gn1 sky130_fd_pr__cap_mim_m3_1 W=28 L=28 ; 1.6 pF, ~10 x the NMOS gate: 0.9 of the swing reaches it
+XCN2 VCOP gn2 sky130_fd_pr__cap_mim_m3_1 W=28 L=28 ; coupling, other side
+XRN1 gn1 VBN VSS sky130_fd_pr__res_high_po W=0.35 L=21 ; 20 kOhm gate feed: 32 ns with XCN1, its noise 1/100 of the tank's
+XRN2 gn2 VBN VSS sky130_fd_pr__res_high_po W=0.35 L=21 ; gate feed, other side
 XMP1 VCOP VCON VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=0.15 nf=32 ad=18.6 as=18.6 pd=128 ps=128 ; Vsg at 2 mA sets the tank CM ~0.95 V
 XMP2 VCON VCOP VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=0.15 nf=32 ad=18.6 as=18.6 pd=128 ps=128 ; matched to XMP1
 * ---- tail: 36 x the IB diode, L = 0.5 for output resistance and lower flicker
@@ -50,18 +57,20 @@ XV3P VCTRL g3p VCTRL VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=12 ad=8.7 as=
 XV3N VCTRL g3n VCTRL VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=12 ad=8.7 as=8.7 pd=60 ps=60 ; section 3
 XRB3P g3p VB3 VSS sky130_fd_pr__res_high_po W=0.35 L=9.3 ; bias feed
 XRB3N g3n VB3 VSS sky130_fd_pr__res_high_po W=0.35 L=9.3 ; bias feed
-* bias ladder VDD..VSS, 39 uA (46 kOhm): VB1 0.82, VB2 1.31, VB3 1.72 V at VDD 1.8 V (op at tt;
+* bias ladder VDD..VSS, 39 uA (46 kOhm): VB1 0.82, VBN 0.91, VB2 1.31, VB3 1.72 V at VDD 1.8 V (op at tt;
 * each poly resistor's ends add ~1 um of length); VB3 near VDD: the top section's step must
 * sit below VCTRL 1.4 V. At VCTRL 0.4 V, code 0, the top section's gate-to-channel voltage
 * peaks at 1.82 V (tt) and 1.94 V (ff_cold, VDD 1.89 V) in steady oscillation;
 * low impedance and 2 pF a tap keep the taps' noise off the varactors
 XRL4 VDD VB3 VSS sky130_fd_pr__res_high_po W=0.35 L=1.17 ; ladder top, 0.08 V
 XRL3 VB3 VB2 VSS sky130_fd_pr__res_high_po W=0.35 L=9.39 ; ladder, 0.40 V
-XRL2 VB2 VB1 VSS sky130_fd_pr__res_high_po W=0.35 L=11.73 ; ladder, 0.50 V
+XRL2 VB2 VBN VSS sky130_fd_pr__res_high_po W=0.35 L=9.44 ; ladder, 0.41 V
+XRL5 VBN VB1 VSS sky130_fd_pr__res_high_po W=0.35 L=1.29 ; ladder, 0.09 V: VBN near the tank's CM, the tail as before at tt
 XRL1 VB1 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=19.95 ; ladder bottom, 0.82 V
 XCB1 VB1 VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; decouples the tap (2 pF)
 XCB2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; decouples the tap
 XCB3 VB3 VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; decouples the tap
+XCBN VBN VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; decouples the tap
 * ---- fixed tank capacitance: two MIMs in antiparallel across the tank (1.5 pF differential),
 * so that L = 1.0 nH meets 3.2 GHz near mid-band with ~2.5 pF in all; sized to centre the
 * band table between the ss_hot (MIM +11.5 %) and ff_cold (MIM -11 %) shifts of ~150 MHz
@@ -114,6 +123,8 @@ XR3B sn3 B3B VSS sky130_fd_pr__res_high_po W=0.35 L=21 ; 20 kOhm bias
 * ---- wire loads (estimates until drawn) on the nodes that carry the oscillation; the tank's
 * ---- outside loads (route, detector, divider, buffer) are the bench's
 Cw_tail tail VSS 5f $ * wire load
+Cw_gn1 gn1 VSS 3f $ * wire load
+Cw_gn2 gn2 VSS 3f $ * wire load
 Cw_g1p g1p VSS 2f $ * wire load
 Cw_g1n g1n VSS 2f $ * wire load
 Cw_g2p g2p VSS 2f $ * wire load

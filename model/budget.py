@@ -302,7 +302,7 @@ def isf(lp, workdir, log):
         "IS VCON VCOP pwl(0 0 10p 3m 100p 3m 110p 0)",
         "IK VCON VCOP pwl(%s)" % " ".join(pwl),
         ".option method=trap",
-        ".control", "set num_threads=1", "save v(vcop) v(vcon)",
+        ".control", "set num_threads=1", "save v(vcop) v(vcon) v(xv.gn1) v(xv.gn2)",
         "tran 1.5p %g 0 1.5p" % t_end,
         "write noise_isf.raw", ".endc"])
     spicerun.run(_deck(workdir, "noise_isf", body))
@@ -334,11 +334,13 @@ def isf(lp, workdir, log):
     amp = 0.5 * (np.max((vp - vn)[win]) - np.min((vp - vn)[win]))
     tb = tr[n0] + period * np.arange(BIAS_POINTS) / BIAS_POINTS
     bias = np.c_[np.interp(tb, t, vp), np.interp(tb, t, vn)]
+    # the NMOS gates, AC-coupled from the tank, at the same phases
+    gates = np.c_[np.interp(tb, t, d["v(xv.gn1)"]), np.interp(tb, t, d["v(xv.gn2)"])]
     vcm = float(np.mean(bias[0]))                # both sides at the crossing: the sampled level
     log("oscillator ISF: %.4f GHz, %.3f V diff peak, %d kicks of %.0f fC, fit residual <= %.0f fs"
         % (1e-9 / period, amp, ISF_KICKS, ISF_Q * 1e15, 1e15 * max(resid)))
-    return {"theta": theta, "h": h, "f0": 1 / period, "amp": amp, "bias": bias, "vcm": vcm,
-            "resid_s": max(resid)}
+    return {"theta": theta, "h": h, "f0": 1 / period, "amp": amp, "bias": bias, "gates": gates,
+            "vcm": vcm, "resid_s": max(resid)}
 
 
 def fourier_fit(theta, y, harmonics=4):
@@ -423,6 +425,9 @@ def oscillator(lp, workdir, log):
         "* tank held at one bias point of the cycle; ho = (i(VP) - i(VN))/2",
         "VP VCOP 0 dc %g ac 1" % k["bias"][0][0], "VN VCON 0 dc %g" % k["bias"][0][1],
         "HP hp 0 VP 0.5", "HN ho hp VN -0.5",
+        "* the NMOS gates at the cycle's values, held at DC only (their coupling and feed act)",
+        "VG1 gh1 0 dc %g" % k["gates"][0][0], "LG1 gh1 xv.gn1 1k",
+        "VG2 gh2 0 dc %g" % k["gates"][0][1], "LG2 gh2 xv.gn2 1k",
         "* AC currents across the channels (off in the .noise runs)"]
         + ["IF%d %s %s dc 0 ac 0" % (i, SIGNED[d][0], SIGNED[d][1]) for i, d in enumerate(names)]
         + ["* the coil alone, both ends at the common mode",
@@ -432,9 +437,11 @@ def oscillator(lp, workdir, log):
     sweep = "dec 5 1e4 1e10"
     runs = [([], "v(hco)", "VCP", sweep)]
     ctl = [".control", "set num_threads=1", "alter @VP[acmag] = 0"]
-    for j, (vp, vn) in enumerate(k["bias"]):
-        runs.append((["alter VP dc = %.6f" % vp, "alter VN dc = %.6f" % vn], "v(ho)", "VP", sweep))
-        ctl += ["alter VP dc = %.6f" % vp, "alter VN dc = %.6f" % vn]
+    for j, ((vp, vn), (g1, g2)) in enumerate(zip(k["bias"], k["gates"])):
+        held = ["alter VP dc = %.6f" % vp, "alter VN dc = %.6f" % vn,
+                "alter VG1 dc = %.6f" % g1, "alter VG2 dc = %.6f" % g2]
+        runs.append((held, "v(ho)", "VP", sweep))
+        ctl += held
         for i, d in enumerate(names):
             ctl += ["alter @IF%d[acmag] = 1" % i, "ac lin 1 1e5 1e5", "let sg = real(v(ho))",
                     "echo \"sign %d %s $&sg\"" % (j, d), "alter @IF%d[acmag] = 0" % i]

@@ -29,6 +29,7 @@ pump's balance point, registered in REF's high half. Logic: benches/pll_ctrl_cos
 through d_cosim (Icarus).
 """
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -332,9 +333,32 @@ def deck(name, fits, xings, t_end, vdd, vvp, osdi, ph0=0.0, d0=0.0, vctrl0=None,
     return path
 
 
+# d_cosim cannot step the logic back: where ngspice rejects an analog step after the logic has
+# advanced, Icarus's shim reports a time reversal and the logic's state from there on is wrong
+_REVERSAL = re.compile(r"^Error: time reversal .* in Icarus Shim VPI", re.M)
+_TRAN = re.compile(r"^(tran \S+ \S+ \S+ )(\S+)( uic)$", re.M)
+
+
 def run(path):
-    """Run a model deck; returns its vectors (raw file beside the deck)."""
-    spicerun.run(path)
+    """Run a model deck; returns its vectors (raw file beside the deck). A run whose log shows a
+    time reversal in the co-simulated logic is run once more at half its largest step."""
+    try:
+        spicerun.run(path)
+    except spicerun.SimError:
+        with open(path[:-3] + ".log", errors="replace") as f:
+            if not _REVERSAL.search(f.read()):
+                raise
+        with open(path) as f:
+            deck_text = f.read()
+        m = _TRAN.search(deck_text)
+        if not m:
+            raise
+        tmax = float(m.group(2)) / 2
+        print("# %s: time reversal in the co-simulated logic; run again at a %.3g ns largest step"
+              % (os.path.basename(path), tmax * 1e9), flush=True)
+        with open(path, "w") as f:
+            f.write(_TRAN.sub(lambda k: "%s%.3e%s" % (k.group(1), tmax, k.group(3)), deck_text, 1))
+        spicerun.run(path)
     return spicerun.read_raw(path[:-3] + ".raw")
 
 

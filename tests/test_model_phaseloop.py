@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------------------
-# test_model_phaseloop.py -- the model deck's reference events and their source file
+# test_model_phaseloop.py -- the model deck's reference events, source file and rerun
 # ------------------------------------------------------------------------------------------
+import contextlib
+import io
 import os
 import sys
 import tempfile
@@ -10,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import phaseloop as loop  # noqa: E402
+import spicerun  # noqa: E402
 
 T_PS, T_PW = 1.1e-9, 1.0e-9
 
@@ -74,3 +77,51 @@ class SourceFile(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Rerun(unittest.TestCase):
+    """run(): a time reversal in the co-simulated logic reruns the deck once at half its step."""
+
+    def setUp(self):
+        self.d = tempfile.TemporaryDirectory()
+        self.deck = os.path.join(self.d.name, "m.sp")
+        with open(self.deck, "w") as f:
+            f.write("* m\n.control\ntran 10p 1.250000e-04 0 2.000e-09 uic\n.endc\n.end\n")
+        self.calls = []
+        self.saved = spicerun.run, spicerun.read_raw
+
+    def tearDown(self):
+        spicerun.run, spicerun.read_raw = self.saved
+        self.d.cleanup()
+
+    def fake(self, logs):
+        def run(path):
+            with open(path) as f:
+                self.calls.append(f.read())
+            with open(path[:-3] + ".log", "w") as f:
+                f.write(logs[len(self.calls) - 1])
+            if "Error" in logs[len(self.calls) - 1]:
+                raise spicerun.SimError("Error in the log")
+            return ""
+        spicerun.run, spicerun.read_raw = run, lambda path: {"time": [0.0, 1.0]}
+
+    def test_reversal_reruns_at_half_step(self):
+        rev = "Error: time reversal (2.9565e-05->2.956492464e-05) in Icarus Shim VPI!\n"
+        self.fake([rev, "ok\n"])
+        with contextlib.redirect_stdout(io.StringIO()) as out:
+            loop.run(self.deck)
+        self.assertIn("time reversal", out.getvalue())
+        self.assertEqual(len(self.calls), 2)
+        self.assertIn("tran 10p 1.250000e-04 0 1.000e-09 uic", self.calls[1])
+
+    def test_other_error_fails(self):
+        self.fake(["Error: no such vector\n"])
+        self.assertRaises(spicerun.SimError, loop.run, self.deck)
+        self.assertEqual(len(self.calls), 1)
+
+    def test_second_reversal_fails(self):
+        rev = "Error: time reversal (1e-05->0.9e-05) in Icarus Shim VPI!\n"
+        self.fake([rev, rev])
+        with contextlib.redirect_stdout(io.StringIO()):
+            self.assertRaises(spicerun.SimError, loop.run, self.deck)
+        self.assertEqual(len(self.calls), 2)

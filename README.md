@@ -119,6 +119,9 @@ corners).
   measurement (`model/fit.py` kd()): the cell samples a tank driven at the oscillator's swing
   through the coil and the rest of its capacitance, with the bias block's IB_CP and VCTRL
   through the filter.
+- `vcostart`: the oscillator from rest: each of the 16 bands at VCTRL 0.4 V from its operating
+  point, IB_VCO from the bias block, an 11 aC kick across the tank, the differential peak over
+  195-200 ns (rows vco_start at the five corners, vco_start_cold at ss_hot run at -40 C).
 - `doubler`, `dblloss`, `dblhold`, `dblstep`, `vco`, `sspd`, `sscp`, `fll`, `fll_div32`,
   `bias`, `outbuf`, `lockdet`: the block benches, plain ngspice decks (`sspd` and `sscp` measure
   the detector's and the pump's sides of `sspd_cp`); `pullin` runs the model's pull-in pieces
@@ -212,6 +215,7 @@ processes on the 8 cores, since the loop and settle benches run two ngspice proc
 | bench | CPU a run | what one run simulates |
 |---|---|---|
 | vco | 52-73 s | 16 bands x 2 VCTRL and the K_vco band, slow nodes started settled |
+| vcostart | 328-335 s (`signoff sim`, session of 2026-12-22, alongside up to seven other runs) | 16 bands from rest, 200 ns each at 5 ps steps |
 | doubler | 56-146 s (83-106 s at tt; CI run of commit 2ca019b) | every integrator and corrector node set at a crystal trough, a periodic steady-state search on the plates' drift (4-6 trials of 4 crystal periods), then two 16-period windows; 15 corner runs and 40 mismatch samples in `make check` |
 | dblloss | about 400-460 s (100 ps largest step; 399 s at tt, `signoff sim`, session of 2026-12-21) | 2.0 us of settling from reset, a 0.2 us crystal stop, DCC_REBASE and the release |
 | loop | 1390 s at tt, 1386-1661 s elsewhere | band choice, doubler preparation, the phase run, first lock run, lock run and the two offset runs |

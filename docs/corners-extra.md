@@ -20,13 +20,14 @@ it (`signoff validate`). Each figure below comes from one run, from the project'
 with BENCH one of vco, sspd, sscp, fll, fll_div32, bias, outbuf, lockdet and CORNER one of tt
 and the four above (the tt column is the same command at tt, run the same day). The doubler,
 whose bench two other issues are changing, was to run at duty 0.5 (`--at duty=0.5`); it did
-not (below). Runs of 2026-12-20, schematics, no mismatch.
+not (below). Runs of 2026-12-20, schematics, no mismatch; the vco figures are of 2026-12-22, on
+the oscillator with AC-coupled NMOS gates.
 
 ## Verdict
 
 | bench | rows on it | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|
-| vco | tuning_low, tuning_high, band_overlap | met on the bench's preset start (below) | met | met | met |
+| vco | tuning_low, tuning_high, band_overlap | met; every band starts from rest (below) | met | met | met |
 | outbuf | gate_pulse | met on the bench's ideal sine (below) | met | met | met |
 | fll | indz_covers_dead_zone | met | met | met | met |
 | lockdet | phok_window, phok_reject, phok_timing_early, phok_timing_late | met | met | met | met |
@@ -40,13 +41,18 @@ on the drawn cell's kd bench, not on the sscp bench; the sscp bench reads 4.35 a
 
 ## Failures and findings
 
-**The oscillator and the gate at ss_cold, from rest.** The vco bench starts every point from
-preset node voltages with a kick of about 2.4 pC across the tank and reads 5-10 ns after it, and
-the outbuf bench drives an ideal sine of 0.5 V a side through 100 ohm. Neither shows the circuit
-from rest. Started from its operating point with a small kick and read after 200 ns, the
-oscillator does not start at ss_cold in the bands that hold 3.2 GHz, and on the oscillator's own
-tank the gate's pulses there are narrower than the 40 % of row gate_pulse. The vco and outbuf
-verdicts at ss_cold hold for the benches' own start and drive only.
+**The oscillator, the divider and the gate at ss_cold, on the tank.** From rest (vcostart
+bench, `signoff sim SCRATCH.toml vcostart --corner ss_cold`) every band starts at ss_cold, the
+least differential peak 0.544 V (band 15 at VCTRL 0.4 V), band 0 0.973 V. On the oscillator's own
+tank with its whole load (the bias block, the detector, div32, the output buffer into 200 fF,
+60 fF routes; scratch runs of 300 ns from rest), div32 divides by 32 in bands 15 and 8 at
+VCTRL 0.4 V and 7, 4 and 2 at 0.9 V (0.53-0.88 V differential peak). The output buffer does not:
+with GATE high its outputs do not toggle in bands 7, 4 and 2 (0.73-0.88 V), where the oscillator
+before the fix (0.90-0.97 V) gave pulses of 7-16 % of a period; the outbuf bench's ideal sine
+(0.5 V a side) hides it (pending outbuf-gate-real-tank). The outbuf verdict at ss_cold holds for
+the bench's drive only. With high poly and MIM at the same devices, supply and temperature, div32
+counts no edge in band 15 (0.35 V) and about half in band 8 (0.48 V); the bands that hold
+3.2 GHz there divide by 32 (pending div32-tank-cold-high-passives).
 
 **div32 at ss_cold (fll_div32 bench).** The first cut gave `div32 divides 3E+09 by 32` and
 `3.2E+09`, then `div32 fails at 3.4E+09`. It also failed at 3.6 GHz with 0.4 V a side. So
@@ -60,10 +66,9 @@ switched far below the tank's common mode, since the PMOS threshold is high at s
 side (docs/failures/div32-ss-cold.md). With it, div32_fmax_ghz is 4.75 at ss_cold and 5.5-6 at
 the other extra corners. At ss_cold the divider still divides 3.6 GHz at 350 mV a side.
 
-The oscillator reaches 3.56 GHz in band 0 at ss_cold (vco bench, f_high_ghz). Its swing there is
-0.78 V differential peak (swing_v), about 0.39 V a side, against 0.93 V at tt. That is 40 mV above
-the divider's 350 mV at 3.6 GHz, measured on the bench's ideal sine. The divider was not run on
-the oscillator at this corner, so the band search in the upper bands is not shown there.
+The oscillator reaches 3.56 GHz in band 0 at ss_cold (vco bench, f_high_ghz). Its swing in the
+K_vco band is 0.86 V differential peak (swing_v), about 0.43 V a side, against 0.92 V at tt, and
+the divider divides the tank itself by 32 in every band run there (above).
 
 The fll_div32 figures below come from runs of 2026-12-21 on the fixed cell, from the project's
 root: `signoff sim SCRATCH.toml fll_div32 --corner CORNER --out build/sim/div5/fin-fll_div32-CORNER`.
@@ -114,17 +119,17 @@ the limits file only, not at these four.
 
 | figure | tt | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|
-| f_low_ghz | 2.88 | 2.877 | 2.875 | 3.04 | 2.735 |
-| f_high_ghz | 3.544 | 3.561 | 3.536 | 3.708 | 3.391 |
-| overlap_pct | 78.6 | 73.7 | 80.7 | 102.9 | 56.3 |
-| f_lock_ghz | 3.185 | 3.194 | 3.18 | 3.205 | 3.201 |
-| kvco_mhz_v | 73.6 | 93.4 | 75.7 | 77.1 | 70 |
+| f_low_ghz | 2.879 | 2.884 | 2.876 | 3.039 | 2.734 |
+| f_high_ghz | 3.552 | 3.559 | 3.548 | 3.716 | 3.4 |
+| overlap_pct | 77.5 | 77.8 | 78.9 | 101.5 | 55.2 |
+| f_lock_ghz | 3.188 | 3.194 | 3.186 | 3.205 | 3.207 |
+| kvco_mhz_v | 74.6 | 88.5 | 77.2 | 77.9 | 71.5 |
 | kvco_band | 7 | 7 | 7 | 11 | 3 |
-| swing_v | 0.928 | 0.779 | 0.83 | 0.815 | 1.018 |
-| power_mw | 6.33 | 4.73 | 6.13 | 5.79 | 6.77 |
+| swing_v | 0.921 | 0.857 | 0.831 | 0.787 | 1.023 |
+| power_mw | 6.22 | 5.33 | 5.97 | 5.61 | 6.63 |
 
 ss_rclow leaves 3.2 GHz 0.08 GHz above the range's floor (f_low 3.04 GHz against 3.12), ff_rchigh
-0.11 GHz below its top (f_high 3.39 against 3.28): both met, the tightest of the five corners run here.
+0.12 GHz below its top (f_high 3.40 against 3.28): both met, the tightest of the five corners run here.
 
 ### fll_div32 (no row; the divider's target: divides by 32 up to 3.6 GHz)
 

@@ -1,9 +1,9 @@
 # Review table
 
 One row per finding of "nepheline: design review of the plan" (R1-R12 on the first plan, R13-R22
-on its revision 2) and per case of the second review of the plan (C1-C3): the test or run that
-shows it, its figure now and its state (shown, missed, open, or not built yet with the issue that
-builds it). Each figure names the run that made it; "signoff sim ... BENCH --corner C" stands for
+on its revision 2), per case of the second review of the plan (C1-C3) and per row added after
+revision 3: the test or run that shows it, its figure now and its state (shown, missed, open, or
+not built yet with the issue that builds it). Each figure names the run that made it; "signoff sim ... BENCH --corner C" stands for
 `signoff sim signoff/pll.toml BENCH --corner C`, run on the schematic unless the row says
 "extracted" (the drawn cell sspd_cp, `signoff/sspd_cp.toml`, or pll.toml with the cell's layout
 key in a run folder's copy).
@@ -20,7 +20,7 @@ CPU time matters.
 | R4 loss drains VCTRL, relock fights the divider | relock from kept codes after 10 us and 1 ms losses | `make logic-bench`; `signoff sim ... model --corner C` (relock_us) | logic bench: B, G kept, SS_EN alone back 0.39 us after the return, FLL_EN off, LOCK 1.99-2.79 us after 10 us losses at 8 phases; leakage into VCTRL 0.016 nA at tt (model fit) | shown in the logic bench; the model's relock row: see R19 |
 | R5 filter and loop-gain trim | trimmed loop gain over the corners | `signoff sim ... model --corner C` (bandwidth, peaking); `make logic-bench` | G from the counted K_vco: 01 at tt, ss_hot, sf_hot, fs_cold, 10 at ff_cold; bandwidth 3.02-3.71 MHz, peaking 0.78-0.93 dB over the five corners (model bench, CI run of commit 1b8e6d0); logic bench: G as expected for K_vco 50/64/76/100 MHz/V | shown |
 | R6 loss detector on the crystal's edges | false losses with CKDIV swept +-1 ns | `make logic-bench` | CKDIV swept +-1 ns around the crystal's edges in 50 ps steps, with 0.3 ns of crystal-buffer skew on either edge: no false loss | shown |
-| R7 GATE synchronised, one writer | narrowest output pulse over 32 gate phases; one writer per output | `signoff sim ... outbuf --corner C` (gate_pulse); `make logic-bench` | gate_pulse met at every corner and at the four extra corners on the bench's ideal sine (docs/corners-extra.md); on the oscillator's own tank at ss_cold the pulses are narrower than 40 %; the logic drives each output from one register, LOSS forcing GATE, SS_EN, FLL_EN, LOCK low at the outputs | shown on the bench's ideal sine; missed on the oscillator's tank at ss_cold |
+| R7 GATE synchronised, one writer | narrowest output pulse over 32 gate phases; one writer per output | `signoff sim ... outbuf --corner C` (gate_pulse); `make logic-bench` | gate_pulse met at every corner and at the four extra corners on the bench's ideal sine (docs/corners-extra.md); on the oscillator's own tank at ss_cold the outputs do not toggle (pending outbuf-gate-real-tank); the logic drives each output from one register, LOSS forcing GATE, SS_EN, FLL_EN, LOCK low at the outputs | shown on the bench's ideal sine; missed on the oscillator's tank at ss_cold |
 | R8 sampling on REF's rising edge | sampling instant after REF's rising edge | `signoff sim ... sspd --corner tt`; loop bench | the main switches open 138.8 ps after REF's rising edge at tt on the schematic of sspd_cp, 220.9 ps on its extraction (pll.toml with the cell's layout key, run folder copy; PULSE 0.73-1.96 ns after REF there, REF high 2.87 ns); the dummy's load step 0.50 fF extracted, 0.83 fF schematic (session of 2026-12-21, the cell before the pump's redraw, which changed no sampler device) | shown (schematic and extracted) |
 | R9 toggle skew | dt_ps and T's high-minus-low at sf_hot and fs_cold | `signoff sim ... doubler --corner C --at duty=D` | dt_ps -5.25 to 4.5 ps over the five corners and duties 0.45-0.55 (new toggle, before the integrator's re-base servo); t_hl_ps -230 ps at tt: the toggle's buffers are deliberately asymmetric and the bridge times only T's and TB's falling edges | shown |
 | R10 integrator runs on in a loss | 0.2 us crystal stop and release | `signoff sim ... dblloss --corner C` | MISS 11.8-21.2 ns after the last edge, the crystal frozen at a positive peak (a REF held high sets no MISS); with the re-base servo dt_worst_ps 16 tt, 22 ss_hot, 30 ff_cold, 13 sf_hot, 4 fs_cold (was 4275-7728 ps); the servo is withdrawn from this cut (R16): without it 1681-2111 ps (CI run of commit 1b8e6d0) | missed (row dcc_loss_release pending; see R16) |
@@ -49,3 +49,9 @@ CPU time matters.
 | C1 LOSS cleared only by LOCK | once crystal edges and REF are back the sequencer releases LOSS's force on SS_EN and DCC_HOLD, keeps GATE and LOCK low until lock is proven | `make logic-bench` (checks "SS_EN back while LOSS still holds GATE and LOCK", "GATE low until LOCK") | met at 8 return phases, after a 1 ms loss and with a 0.3 V droop (fallback to step 4, LOCK 9.19 us after the return) | shown |
 | C2 integrator state after a loss | stop and return | `signoff sim ... dblloss --corner C` | as R16 | missed (pending dcc_loss_release) |
 | C3 FLL resting between t_dz/2 and t_dz | INDZ high whenever the pump is silent | `signoff sim ... fll --corner C` | indz_silent_low_cycles 0 at every corner | shown |
+
+## Rows added after revision 3
+
+| row | what must be shown | run | figure | state |
+|---|---|---|---|---|
+| vco_start, vco_start_cold | every band starts from rest, five corners and ss_hot at -40 C | `signoff sim ... vcostart --corner C` | least peak 0.342-0.910 V; 0 before the fix (session of 2026-12-22) | shown |
