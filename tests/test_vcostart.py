@@ -57,27 +57,23 @@ class Worst(unittest.TestCase):
 
 
 class Garbled(unittest.TestCase):
-    def test_short_row_fails(self):
+    def garbled(self, text, good_first=False):
         with tempfile.TemporaryDirectory() as d:
             p = os.path.join(d, "g.dat")
-            write(p, 0.8)
+            if good_first:
+                write(p, 0.8)
             with open(p, "a") as f:
-                f.write(" 2.0e-07 0.9\n")
+                f.write(text)
             self.assertRaises(spicerun.SimError, vcostart.point_peak, p)
+
+    def test_short_row_fails(self):
+        self.garbled(" 2.0e-07 0.9\n", good_first=True)
 
     def test_missing_column_fails(self):
-        with tempfile.TemporaryDirectory() as d:
-            p = os.path.join(d, "g.dat")
-            with open(p, "w") as f:
-                f.write(" time v(vcop)\n 1.96e-07 0.9\n")
-            self.assertRaises(spicerun.SimError, vcostart.point_peak, p)
+        self.garbled(" time v(vcop)\n 1.96e-07 0.9\n")
 
     def test_empty_file_fails(self):
-        with tempfile.TemporaryDirectory() as d:
-            p = os.path.join(d, "g.dat")
-            open(p, "w").close()
-            self.assertRaises(spicerun.SimError, vcostart.point_peak, p)
-
+        self.garbled("")
 
 if __name__ == "__main__":
     unittest.main()
