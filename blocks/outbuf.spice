@@ -2,21 +2,23 @@
 * outbuf.spice -- CML-to-CMOS output buffer with a glitch-free clock gate
 * ------------------------------------------------------------------------------------------
 .subckt outbuf VCOP VCON GATE CLKOUTP CLKOUTN VDD VSS
-* ---- converter, VCOP side (ap -> bp -> cp = CK phase): AC-coupled, self-biased at the trip point,
-* ---- so each side switches at its sine's mean (50 % duty); ~6 fF a side on the tank
+* ---- converter, VCOP side (ap -> bp -> cp -> cq -> dp): two low-Vt stages AC-coupled and
+* ---- self-biased at their trip point, so each side switches at its sine's mean (50 % duty),
+* ---- then AC-coupled again into the standard-Vt stage 3, self-biased at its own trip point
+* ---- (low- and standard-Vt trip points part by corner); ~8 fF a side on the tank
 XCCP VCOP ap sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; 54 fF coupling: ~90 % of the tank swing reaches ap
 XRFP ap bp VSS sky130_fd_pr__res_high_po W=0.35 L=50 ; 50 kOhm self-bias: tau ~3 ns, >> 1/f0
-XN1P bp ap VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; first gain stage, small: light tank load
-XP1P bp ap VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; 2:1 P/N puts the trip point near VDD/2
-XN2P cp bp VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; squares the edge
-XP2P cp bp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ; squares the edge
-* ---- converter, VCON side (an -> bn -> cn = CKB phase), a mirror of the VCOP side
+XN1P bp ap VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ; first gain stage, small: light tank load; low Vt: at ss, 1.71 V, -40 C standard devices leave ~0.1 V of overdrive at the trip point and no gain at 3.2 GHz
+XP1P bp ap VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ; the kit's shortest low-Vt PMOS; 2:1 P/N puts the trip point near VDD/2
+XN2P cp bp VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ; squares the edge; same devices and ratio as stage 1, so the same trip point
+XP2P cp bp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ; squares the edge
+* ---- converter, VCON side (an -> bn -> cn -> cm -> dn), a mirror of the VCOP side
 XCCN VCON an sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; matched coupling
 XRFN an bn VSS sky130_fd_pr__res_high_po W=0.35 L=50 ; matched self-bias
-XN1N bn an VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; matched
-XP1N bn an VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; matched
-XN2N cn bn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; matched
-XP2N cn bn VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ; matched
+XN1N bn an VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ; matched
+XP1N bn an VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ; matched
+XN2N cn bn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ; matched
+XP2N cn bn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ; matched
 * weak cross-coupled pair: cp and cn cross at mid-rail, skew between the sides is pulled in
 XNXA cn cp VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; 1/4 of the main stage
 XPXA cn cp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; 1/4 of the main stage
@@ -27,22 +29,26 @@ XPXB cp cn VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; 1/4 of the main sta
 * and dn (= CK). Equal structures on the two sides; the dummy gates on dn balance flip-flop 1.
 * The latch opens one gate before the gates are masked (CK low at gp/gn) and closes one gate
 * before they unmask, so EN/ENB change only while masked; flip-flop to gate: T/2 + three gates.
-XN3P dp cp VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ; dp = CKB: output path and the flip-flops' clock
-XP3P dp cp VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ; output-path buffer
+XN3P dp cq VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ; dp = CKB: output path and the flip-flops' clock; fan-out ~2: a slow edge here skews the duty by corner
+XP3P dp cq VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1 ; output-path buffer
+XCCQP cp cq sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; 54 fF coupling into stage 3
+XRCQP cq dp VSS sky130_fd_pr__res_high_po W=0.35 L=20 ; 20 kOhm self-bias: tau ~1.4 ns
 XN4P ep dp VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ; delay for the gate's timing
 XP4P ep dp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ; delay
-XN6P fp ep VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ; fp = CKB: the latch's NMOS clock
-XP6P fp ep VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ; fp
+XN6P fp ep VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ; fp = CKB: the latch's NMOS clock; fan-out ~2 (as dp)
+XP6P fp ep VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ; fp
 XDFN VSS fp VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ; dummy gate: fp carries as much gate as fn (the latch's PMOS clocks)
 XDFP VDD fp VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ; dummy gate
 XN7P gp fp VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ; gp = CK, drives the NAND
 XP7P gp fp VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ; gp
-XN3N dn cn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ; dn = CK: output path and flip-flop 2's clock
-XP3N dn cn VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ; output-path buffer
+XN3N dn cm VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ; dn = CK: output path and flip-flop 2's clock; fan-out ~2
+XP3N dn cm VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1 ; output-path buffer
+XCCQN cn cm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; matched coupling
+XRCQN cm dn VSS sky130_fd_pr__res_high_po W=0.35 L=20 ; matched self-bias
 XN4N en dn VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ; delay
 XP4N en dn VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ; delay
-XN6N fn en VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ; fn = CK: the latch's PMOS clock
-XP6N fn en VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ; fn
+XN6N fn en VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ; fn = CK: the latch's PMOS clock
+XP6N fn en VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ; fn
 XN7N gn fn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ; gn = CKB, drives the NOR
 XP7N gn fn VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ; gn
 XDMN VSS dn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; dummy gate: flip-flop 1's NMOS clock load
@@ -109,42 +115,43 @@ XLKBP1 lk3 la VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; keeper la -> lb
 XLKBP2 lb fp lk3 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; on while CK high
 XLKBN2 lb fn lk4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; on while CK high
 XLKBN1 lk4 la VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; keeper
-XBA1N lai la VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; EN buffer, first inverter
-XBA1P lai la VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; EN buffer
-XBA2N ena lai VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ; EN buffer: drives the NAND's EN inputs (~8 fF)
-XBA2P ena lai VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ; EN buffer
-XBB1N lbi lb VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ; ENB buffer, first inverter
-XBB1P lbi lb VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ; ENB buffer
-XBB2N enb lbi VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; ENB buffer: drives the NOR's ENB inputs
-XBB2P enb lbi VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ; ENB buffer
+XBA1N lai la VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ; EN buffer, first inverter
+XBA1P lai la VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ; EN buffer
+XBA2N ena lai VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 ; EN buffer: drives the NAND's EN inputs (~10 fF)
+XBA2P ena lai VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ; EN buffer
+XBB1N lbi lb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; ENB buffer, first inverter
+XBB1P lbi lb VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ; ENB buffer
+XBB2N enb lbi VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ; ENB buffer: drives the NOR's 9 um ENB PMOS; ENB settles while masked at ss
+XBB2P enb lbi VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1 ; ENB buffer
 * ---- gating gates (R7): one stage from complementary phases (sizes set for duty across the five
-* corners: CLKOUTP high time within -7..+8 ps of T/2 in the outbuf bench). CLKOUTP = not NAND(gp, EN) and
+* corners and ss at -40 C: CLKOUTP high time within -9..+2 ps of T/2 in the outbuf bench at the
+* five corners, -17 ps at ss, 1.71 V, -40 C). CLKOUTP = not NAND(gp, EN) and
 * CLKOUTN = not NOR(gn, ENB), each through three inverters: NAND(CK, EN) is high while CK is low
 * (CLKOUTP held low) and NOR(CKB, ENB) low (CLKOUTN held high), whatever EN does then. The
 * clock transistor of each stack sits at the rail: the stack's inner node toggles every cycle,
 * gated or not, so the first pulse after the gate opens is as wide as the rest. The EN/ENB
 * transistors that only hold the off state are small (EN/ENB are quiet at CK edges).
-XGNP1 xp gp VDD VDD sky130_fd_pr__pfet_01v8 W=6.2 L=0.15 nf=1 ; NAND(CK, EN) -> CLKOUTP path
+XGNP1 xp gp VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ; NAND(CK, EN) -> CLKOUTP path
 XGNP2 xp ena VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; NAND, holds xp high while EN low
-XGNN1 xp ena gn1 VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.15 nf=1 ; NAND stack, EN at the output end
-XGNN2 gn1 gp VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.15 nf=1 ; NAND stack, CK at the rail
-XGRP1 gp1 gn VDD VDD sky130_fd_pr__pfet_01v8 W=7.2 L=0.15 nf=1 ; NOR(CKB, ENB) -> CLKOUTN path, CKB at the rail
-XGRP2 xn enb gp1 VDD sky130_fd_pr__pfet_01v8 W=7.2 L=0.15 nf=1 ; NOR stack, ENB at the output end
-XGRN1 xn gn VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 nf=1 ; NOR fall
+XGNN1 xp ena gn1 VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 nf=1 ; NAND stack, EN at the output end
+XGNN2 gn1 gp VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 nf=1 ; NAND stack, CK at the rail
+XGRP1 gp1 gn VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.15 nf=1 ; NOR(CKB, ENB) -> CLKOUTN path, CKB at the rail
+XGRP2 xn enb gp1 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.15 nf=1 ; NOR stack, ENB at the output end
+XGRN1 xn gn VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 nf=1 ; NOR fall
 XGRN2 xn enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; NOR, holds xn low while ENB high
-* ---- drivers into 200 fF: three inverters at fan-out ~3, the last with R_on ~190 Ohm at tt
-XDA_P yp xp VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; CLKOUTP chain, first inverter
-XDB_P yp xp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ; first inverter
-XDC_P zp yp VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.73 as=0.73 pd=5 ps=5 ; pre-driver
-XDD_P zp yp VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=1.45 pd=10 ps=10 ; pre-driver
+* ---- drivers into 200 fF: three inverters at fan-out ~2.5, the last NMOS with R_on ~190 Ohm at tt
+XDA_P yp xp VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ; CLKOUTP chain, first inverter
+XDB_P yp xp VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ; first inverter
+XDC_P zp yp VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=1.16 pd=8 ps=8 ; pre-driver
+XDD_P zp yp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=2.32 pd=16 ps=16 ; pre-driver
 XDE_P CLKOUTP zp VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.3 as=2.3 pd=16 ps=16 ; driver
-XDF_P CLKOUTP zp VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.6 as=4.6 pd=32 ps=32 ; driver
-XDA_N yn xn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; CLKOUTN chain, first inverter
-XDB_N yn xn VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ; first inverter
-XDC_N zn yn VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.73 as=0.73 pd=5 ps=5 ; pre-driver
-XDD_N zn yn VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=1.45 pd=10 ps=10 ; pre-driver
+XDF_P CLKOUTP zp VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.75 as=5.75 pd=40 ps=40 ; driver
+XDA_N yn xn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ; CLKOUTN chain, first inverter
+XDB_N yn xn VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ; first inverter
+XDC_N zn yn VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=1.16 pd=8 ps=8 ; pre-driver
+XDD_N zn yn VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=2.32 pd=16 ps=16 ; pre-driver
 XDE_N CLKOUTN zn VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.3 as=2.3 pd=16 ps=16 ; driver
-XDF_N CLKOUTN zn VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.6 as=4.6 pd=32 ps=32 ; driver
+XDF_N CLKOUTN zn VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.75 as=5.75 pd=40 ps=40 ; driver
 * ---- wire loads (estimates until drawn)
 Cw_ap ap VSS 1f $ * wire load
 Cw_an an VSS 1f $ * wire load
