@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------------------------------
 """Output buffer on the oscillator's own tank (cells bias, vco, coil, div32, sspd_cp, outbuf).
 
-Every band that holds 3.2 GHz inside VCTRL 0.4-1.4 V runs at the VCTRL that gives 3.2 GHz, the
-tank loaded as top/pll.spice loads it: div32, the detector (REF at 100 MHz), outbuf with 200 fF on
-each output and 60 fF routes, IB_VCO and IB_CP from the bias block. GATE is high for 4 ns of
+The band that the logic's search keeps (frequency at VCTRL = VDD/2 nearest 3.2 GHz) runs at the
+VCTRL that gives 3.2 GHz (interpolated between 0.4 and 1.4 V), the tank loaded as top/pll.spice
+loads it: div32, the detector (REF at 100 MHz), outbuf with 200 fF on each output and 60 fF
+routes, IB_VCO and IB_CP from the bias block. GATE is high for 4 ns of
 steady running, then opens and closes 20 times each at phases stepping 0.05 of a period.
 Every output pulse from 5 ns on is judged: the narrowest in % of the tank's period, runts
 (a return to the rail it left without crossing mid-supply), and open windows that miss pulses.
@@ -32,17 +33,21 @@ OPEN = 3                     # periods a window is open
 LATENCY = 4                  # periods from GATE to the outputs, at most (two flip-flops, the latch, drivers)
 
 
-def lock_points(table, f=F_LOCK, lo=0.4, hi=1.4):
-    """(band, vctrl) for every band that holds f inside lo..hi, at the VCTRL interpolated
-    between its ends, from {(band, vctrl): (freq, ...)}. None found raises."""
-    out = []
-    for b in sorted({k[0] for k in table}):
-        f_lo, f_hi = table[(b, lo)][0], table[(b, hi)][0]
-        if min(f_lo, f_hi) <= f <= max(f_lo, f_hi) and f_hi != f_lo:
-            out.append((b, round(lo + (hi - lo) * (f - f_lo) / (f_hi - f_lo), 3)))
-    if not out:
-        raise spicerun.SimError("no band holds %.3f GHz in %g-%g V" % (f / 1e9, lo, hi))
-    return out
+def search_band(freq_at_mid, f=F_LOCK):
+    """The band the logic's band search keeps at VCTRL = VDD/2: the code (0 the highest, 15 the
+    lowest frequency) whose frequency there is nearest f, from {code: freq}."""
+    if not freq_at_mid:
+        raise spicerun.SimError("no band was run")
+    return min(sorted(freq_at_mid), key=lambda b: abs(freq_at_mid[b] - f))
+
+
+def lock_vctrl(f_lo, f_hi, f=F_LOCK, lo=0.4, hi=1.4):
+    """VCTRL giving f, interpolated between the band's frequencies at lo and hi; a band that
+    does not hold f inside lo..hi raises (the search would stop with CAL_FAIL)."""
+    if f_hi == f_lo or not min(f_lo, f_hi) <= f <= max(f_lo, f_hi):
+        raise spicerun.SimError("the band does not hold %.3f GHz in %g-%g V (%.4f-%.4f GHz)"
+                                % (f / 1e9, lo, hi, f_lo / 1e9, f_hi / 1e9))
+    return round(lo + (hi - lo) * (f - f_lo) / (f_hi - f_lo), 3)
 
 
 def period(t, vd, t_from):
@@ -137,13 +142,6 @@ def judge(col, vdd):
             "swing": 0.5 * (max(vd) - min(vd))}
 
 
-def worst(results):
-    """The point with the narrowest pulse, from {(band, vctrl): judge()}."""
-    if not results:
-        raise spicerun.SimError("no point was run")
-    return min(sorted(results), key=lambda p: results[p]["min_pct"])
-
-
 def deck_body(points, ics, vdd, tag, mode, tpers=None):
     """One deck over every point. mode "pre": T_PRE from the settled start, the tank written
     to tag_i.dat; "run": the gate sequence on tpers[i], tank, GATE and outputs written."""
@@ -205,8 +203,10 @@ def deck_body(points, ics, vdd, tag, mode, tpers=None):
 
 def main():
     c = spicerun.corner()
-    table = vco.measure(range(16), (0.4, 1.4), tag="bands", bias=True)
-    points = lock_points(table)
+    mid = vco.measure(range(16), (round(c["vdd"] / 2, 3),), tag="search", bias=True)
+    band = search_band({b: v[0] for (b, _), v in mid.items()})
+    ends = vco.measure([band], (0.4, 1.4), tag="ends", bias=True)
+    points = [(band, lock_vctrl(ends[(band, 0.4)][0], ends[(band, 1.4)][0]))]
     ics = vco.settled_states(points, tag="lock", bias=True)
     path = spicerun.write_deck("pre", deck_body(points, ics, c["vdd"], "pre", "pre"),
                                title="outtank bench: the period under the whole load")
@@ -219,20 +219,15 @@ def main():
     path = spicerun.write_deck("gate", deck_body(points, ics, c["vdd"], "gate", "run", tpers),
                                title="outtank bench: the gate on the tank")
     spicerun.run(path)
-    res = {}
-    for i, p in enumerate(points):
-        r = judge(vco._columns(os.path.join(c["dir"], "gate_%d.dat" % i)), c["vdd"])
-        res[p] = r
-        tag = "b%d" % p[0]
-        print("%s_vctrl_v = %.3f" % (tag, p[1]))
-        print("%s_f_ghz = %.4f" % (tag, 1e-9 / r["tper"]))
-        print("%s_swing_v = %.3f" % (tag, r["swing"]))
-        print("%s_min_pulse_pct = %.2f" % (tag, r["min_pct"]))
-        print("%s_runts = %d" % (tag, r["runts"]))
-        print("%s_missed_windows = %d" % (tag, r["missed"]))
-    p = worst(res)
-    print("worst_band = %d" % p[0])
-    print("min_pulse_pct = %.2f" % res[p]["min_pct"])
+    band, vctrl = points[0]
+    r = judge(vco._columns(os.path.join(c["dir"], "gate_0.dat")), c["vdd"])
+    print("band = %d" % band)
+    print("vctrl_v = %.3f" % vctrl)
+    print("f_ghz = %.4f" % (1e-9 / r["tper"]))
+    print("swing_v = %.3f" % r["swing"])
+    print("runts = %d" % r["runts"])
+    print("missed_windows = %d" % r["missed"])
+    print("min_pulse_pct = %.2f" % r["min_pct"])
     spicerun.print_runs()
     return 0
 

@@ -36,17 +36,29 @@ def square(n, high, offset=0.0):
     return out
 
 
-class LockPoints(unittest.TestCase):
+class SearchBand(unittest.TestCase):
     def test_known_answer(self):
-        table = {(0, 0.4): (3.30e9,), (0, 1.4): (3.40e9,),
-                 (1, 0.4): (3.15e9,), (1, 1.4): (3.25e9,),
-                 (2, 0.4): (3.10e9,), (2, 1.4): (3.20e9,),
-                 (3, 0.4): (3.00e9,), (3, 1.4): (3.10e9,)}
-        self.assertEqual(outtank.lock_points(table), [(1, 0.9), (2, 1.4)])
+        mid = {0: 3.45e9, 5: 3.26e9, 6: 3.21e9, 7: 3.17e9, 15: 2.8e9}
+        self.assertEqual(outtank.search_band(mid), 6)
 
-    def test_none_fails(self):
-        table = {(0, 0.4): (3.30e9,), (0, 1.4): (3.40e9,)}
-        self.assertRaises(spicerun.SimError, outtank.lock_points, table)
+    def test_both_orders(self):
+        a = {6: 3.215e9, 7: 3.19e9}
+        b = dict(reversed(list(a.items())))
+        self.assertEqual(outtank.search_band(a), 7)
+        self.assertEqual(outtank.search_band(b), 7)
+
+    def test_empty_fails(self):
+        self.assertRaises(spicerun.SimError, outtank.search_band, {})
+
+
+class LockVctrl(unittest.TestCase):
+    def test_known_answer(self):
+        self.assertAlmostEqual(outtank.lock_vctrl(3.15e9, 3.25e9), 0.9)
+        self.assertAlmostEqual(outtank.lock_vctrl(3.10e9, 3.20e9), 1.4)
+
+    def test_band_short_of_f_fails(self):
+        self.assertRaises(spicerun.SimError, outtank.lock_vctrl, 3.25e9, 3.35e9)
+        self.assertRaises(spicerun.SimError, outtank.lock_vctrl, 3.2e9, 3.2e9)
 
 
 class Period(unittest.TestCase):
@@ -112,17 +124,6 @@ class Windows(unittest.TestCase):
         wins = outtank.windows(t, g, VDD)
         self.assertEqual(outtank.missed(t, clk, VDD, wins, T), 0)
         self.assertEqual(outtank.missed(t, v, VDD, wins, T), 1)
-
-
-class Worst(unittest.TestCase):
-    def test_both_orders(self):
-        a = {(6, 0.9): {"min_pct": 48.0}, (7, 0.5): {"min_pct": 14.0}}
-        b = {(7, 0.5): {"min_pct": 14.0}, (6, 0.9): {"min_pct": 48.0}}
-        self.assertEqual(outtank.worst(a), (7, 0.5))
-        self.assertEqual(outtank.worst(b), (7, 0.5))
-
-    def test_empty_fails(self):
-        self.assertRaises(spicerun.SimError, outtank.worst, {})
 
 
 class Garbled(unittest.TestCase):

@@ -122,8 +122,9 @@ corners).
 - `vcostart`: the oscillator from rest: each of the 16 bands at VCTRL 0.4 V from its operating
   point, IB_VCO from the bias block, an 11 aC kick across the tank, the differential peak over
   195-200 ns (rows vco_start at the five corners, vco_start_cold at ss_hot run at -40 C).
-- `outtank`: the output buffer on the oscillator's own tank: every band that holds 3.2 GHz inside
-  VCTRL 0.4-1.4 V, at the VCTRL that gives it, the tank loaded by div32, the detector (REF at
+- `outtank`: the output buffer on the oscillator's own tank at 3.2 GHz: the band the logic's
+  search keeps (frequency at VCTRL = VDD/2 nearest 3.2 GHz), at the VCTRL that gives 3.2 GHz
+  (interpolated between 0.4 and 1.4 V), the tank loaded by div32, the detector (REF at
   100 MHz), the buffer into 200 fF a side and 60 fF routes, IB_VCO and IB_CP from the bias
   block; GATE high for 4 ns, then opened and closed 20 times at phases 0.05 of a period apart;
   every output pulse from 5 ns on is judged, a runt or an open window short of pulses reading 0

@@ -17,18 +17,20 @@ it (`signoff validate`). Each figure below comes from one run, from the project'
 
     signoff sim SCRATCH.toml BENCH --corner CORNER --out build/sim/lockdet/BENCH-CORNER
 
-with BENCH one of vco, sspd, sscp, fll, fll_div32, bias, outbuf, lockdet and CORNER one of tt
+with BENCH one of vco, sspd, sscp, fll, fll_div32, bias, outbuf, lockdet (and outtank at ss_cold) and CORNER one of tt
 and the four above (the tt column is the same command at tt, run the same day). The doubler,
 whose bench two other issues are changing, was to run at duty 0.5 (`--at duty=0.5`); it did
 not (below). Runs of 2026-12-20, schematics, no mismatch; the vco figures are of 2026-12-22, on
-the oscillator with AC-coupled NMOS gates.
+the oscillator with AC-coupled NMOS gates, and the outbuf and outtank figures of 2026-12-22, on
+the buffer with the low-Vt converter.
 
 ## Verdict
 
 | bench | rows on it | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|
 | vco | tuning_low, tuning_high, band_overlap | met; every band starts from rest (below) | met | met | met |
-| outbuf | gate_pulse | met on the bench's ideal sine (below) | met | met | met |
+| outbuf | gate_pulse | met | met | met | met |
+| outtank | gate_pulse_tank | met (below) | not run | not run | not run |
 | fll | indz_covers_dead_zone | met | met | met | met |
 | lockdet | phok_window, phok_reject, phok_timing_early, phok_timing_late | met | met | met | met |
 | fll_div32 | none (the divider's 3.6 GHz target is its block's) | passes since the fix below (failed: fmax 3.2 GHz) | passes | passes | passes |
@@ -46,13 +48,13 @@ bench, `signoff sim SCRATCH.toml vcostart --corner ss_cold`) every band starts a
 least differential peak 0.544 V (band 15 at VCTRL 0.4 V), band 0 0.973 V. On the oscillator's own
 tank with its whole load (the bias block, the detector, div32, the output buffer into 200 fF,
 60 fF routes; scratch runs of 300 ns from rest), div32 divides by 32 in bands 15 and 8 at
-VCTRL 0.4 V and 7, 4 and 2 at 0.9 V (0.53-0.88 V differential peak). The output buffer does not:
-with GATE high its outputs do not toggle in bands 7, 4 and 2 (0.73-0.88 V), where the oscillator
-before the fix (0.90-0.97 V) gave pulses of 7-16 % of a period; the outbuf bench's ideal sine
-(0.5 V a side) hides it (pending outbuf-gate-real-tank). The outbuf verdict at ss_cold holds for
-the bench's drive only. With high poly and MIM at the same devices, supply and temperature, div32
-counts no edge in band 15 (0.35 V) and about half in band 8 (0.48 V); the bands that hold
-3.2 GHz there divide by 32 (pending div32-tank-cold-high-passives).
+VCTRL 0.4 V and 7, 4 and 2 at 0.9 V (0.53-0.88 V differential peak). The output buffer on the
+tank (outtank bench, `signoff sim SCRATCH.toml outtank --corner ss_cold`; bands 6 and 7, which
+hold 3.2 GHz there at 0.65 and 0.64 V) gives a narrowest pulse of 45.25 % of a period; before its
+repair it gave no pulse at all (docs/failures/outbuf-gate-real-tank-ss-cold.md). With high poly
+and MIM at the same devices, supply and temperature, div32 counts no edge in band 15 (0.35 V) and
+about half in band 8 (0.48 V); the bands that hold 3.2 GHz there divide by 32 (pending
+div32-tank-cold-high-passives).
 
 **div32 at ss_cold (fll_div32 bench).** The first cut gave `div32 divides 3E+09 by 32` and
 `3.2E+09`, then `div32 fails at 3.4E+09`. It also failed at 3.6 GHz with 0.4 V a side. So
@@ -222,11 +224,11 @@ blocks that take them were sized on ratios of the same poly.
 
 | figure | tt | ss_cold | ff_hot_lv | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|
-| min_pulse_pct | 46.88 | 41.78 | 47.47 | 45.09 | 47.82 |
-| duty_err_ps | 2.907 | 3.48 | 3.661 | -6.246 | 2.174 |
-| power_mw | 9.507 | 7.716 | 8.928 | 8.116 | 10.71 |
+| min_pulse_pct | 48.02 | 43.73 | 48.49 | 47.41 | 49.16 |
+| duty_err_ps | -4.803 | -16.10 | -3.559 | -3.708 | 0.882 |
+| power_mw | 11.13 | 9.083 | 10.54 | 9.449 | 12.51 |
 
-ss_cold leaves 1.8 % of margin on gate_pulse, the least of the five corners run here.
+ss_cold leaves 3.7 % of margin on gate_pulse, the least of the five corners run here.
 
 ### doubler
 

@@ -1,11 +1,11 @@
 # outbuf: no clock, then narrow pulses, on the oscillator's own tank at ss, 1.71 V, -40 C
 
 **Seen.** outtank bench (`signoff sim signoff/pll.toml outtank --corner C`; the buffer on the
-tank with div32, the detector, the bias block, 60 fF routes and 200 fF a side; every band that
-holds 3.2 GHz; the gate opened and closed at 20 phases). Before the repair: ss_cold (a scratch
-configuration with ss, 1.71 V, -40 C, nominal passives), bands 6 and 7 at 0.65 and 0.64 V
+tank with div32, the detector, the bias block, 60 fF routes and 200 fF a side, at 3.2 GHz in the
+band the logic's search keeps; the gate opened and closed at 20 phases). Before the repair:
+ss_cold (a scratch configuration with ss, 1.71 V, -40 C, nominal passives), band 7 at 0.64 V
 differential peak: no output pulse in any of the 21 windows, min_pulse_pct 0; ss_hot run at
--40 C, band 3 at 0.55 V: 0. At tt 48.1 %. The outbuf bench's ideal drive (0.5 V a side through
+-40 C, band 3 at 0.55 V: 0. At tt 48.22 %. The outbuf bench's ideal drive (0.5 V a side through
 100 Ohm) passed at ss_cold with 41.78 %.
 
 **Cause.** The first two stages were self-biased standard-Vt inverters. At ss, 1.71 V, -40 C
@@ -43,7 +43,7 @@ once ran the width loop one pulse past the last). The old buffer on the new benc
 45.17 ss_hot, 48.50 ff_cold, 45.07 sf_hot, 46.67 fs_cold (44.45-48.34 on the old bench).
 
 Figures after the repair (signoff sim, session of 2026-12-22): outtank min_pulse_pct 47.86 tt,
-46.94 ss_hot, 49.01 ff_cold, 46.26 sf_hot, 47.69 fs_cold, 45.25 ss_cold, 44.78 ss_hot at -40 C;
-outbuf gate_pulse 48.02 tt, 47.13 ss_hot, 48.93 ff_cold, 46.45 sf_hot, 47.84 fs_cold, 43.73
-ss_cold, 42.19 ss_hot at -40 C. Power in the outbuf bench 11.13 mW at tt (9.43 before), over
-the architecture's 10.0 mW (pending outbuf-power).
+46.26 sf_hot, 45.25 ss_cold, 44.78 ss_hot at -40 C; outbuf gate_pulse 48.02 tt, 47.13 ss_hot,
+48.93 ff_cold, 46.45 sf_hot, 47.84 fs_cold, 43.73 ss_cold, 42.19 ss_hot at -40 C. Power in the
+outbuf bench 11.13 mW at tt (9.43 before), over the architecture's 10.0 mW (pending
+outbuf-power).
