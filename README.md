@@ -41,22 +41,24 @@ changed from the dual-edge doubling thesis's 65 nm, 1.2 V doubler. `make datashe
 (`docs/datasheet.py`, with the plots of `docs/plots/bench_plots.py`) writes it from a sign-off
 run's `build/signoff/*/spec/values.csv` and `report.json`; `SIGNOFF_BUILD=<clone>/build/signoff`
 gives the CI run's, and a missing or garbled input stops it. The datasheet as committed comes
-from the CI run of commit 7b561d1 (`.ci/run` on a fresh clone, started 19:08 on 2026-12-22).
+from the CI run of commit 449f4db (`.ci/run` on a fresh clone, started 00:05 on 2026-12-23).
 
 In that run `signoff/sspd_cp.toml` ended SIGNOFF PASS (detector_gain 3.183-4.206 uA/rad on the
-extraction) and `signoff/pll.toml` SIGNOFF OPEN, 30 of 32 spec items passed, the two failures on
+extraction) and `signoff/pll.toml` SIGNOFF OPEN, 32 of 34 spec items passed, the two failures on
 `signoff/pending`: adjacent_period_mismatch (3 sigma -20.6/+20.0 ps against +-10 ps) and
 dcc_loss_release (1727-2199 ps against +-10 ps). The loop's rows are judged on the blocks'
 schematics, the drawn detector and pump included (pending sspd_cp-in-loop). Among its figures:
 lock 2.385 us at four corners and 3.185 us at fs_cold; model agreement 7.77-18.15 % (ss_hot the
-nearest the 20 % limit); in_lock 1.98-10.77 ps; bandwidth 2.99-3.79 MHz, peaking at most
+nearest the 20 % limit); in_lock 1.95-11.38 ps; bandwidth 2.99-3.79 MHz, peaking at most
 1.00 dB; every band starting from rest (vco_start, least differential peak 0.41-0.91 V, 0.34 V
-at ss_hot run at -40 C); relock 3.34-4.14 us (the model, whose reference is ideal after the return: the
+at ss_hot run at -40 C); the gate on the oscillator's own tank (gate_pulse_tank, narrowest pulse
+46.26-49.01 % of a period, 44.78 % at ss_hot run at -40 C; gate_pulse on the output bench's ideal
+drive 46.45-48.93 %); relock 3.34-4.14 us (the model, whose reference is ideal after the return: the
 figure leaves out the doubler's release error of dcc_loss_release, and with that error the
-relock fails); jitter 0.466 ps at tt; power 18.76 mW at tt (with the logic's
-3.80 mW from its flow, 22.56 mW); spurs at most -75.9 dBc at 50 MHz and -64.8 dBc at 100 MHz;
+relock fails); jitter 0.466 ps at tt; power 20.42 mW at tt (with the logic's
+3.80 mW from its flow, 24.22 mW); spurs at most -75.9 dBc at 50 MHz and -64.8 dBc at 100 MHz;
 the logic's setup slack 1.452 ns (slow), hold slack 0.088 ns (fast), 0 DRC violations after
-routing. The figure of merit, 10 log10(jitter^2 x power / 1 mW), is -233.9 dB (goal fom_ps2_mw;
+routing. The figure of merit, 10 log10(jitter^2 x power / 1 mW), is -233.5 dB (goal fom_ps2_mw;
 signoff's formulas have no logarithm, pending fom-log10). Block figures, the review's findings
 and their runs are in `docs/review.md`; each design failure met is a note in `docs/failures/`.
 
@@ -69,7 +71,7 @@ half drawn mirrored about the pair's axis, the hold and dummy capacitors over th
 the cascode-bias capacitors over the poly resistors. The pump's pair runs on 20 uA tails into
 four-unit diode loads with a 2 x 32 um degeneration, so that its sources recover after the
 tracked swing's peaks at -40 C (docs/failures/sspd_cp-kd-cold-corners.md). `signoff run
-signoff/sspd_cp.toml` (CI run of commit 7b561d1): DRC 0 errors in the kit's KLayout deck and
+signoff/sspd_cp.toml` (CI run of commit 449f4db): DRC 0 errors in the kit's KLayout deck and
 in Magic's full rules, LVS matched, PEX (capacitance); the planted missing via under the hold
 capacitors fails LVS. Its row, detector_gain, judged on the extraction: 3.929 uA/rad at tt,
 3.232 ss_hot, 4.206 ff_cold, 3.183 sf_hot, 3.584 fs_cold. The corner figures depend on the kd fit, which takes each G code on a different subset of
@@ -216,28 +218,27 @@ them in `build/venv`).
 ## Bench times
 
 CPU time of one run (the kernel's count for each ngspice process, as each bench prints it),
-from the CI run of commit 7b561d1 unless a line names another run.
+from the CI run of commit 449f4db unless a line names another run.
 
 | bench | CPU a run | what one run simulates |
 |---|---|---|
-| vco | 24-33 s | 16 bands x 2 VCTRL and the K_vco band, slow nodes started settled |
-| vcostart | 315-333 s | 16 bands from rest, 200 ns each at 5 ps steps |
+| vco | 23-33 s | 16 bands x 2 VCTRL and the K_vco band, slow nodes started settled |
+| vcostart | 330-348 s | 16 bands from rest, 200 ns each at 5 ps steps |
+| outtank | 109-136 s | the band search's 16 points at VDD/2 and the band's two ends, a 6 ns run for the period, then 48 ns of the gate sequence on the tank at 2 ps steps |
 | doubler | 56-146 s (83-106 s at tt; CI run of commit 2ca019b) | every integrator and corrector node set at a crystal trough, a periodic steady-state search on the plates' drift (4-6 trials of 4 crystal periods), then two 16-period windows; 15 corner runs and 40 mismatch samples in `make check` |
 | dblloss | about 400-460 s (100 ps largest step; 399 s at tt, `signoff sim`, session of 2026-12-21) | 2.0 us of settling from reset, a 0.2 us crystal stop, DCC_REBASE and the release |
-| loop | 496-604 s | band choice, doubler preparation, the phase run, first lock run, lock run and the two offset runs |
-| settle | 645-951 s | fit, calibration, then the lock run and the phase step side by side, at 30 ps steps |
-| model | 107-171 s (with, at tt, the cold start and the budget) | fits on transistors, step response, 16 relock runs; at tt the cold start and the budget |
+| loop | 502-702 s | band choice, doubler preparation, the phase run, first lock run, lock run and the two offset runs |
+| settle | 719-1026 s | fit, calibration, then the lock run and the phase step side by side, at 30 ps steps |
+| model | 109-172 s (with, at tt, the cold start and the budget) | fits on transistors, step response, 16 relock runs; at tt the cold start and the budget |
 | budget | 69 s (`make budget`, session of 2026-12-21) | noise decks and 24 charge kicks |
 | kd | 167-183 s extracted, 82-130 s schematic (`signoff run signoff/sspd_cp.toml`, session of 2026-12-21) | the oscillator's bands and curve for the swing, the bias point, the cal, turn and fine runs of the cell on the tank |
-| spurs | 143-190 s | two doubler runs, the fits, two calibration runs and the lock run of the tank with the cell |
+| spurs | 140-183 s | two doubler runs, the fits, two calibration runs and the lock run of the tank with the cell |
 | flow | about 36 min of CPU on two threads, 22 min wall (session of 2026-12-21) | pll_ctrl through OpenROAD-flow-scripts; detailed routing about 17 min |
 | logic | 77 s | the logic bench and the Yosys mapping |
 
-The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit 7b561d1,
-started 19:08 on 2026-12-22, 8 cores, nothing else running) took 41 minutes (2448 s) and ended
+The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit 449f4db,
+started 00:05 on 2026-12-23, 8 cores, nothing else running) took 42 minutes (2520 s) and ended
 with `signoff/sspd_cp.toml` SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN, exit 0: its spec
-stage took 1983 s, its three planted faults 445 s (3 of 3 caught). That is inside the 45-minute
-budget (R17) by 4 minutes, on one run. The same loop, settle, model and spur decks took 2-3.5
-times less CPU than in the CI run of commit c075fe4 (115 minutes, with the locked rows in their
-earlier order and one or two other simulations on the machine); that difference was not
-examined further.
+stage took 2071 s, its three planted faults 428 s (3 of 3 caught). That is inside the 45-minute
+budget (R17) by 3 minutes, on one run. The run of the commit before it (4e30613, with the outtank
+bench on every band that holds 3.2 GHz and its rows last in the order) took 45.8 minutes.
