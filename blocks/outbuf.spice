@@ -121,7 +121,7 @@ XBA2N ena lai VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 ; EN buffer: dri
 XBA2P ena lai VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ; EN buffer
 XBB1N lbi lb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; ENB buffer, first inverter
 XBB1P lbi lb VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ; ENB buffer
-XBB2N enb lbi VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ; ENB buffer: drives the NOR's 9 um ENB PMOS; ENB settles while masked at ss
+XBB2N enb lbi VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ; ENB buffer: drives the NOR's 9 um ENB PMOS
 XBB2P enb lbi VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1 ; ENB buffer
 * ---- gating gates (R7): one stage from complementary phases (sizes set for duty across the five
 * corners and ss at -40 C: CLKOUTP high time within -9..+2 ps of T/2 in the outbuf bench at the

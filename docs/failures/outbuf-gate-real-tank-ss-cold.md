@@ -31,9 +31,12 @@ low-time errors; session of 2026-12-22).
 **Fix.** Stages 1-2 in low-Vt devices (same ratio, same trip point), AC-coupled (54 fF, 20 kOhm
 self-bias) into a standard-Vt stage 3 of 6/12 um; fp/fn's drivers 3/6 um, the pre-drivers 8/16
 and their first inverters 3/6 (fan-out about 2 at each heavily loaded node); the NAND's stack
-4.5 um and PMOS 8 um, the NOR's PMOS 9 um and NMOS 2.4 um; the driver's PMOS 40 um; EN/ENB
-buffers widened (ENB settled late at sf_hot on the tank and cut a CLKOUTN pulse at a close).
-Ideal-sine decks: -10.4..+2.1 ps over all seven conditions.
+4.5 um and PMOS 8 um, the NOR's PMOS 9 um and NMOS 2.4 um; the driver's PMOS 40 um; the EN/ENB
+buffers widened with the NAND's and NOR's inputs. Ideal-sine decks: -10.9..+1.9 ps over all seven
+conditions. On the tank at ss_cold the sizes before the EN/ENB buffers and stage 3's 20 kOhm
+(50 kOhm, 75 fF) read 40.2 % (a CLKOUTN low pulse inside a window); with them, 45.25 %. A runt
+that the first cut of the outtank bench read at sf_hot was its record ending inside a pulse
+after the last close; the bench now runs LATENCY + 2 periods past it.
 
 The outbuf bench now judges from 3.9 ns and opens the gate first at 4 ns (was 1.5 and 2 ns):
 with two self-biased stages the buffer needs about 3 ns from its operating point at ss_hot, and
