@@ -14,12 +14,12 @@ Vx xs 0 SIN({vm} 0.5 50MEG 0 0 {xph})
 Rx xs XTAL 200
 Cx XTAL 0 2p
 
-* ---- bias block stand-ins: IB_DBL, IB_INT (20 uA into the pins), VHALF (divider, decoupling)
-Iidbl VDD ibdbl 20u
-Iiint VDD ibint 20u
-Vh vh0 0 {vdd/2}
-Rh vh0 VHALF 5k
-Ch VHALF 0 5p
+* ---- the bias block as the top connects it (enabled, VPRE at VHALF): IB_DBL, IB_INT and VHALF;
+* ---- its other current outputs into 0.7 V stand-ins
+xbias VDD 0 0 ibvco ibdbl ibint ibcp ibfll VHALF vpre VDD 0 bias
+Vrv ibvco 0 0.7
+Vrc ibcp 0 0.7
+Vrf ibfll 0 0.7
 
 * ---- toggle released 1 ns in, while REF is low; no hold, no re-base; INT_RST from a source at 0
 * ---- (high only in the start's first operating point)
@@ -159,10 +159,12 @@ set pg = "$&x"
 * ---- a secant read D's ~3 uV of noise as slope). The next trial starts from the state at the
 * ---- stop, moved along EP - EN, VC and fo by that distance. The first trial (6 periods) only
 * ---- brings the inner nodes onto the running cycle; its end is moved to the guess's VC. A later
-* ---- trial within 40 uV (20 |D|, ~1 ps of T1 - T2) runs on into the measurement (resume); after
-* ---- 6 trials the last one runs on and the settled check below judges it.
+* ---- trial within 40 uV (20 |D|, ~1 ps of T1 - T2) whose start was moved less than 0.5 mV runs
+* ---- on into the measurement (resume): after a larger move the inner nodes still settle while
+* ---- D may read small. After 6 trials the last one runs on and the settled check judges it.
 set np = 0
 set kp = 6
+set mvl = 1
 set ok = 0
 repeat 6
   reset
@@ -223,7 +225,7 @@ repeat 6
   let y = pv*1e3
   let z = dist*1e6
   echo "pss trial $np: K $kp, P $&y mV, D $&x uV a period, distance $&z uV"
-  if (abs(res) < 40u) & ($np > 1)
+  if (abs(res) < 40u) & ($np > 1) & ($mvl < 500u)
     set ok = 1
     break
   end
@@ -239,6 +241,8 @@ repeat 6
   alterparam q2 = $vcs
   let x = fb + mv
   alterparam q3 = $&x
+  let x = abs(mv)
+  set mvl = "$&x"
   set kp = 4
 end
 if $ok = 0

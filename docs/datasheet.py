@@ -230,7 +230,6 @@ SHORT = 90                               # characters of a one-word reason's con
 # rows whose figure holds only under its bench's conditions: the words after the state, and
 # the section whose note gives them in full
 BOUNDS = {
-    "adjacent_period": "on the doubler bench's 20 µA stand-ins for the bias block (section 7.3)",
     "relock": "with an ideal reference after the return (section 7.3)",
     "bandwidth": "on the kd fit's phase subsets (section 7.6)",
     "peaking": "on the kd fit's phase subsets (section 7.6)",
@@ -780,10 +779,7 @@ def section_results(pll, cell, ident, rel_build, run_words):
           "this run, where signoff took no value for the row, whose state gives the reason):"
           % pll.limits_file, ""]
     L += table(head, results_rows(pll, pll.rows))
-    L += ["", "Two rows hold only under their bench's conditions:", "",
-          "- `adjacent_period`: the doubler bench feeds IB_DBL and IB_INT from 20 µA ideal "
-          "sources and VHALF from half the supply, not from the bias block. With the bias "
-          "block's currents at sf_hot, duty 0.45, the row fails its ±10 ps.",
+    L += ["", "One row holds only under its bench's conditions:", "",
           "- `relock`: the model returns ideal REF edges after the loss, so the figure leaves "
           "out the doubler's release error of row `dcc_loss_release` (%s in this run). With "
           "that error carried into the returning reference the relock fails its 5 µs."
@@ -954,7 +950,7 @@ def section_changes(pll, run_words):
          "adjacent-period error 140 ps at a 40 MHz output, for −80 dBc after a synthesizer of "
          "about 200 kHz bandwidth (section 3.2.1, Table 3.1)",
          "±10 ps at 45-55 %% crystal duty, every corner: %s in this run (row adjacent_period, "
-         "on the doubler bench's 20 µA stand-ins for the bias block, section 7.3)"
+         "the doubler bench with the bias block)"
          % rng("adjacent_period"),
          "The specification's limit: ahead of the 2-5 MHz sampling loop the 50 MHz spur is "
          "suppressed by about 37 dB (the loop's transfer at 50 MHz, the architecture's spur "

@@ -55,3 +55,4 @@ CPU time matters.
 | row | what must be shown | run | figure | state |
 |---|---|---|---|---|
 | vco_start, vco_start_cold | every band starts from rest, five corners and ss_hot at -40 C | `signoff sim ... vcostart --corner C` | least peak 0.342-0.910 V; 0 before the fix (session of 2026-12-22) | shown |
+| adjacent_period_bias_block | T1 - T2 with the bias block's IB_DBL, IB_INT, VHALF at sf_hot, duty 0.45 | `signoff sim ... doubler --corner sf_hot --at duty=0.45` | -3.45 ps; -11.25 before the fix (session of 2026-12-23) | shown |
