@@ -983,9 +983,13 @@ def section_changes(pll, run_words):
          "one 20 µA source and a sink steered between the two plates of a floating 8.8 pF "
          "capacitor, both plates moving, two cascodes on each branch",
          "A flipped capacitor with 20 fF of stray leaks as 0.5 MΩ (about 10 V of I·R_eq "
-         "against 1.6 kV: a DC loop gain near 50), worked out on paper; the floating capacitor "
-         "showed no drift within 0.5 µV a period at 48 mV, above about 100 MΩ (leak deck at tt, "
-         "failure note %s)" % note("doubler-flipped-capacitor-leak")],
+         "against 1.6 kV: a DC loop gain near 50), worked out on paper (failure note %s). The "
+         "floating capacitor's balance moves 4.6 ps at tt and 7.7 ps at sf_hot over ±80 mV of "
+         "EP − EN (I·R_eq about 0.35 and 0.21 kV at 23.1 µA, the bias block's current at sf_hot; ideal T and TB, "
+         "a scratch deck of the session of 2026-12-23; pending integrator-leak): the plate-side "
+         "cascodes keep 0.19-0.23 V at 1.71 V and 105 C (failure note %s)"
+         % (note("doubler-flipped-capacitor-leak"),
+            note("doubler-integrator-plate-cascode-low-supply"))],
         ["Corrector",
          "a switched-capacitor adder of half the supply and the detector's differential output "
          "(section 3.5, Fig. 3.14), 10 pF and 1 pF holds (section 4.2.2)",
