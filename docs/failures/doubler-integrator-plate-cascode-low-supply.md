@@ -10,9 +10,9 @@ lost its output resistance. A scratch deck with ideal T and TB (the plates' drif
 EP - EN = +-80 mV) moved the balance by 25 ps over those 160 mV at sf_hot with 23.1 uA, against
 2 ps at tt. The plate-side pfet cascode XCP2 had 0.170 V against 0.180 V of Vdsat (gm/gds 4,
 against 25 at tt): its gate, a diode from VDD, falls with the supply, while the plates sat 56 mV
-above vcm at 0.95 V. The same deck with an ideal source showed a second term of the other sign,
-from the common-mode sense pairs, which the plates' offset from vcm bends; it is largest at
-fs_cold and did not move the doubler's figures beyond +-3 ps there.
+above vcm at 0.95 V. The same deck with an ideal sink in place of the common-mode loop's lost a
+second term of the other sign, from the common-mode sense pairs, which the plates' offset from
+vcm bends; it is largest at fs_cold and did not move the doubler's figures beyond +-3 ps there.
 
 **Fix.** vcm lower (XV2, the lower diode, W 10 -> 80 um): vcm 0.81 V at tt, the plates at
 0.87-0.90 V; XCP2 keeps 0.19-0.23 V at sf_hot. Doubler bench with the bias block, five corners,
