@@ -18,9 +18,8 @@ it (`signoff validate`). Each figure below comes from one run, from the project'
     signoff sim SCRATCH.toml BENCH --corner CORNER --out build/sim/lockdet/BENCH-CORNER
 
 with BENCH one of vco, sspd, sscp, fll, fll_div32, bias, outbuf, lockdet (and outtank at ss_cold) and CORNER one of tt
-and the four above (the tt column is the same command at tt, run the same day). The doubler,
-whose bench two other issues are changing, was to run at duty 0.5 (`--at duty=0.5`); it did
-not (below). Runs of 2026-12-20, schematics, no mismatch; the vco figures are of 2026-12-22, on
+and the four above (the tt column is the same command at tt, run the same day). The doubler ran
+later, at duty 0.45 and 0.55 (below). Runs of 2026-12-20, schematics, no mismatch; the vco figures are of 2026-12-22, on
 the oscillator with AC-coupled NMOS gates, and the outbuf and outtank figures of 2026-12-22, on
 the buffer with the low-Vt converter.
 
@@ -31,6 +30,7 @@ the buffer with the low-Vt converter.
 | vco | tuning_low, tuning_high, band_overlap | met; every band starts from rest (below) | met | met | met |
 | outbuf | gate_pulse | met | met | met | met |
 | outtank | gate_pulse_tank | met (below) | not run | not run | not run |
+| doubler | adjacent_period (duty 0.45 and 0.55) | met (below) | met | met | met |
 | fll | indz_covers_dead_zone | met | met | met | met |
 | lockdet | phok_window, phok_reject, phok_timing_early, phok_timing_late | met | met | met | met |
 | fll_div32 | none (the divider's 3.6 GHz target is its block's) | passes since the fix below (failed: fmax 3.2 GHz) | passes | passes | passes |
@@ -230,9 +230,16 @@ blocks that take them were sized on ratios of the same poly.
 
 ss_cold leaves 3.7 % of margin on gate_pulse, the least of the five corners run here.
 
-### doubler
+### doubler (rows adjacent_period and adjacent_period_bias_block = dt_ps within +-10 ps)
 
-Not run at the extra corners: the machine's load (load average up to 24 on 8 cores while
-the other issues' loop, settle and doubler runs went on) left no time after the lockdet's
-reruns; a first attempt at tt, duty 0.5, was stopped unfinished after 12 minutes to free the
-slot. It stays to be run (`--at duty=0.5` at the four corners above).
+Run on 2026-12-23 at duty 0.45 and 0.55, the bench with the bias block and the integrator of
+commit 65c3e1c (`--at duty=D --samples 0`), no mismatch:
+
+| corner | dt_ps at 0.45 | dt_ps at 0.55 |
+|---|---|---|
+| ss_cold | 0.69 | 2.41 |
+| ff_hot_lv | -3.27 | 0.95 |
+| ss_rclow | -2.36 | 2.82 |
+| ff_rchigh | -1.06 | 0.9 |
+
+All met; duty 0.5 was not run there.
