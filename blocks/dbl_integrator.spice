@@ -98,10 +98,10 @@ XC5 vgk vgk VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 $ sink diode
 Cw_ds ds VSS 2f $ * wire load
 Cw_vgk vgk VSS 2f $ * wire load
 * common-mode target and dump node vcm 0.81 V at tt (0.74-0.86 V over corners): an nfet diode
-* from VDD over a pfet diode to VSS, 12-33 uA, ~2 kOhm: in a hold or RST the source dumps into vcm
-* and the sink takes from it, and only their difference loads it. The plates sit 50-150 mV above
-* vcm (0.87-0.90 V): at 1.71 V and 105 C the plate-side pfet cascodes keep 0.19-0.23 V
-* against their 0.18 V of Vdsat
+* from VDD over a pfet diode to VSS, 12-33 uA (about 2 kOhm, estimated): in a hold or RST the
+* source dumps into vcm and the sink takes from it, and only their difference loads it. The
+* plates sit 50-150 mV above vcm (0.87-0.90 V): at 1.71 V and 105 C the plate-side pfet cascodes
+* keep 0.19-0.23 V against their 0.18 V of Vdsat
 XV1 VDD VDD vcm VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 $ upper diode
 XV2 VSS VSS vcm VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=2 nf=1 $ lower diode, wide: a vcm low enough for XCP2 at 1.71 V and 105 C
 XDC5 vcm VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ 0.5 pF: holds vcm through the flips of the dump

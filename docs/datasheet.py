@@ -986,7 +986,7 @@ def section_changes(pll, run_words):
          "against 1.6 kV: a DC loop gain near 50), worked out on paper (failure note %s). The "
          "floating capacitor's balance moves 4.6 ps at tt and 7.7 ps at sf_hot over ±80 mV of "
          "EP − EN (I·R_eq about 0.35 and 0.21 kV at 23.1 µA, the bias block's current at sf_hot; ideal T and TB, "
-         "a scratch deck of the session of 2026-12-23; pending integrator-leak): the plate-side "
+         "a scratch deck of the session of 2026-12-23; on `signoff/pending` as integrator-leak since commit 44dd63b, after this run): the plate-side "
          "cascodes keep 0.19-0.23 V at 1.71 V and 105 C (failure note %s)"
          % (note("doubler-flipped-capacitor-leak"),
             note("doubler-integrator-plate-cascode-low-supply"))],

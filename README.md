@@ -242,6 +242,6 @@ started 03:15 on 2026-12-23, 8 cores, nothing else running) took 44.5 minutes (2
 ended with `signoff/sspd_cp.toml` SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN, exit 0: its
 spec stage took 2159 s, its three planted faults 491 s (3 of 3 caught). That is inside the
 45-minute budget (R17) by half a minute, on one run; the run of commit 449f4db, before the
-doubler bench took the bias block, took 42 minutes (spec 2071 s, faults 428 s), and the faults,
-whose benches that commit did not change, took 63 s longer here: runs of the same commit differ
-by minutes.
+doubler bench took the bias block, took 42 minutes (spec 2071 s, faults 428 s). The faults,
+whose benches neither commit changed, took 63 s longer in this run, so part of the difference is
+the spread between runs; the same commit was not run twice.

@@ -314,7 +314,7 @@ The reference doubler follows the dual-edge doubling thesis (R. Oortgiesen, "Fea
 | Target after correction | adjacent-period error 140 ps at a 40 MHz output, for −80 dBc after a synthesizer of about 200 kHz bandwidth (section 3.2.1, Table 3.1) | ±10 ps at 45-55 % crystal duty, every corner: -3.45 to 2.68 ps in this run (row adjacent_period, the doubler bench with the bias block) | The specification's limit: ahead of the 2-5 MHz sampling loop the 50 MHz spur is suppressed by about 37 dB (the loop's transfer at 50 MHz, the architecture's spur budget), against 90 dB at 40 MHz behind the thesis's 200 kHz synthesizer (Fig. 3.6); this run's 50 MHz spur: -95.08 to -83.37 dBc (row spur_50mhz, limit −42 dBc) |
 | Device speed and thresholds | 65 nm devices; the divider (the toggle) taken as ideal, transparent to every edge (chapter 4, section 4.1, which notes its finite edges in a footnote) | 0.15 µm devices: a standard pfet needs 1.0-1.6 V of gate drive at these currents (1.56 V at 20 µA, W 4 µm, L 2 µm), so analog pfets and mid-supply switches are low-threshold; the toggle's slave edges are driven by clocked stacks, since a keeper-driven edge took hundreds of ps | Every device between REF's edge and the integrator's bridge maps its delay mismatch 1:1 into T1 − T2. The first toggle's keeper-driven edges gave 3σ of −67.7/+61.6 ps (20 samples, tt, 45 %, `signoff sim signoff/pll.toml doubler`, failure note "Doubler: mismatch in the path from REF's edge to the bridge (R14)"); this run: -25.357 to 23.115 ps (row adjacent_period_mismatch, open — missed: the integrator's NAND3 gates and first cascodes widened) |
 | Chopper | the crystal and VC swapped at the pair's gates (section 3.3, Fig. 3.8) | the pair's outputs swapped at the second stage's inputs; crystal and VC stay on their gates | At the gates the swap dumped about 120 fC a crystal period into VC, which stepped +10/−4 mV at each swap (development deck at tt, 45 %, failure note "Doubler: the input chopper pumped charge into VC") |
-| Integrator | one current source and one capacitor in a bridge, the capacitor flipped between the source and a fixed return; its leak R_eq leaves a steady-state error (section 3.4, Fig. 3.12; section 4.1) | one 20 µA source and a sink steered between the two plates of a floating 8.8 pF capacitor, both plates moving, two cascodes on each branch | A flipped capacitor with 20 fF of stray leaks as 0.5 MΩ (about 10 V of I·R_eq against 1.6 kV: a DC loop gain near 50), worked out on paper (failure note "Doubler: the flipped integrating capacitor leaks in proportion to its own voltage"). The floating capacitor's balance moves 4.6 ps at tt and 7.7 ps at sf_hot over ±80 mV of EP − EN (I·R_eq about 0.35 and 0.21 kV at 23.1 µA, the bias block's current at sf_hot; ideal T and TB, a scratch deck of the session of 2026-12-23; pending integrator-leak): the plate-side cascodes keep 0.19-0.23 V at 1.71 V and 105 C (failure note "Doubler: adjacent-period error at sf_hot once the bias block feeds the integrator") |
+| Integrator | one current source and one capacitor in a bridge, the capacitor flipped between the source and a fixed return; its leak R_eq leaves a steady-state error (section 3.4, Fig. 3.12; section 4.1) | one 20 µA source and a sink steered between the two plates of a floating 8.8 pF capacitor, both plates moving, two cascodes on each branch | A flipped capacitor with 20 fF of stray leaks as 0.5 MΩ (about 10 V of I·R_eq against 1.6 kV: a DC loop gain near 50), worked out on paper (failure note "Doubler: the flipped integrating capacitor leaks in proportion to its own voltage"). The floating capacitor's balance moves 4.6 ps at tt and 7.7 ps at sf_hot over ±80 mV of EP − EN (I·R_eq about 0.35 and 0.21 kV at 23.1 µA, the bias block's current at sf_hot; ideal T and TB, a scratch deck of the session of 2026-12-23; on `signoff/pending` as integrator-leak since commit 44dd63b, after this run): the plate-side cascodes keep 0.19-0.23 V at 1.71 V and 105 C (failure note "Doubler: adjacent-period error at sf_hot once the bias block feeds the integrator") |
 | Corrector | a switched-capacitor adder of half the supply and the detector's differential output (section 3.5, Fig. 3.14), 10 pF and 1 pF holds (section 4.2.2) | a differential-difference amplifier VC = VHALF + k (EP − EN), k = 1 from twin pairs (0.99-1.04 over ±0.1 V), with a T-clocked switch into a 10 pF MIM hold and a half-size dummy switch | With the adder (2 pF flying, 10 pF hold) behind source followers the loop took more than 4 µs to settle at 45 %; without them the flying capacitor pumps its strays' charge into the integrator, 20 aC a period being 1 ps (development deck at tt, failure note "Doubler: the switched-capacitor corrector made the loop too slow, its successor rang"). With the amplifier the loop's T1 − T2 decays from reset with 212 ns at tt and 253 ns at ss_hot, and with about 410 ns (0.39 MHz) near its operating point (`signoff sim signoff/pll.toml dblstep --corner tt,ss_hot --at duty=0.45`, review finding R22; failure note "Doubler: the DCC loop ran twice as fast as its design values, because the corrector's gain was not 2") |
 | Freeze on reference loss: hold | not treated: the thesis's crystal never stops | MISS 12-21 ns after the last REF edge while REF stays low (a REF held high sets none); DCC_HOLD (the logic's hold OR MISS) stops the corrector's transfers, VC held on 10 pF, and parks the integrator's bridge in its dump | With T stuck the integrator ran on one way for about 36 ns (MISS 16 ns plus its own wait) instead of a 10 ns half-period (`benches/dblloss.sp` at tt before any re-base, failure note "Doubler: after a crystal stop, the released loop threw REF's periods off by nanoseconds (open)"). VC's droop in a hold: −4.8e-6 mV/ms at ss_hot (`signoff sim signoff/pll.toml dblhold --corner ss_hot`, session of 2026-12-21, on the kit's models without junction area, review finding R1). MISS came 11.8-21.2 ns after the last REF edge over the five corners (`signoff sim signoff/pll.toml dblloss --corner C`, failure note "Doubler loss release, attempt 3: cascoded servo outputs (withdrawn from this cut)") |
 | Freeze on reference loss: re-base and release | not treated | DCC_REBASE for 32 crystal cycles with DCC_HOLD high, then DCC_HOLD released one crystal cycle later; the integrator's re-base servo is withdrawn from this cut | Without the servo the release applies the state integrated during the stop: 1705 to 2181 ps in this run (row dcc_loss_release, limit ±10 ps, open — missed at every corner). With the servo: 16, 22, 30, 13 and 4 ps at tt, ss_hot, ff_cold, sf_hot, fs_cold (`signoff sim signoff/pll.toml dblloss --corner C`, failure note "Doubler loss release, attempt 3: cascoded servo outputs (withdrawn from this cut)"), but it unsettled the doubler bench at tt and the loop bench's preparation at ff_cold and fs_cold (failure note "doubler: the integrator's re-base servo withdrawn from this cut") |
