@@ -19,7 +19,8 @@ dblloss: the doubler through a 0.2 us crystal stop, re-base and release (R10, R1
 * the first rising crossing at least 5 ns after the first returning REF edge (peak: the falling
 * crossing 5 ns in, then 15 ns; trough: the rising one 5 ns in, then 25 ns; dying: at the return,
 * then 20 ns). CLK_XTAL 1.5 ns after the source's rising crossings (the 200 ohm / 2 pF pole, the
-* crystal buffer and a flip-flop)
+* crystal buffer and a flip-flop). The same counts for the dying swing, whose MISS does not rise:
+* there the logic's wait ends with the CKDIV-domain detector's, not modelled here
 .param tc0 = {tret + 20n - 5n*kst}
 .param treb = {tc0 + 10*20n + 1.5n}
 .param trbe = {treb + 32*20n}
