@@ -6,9 +6,11 @@ through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (benches share no results: every ca
 
 oscillator(log)  band table at VHALF and the kept band's tuning curve (benches/vco.py measure())
 kd(log, osc)     the detector and pump together in the loop (finding R21), see its docstring
+doubler_release(log)  the doubler's pairs through a crystal stop's hold and release (dblloss.sp)
 """
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -143,6 +145,44 @@ echo "ib_fll = $&ifl"
     log("bias: IB_CP %.3f uA, IB_FLL %.3f uA into the pump and the dead-zone pump"
         % (v["ib_cp"] * 1e6, v["ib_fll"] * 1e6))
     return {"ib_cp": v["ib_cp"], "ib_fll": v["ib_fll"]}
+
+
+RELEASE_PAIRS = 4                # pair1_ps .. pair4_ps of the loss bench
+RELEASE_BINS = 8                 # bin1_ps .. bin8_ps: 50 ns each from the release
+RELEASE_BIN = 50e-9
+
+
+def release_figures(v):
+    """The doubler's release for the model's reference (phaseloop.doubler_crossings) from the
+    loss bench's printed figures {name: value}: hold_s (dt_hold_ps), pairs_s, bins_s, bin_s.
+    A missing or non-finite figure raises SimError."""
+    names = (["dt_hold_ps"] + ["pair%d_ps" % k for k in range(1, RELEASE_PAIRS + 1)]
+             + ["bin%d_ps" % k for k in range(1, RELEASE_BINS + 1)])
+    bad = [n for n in names if not (n in v and math.isfinite(v[n]))]
+    if bad:
+        raise spicerun.SimError("doubler release: no figure %s" % ", ".join(bad))
+    return {"hold_s": v["dt_hold_ps"] * 1e-12,
+            "pairs_s": [v["pair%d_ps" % k] * 1e-12 for k in range(1, RELEASE_PAIRS + 1)],
+            "bins_s": [v["bin%d_ps" % k] * 1e-12 for k in range(1, RELEASE_BINS + 1)],
+            "bin_s": RELEASE_BIN}
+
+
+def doubler_release(log, stop=1, duty=0.55):
+    """The doubler's pairs T1 - T2 after a crystal stop at the corner: benches/dblloss.sp on
+    transistors (its periodic start, a 0.2 us stop, the logic's re-base and release), the hold's
+    mean pair and the release's trajectory (release_figures). stop and duty as that deck's: a
+    positive peak at duty 0.55 by default (the row dcc_loss_release's case)."""
+    with open(os.path.join(os.path.dirname(HERE), "benches", "dblloss.sp")) as f:
+        lines = f.read().splitlines()[1:]
+    body = [ln for ln in lines if not re.match(r"(?i)^\s*\.(include|end)\b", ln)]
+    body = [".param stop=%g duty=%g" % (stop, duty)] + body
+    path = spicerun.write_deck("dblrel", "\n".join(body), parents=["doubler.spice"],
+                               title="model fit: the doubler's release after a crystal stop")
+    rel = release_figures(spicerun.values(spicerun.run(path)))
+    log("doubler release (stop %g, duty %g): hold %.0f ps, pairs %s ps, 50 ns bins %s ps"
+        % (stop, duty, rel["hold_s"] * 1e12, " ".join("%.0f" % (x * 1e12) for x in rel["pairs_s"]),
+           " ".join("%.0f" % (x * 1e12) for x in rel["bins_s"])))
+    return rel
 
 
 def _kd_body(osc, vdd, runs, i0, g_pattern, ib_cp):

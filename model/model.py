@@ -80,28 +80,45 @@ def step_response(log, fits, wd, band, g):
     return linear.bandwidth_from_step(t, shift, k_step)
 
 
-def relock(log, fits, wd, vdd, band, g, loss, p):
+def relock(log, fits, wd, vdd, band, g, loss, p, rel=None):
     """Time (s) from the first returning crystal edge to LOCK, after a loss of `loss` seconds
     that starts at T_LOSS in a locked loop, with the crystal back p reference periods late.
     A run whose LOCK (with GATE after it) is not in by T_LOSS is run again with the loss at
-    T_LOSS_LATE."""
+    T_LOSS_LATE. rel: the doubler's release (fit.doubler_release); then (ideal, with the
+    doubler): the returning REF carries the doubler's pairs, its release where the logic drops
+    DCC_HOLD in the ideal run (the crystal's clock, which the logic counts, is the same in both;
+    checked in the second run, within a crystal period)."""
     for t_loss in (T_LOSS, T_LOSS_LATE):
-        r = relock_run(log, fits, wd, vdd, band, g, loss, p, t_loss)
+        r, t_fall = relock_run(log, fits, wd, vdd, band, g, loss, p, t_loss)
         if r != "late":
-            return r
+            break
         log("relock: no LOCK by %.1f us before the loss%s"
             % ((t_loss - 0.2e-6) * 1e6, ", run again" if t_loss < T_LOSS_LATE else ""))
-    return None
+    else:
+        return None if rel is None else (None, None)
+    if rel is None:
+        return r
+    if t_fall is None:
+        raise spicerun.SimError("relock: DCC_HOLD did not fall after the return")
+    r2, t_fall2 = relock_run(log, fits, wd, vdd, band, g, loss, p, t_loss, dbl=(rel, t_fall))
+    if r2 == "late" or t_fall2 is None or abs(t_fall2 - t_fall) > loop.T_X / 2:
+        raise spicerun.SimError("relock with the doubler's release: DCC_HOLD fell at %s, at %.3f us"
+                                " in the ideal run" % ("no time" if t_fall2 is None else
+                                                      "%.3f us" % (t_fall2 * 1e6), t_fall * 1e6))
+    return r, r2
 
 
-def relock_run(log, fits, wd, vdd, band, g, loss, p, t_loss):
-    """relock() with the loss at t_loss: the time, None, or "late" (no LOCK 0.2 us before
-    the loss)."""
+def relock_run(log, fits, wd, vdd, band, g, loss, p, t_loss, dbl=None):
+    """relock() with the loss at t_loss: (the time, None, or "late" (no LOCK 0.2 us before the
+    loss), DCC_HOLD's fall after the return or None). dbl: (the doubler's release, DCC_HOLD's
+    fall that it starts at)."""
     vvp = loop.build_logic(wd, 1, band, g)
     osdi = loop.build_osc(wd)
     sim = LOSS_LONG_SIM if loss > LOSS_SHORT else loss
     xings = loop.crystal_crossings(t_loss + sim + RELOCK_BOUND, loss=(t_loss, sim, p))
     t_ret = next(t for t, _ in xings if t >= t_loss + sim)
+    if dbl is not None:
+        xings = loop.doubler_crossings(xings, t_ret, dbl[1], dbl[0])
     v_lock = fit.osc_vctrl(fits["osc"], fit.F_TARGET, band)
     th = fit.theta_zero(fits["kd"], g)
     ph0 = (th - (fit.F_TARGET * xings[0][0]) % 1.0) % 1.0
@@ -111,16 +128,18 @@ def relock_run(log, fits, wd, vdd, band, g, loss, p, t_loss):
         i_x = fits["leak"]["i_a"] * (loss - sim) / sim
         extra = [(0, 0), (t_loss, 0), (t_loss + 1e-9, i_x), (t_loss + sim - 1e-9, i_x),
                  (t_loss + sim, 0)]
-    name = "relock_%s_%d" % ("long" if loss > LOSS_SHORT else "short", int(round(p * 256)))
+    name = "relock_%s_%d%s" % ("long" if loss > LOSS_SHORT else "short", int(round(p * 256)),
+                               "" if dbl is None else "_dbl")
     path = loop.deck(name, fits, xings, t_loss + sim + RELOCK_BOUND, vdd, vvp, osdi, ph0=ph0,
                      d0=loop.divider_aligned(ph0, xings[0][0]), vctrl0=v_lock, i_extra=extra,
                      stop_lock_after=t_ret)
     raw = loop.run(path)
+    t_fall = loop.crossing_time(raw, "DCC_HOLD", vdd, after=t_ret, rising=False)
     t_lock0 = loop.crossing_time(raw, "LOCK", vdd)
     if t_lock0 is None or t_lock0 > t_loss - 0.2e-6:
-        return "late"
+        return "late", t_fall
     t_l = loop.crossing_time(raw, "LOCK", vdd, after=t_loss + 0.1e-6)
-    return None if t_l is None else t_l - t_ret
+    return (None if t_l is None else t_l - t_ret), t_fall
 
 
 def main():
@@ -175,20 +194,29 @@ def main():
 
     # relock from the kept codes (START = 1): the 1 ms loss compressed into a 2 us stop, the
     # measured leakage scaled so VCTRL droops by its 1 ms amount; the crystal returns at 8
-    # phases, k 33/256 of a reference period (the oscillator's phase steps 1/8 turn)
-    times = {}
+    # phases, k 33/256 of a reference period (the oscillator's phase steps 1/8 turn). Each
+    # return twice: REF's edges ideal, and carrying the doubler's hold and release measured
+    # at the corner (the loss bench's 0.2 us stop at a positive peak, duty 0.55: the integrator
+    # runs one way only until MISS holds it, 16 ns in, so a longer stop adds VC's droop alone).
+    # relock_us, the specification's relock, is the worse of the two: the loop's reference is
+    # the doubler's REF
+    rel = fit.doubler_release(log)
+    times, times_dbl = {}, {}
     for loss in (LOSS_SHORT, LOSS_LONG):
         for p in RETURN_PHASES:
-            r = relock(log, fits, wd, vdd, band, g, loss, p)
-            times[(loss, p)] = r
-            log("relock after %g us, return %.3f period: %s" % (loss * 1e6, p,
-                "no LOCK within %.0f us" % (RELOCK_BOUND * 1e6) if r is None else "%.3f us" % (r * 1e6)))
-            if r is None:
-                break                  # the row is missed: the other returns are not run
-        if any(v is None for v in times.values()):
-            break
-    if len(times) == 2 * len(RETURN_PHASES) and all(v is not None for v in times.values()):
-        print("relock_us = %.3f" % (linear.worst(times.values()) * 1e6))
+            r, rd = relock(log, fits, wd, vdd, band, g, loss, p, rel=rel)
+            times[(loss, p)], times_dbl[(loss, p)] = r, rd
+            show = lambda x: ("no LOCK within %.0f us" % (RELOCK_BOUND * 1e6) if x is None
+                              else "%.3f us" % (x * 1e6))
+            log("relock after %g us, return %.3f period: %s; with the doubler's release: %s"
+                % (loss * 1e6, p, show(r), show(rd)))
+    # a relock not reached within its bound is not printed: its row fails
+    if all(v is not None for v in times.values()):
+        print("relock_ideal_us = %.3f" % (linear.worst(times.values()) * 1e6))
+    if all(v is not None for v in times_dbl.values()):
+        print("relock_dbl_us = %.3f" % (linear.worst(times_dbl.values()) * 1e6))
+    if all(v is not None for v in list(times.values()) + list(times_dbl.values())):
+        print("relock_us = %.3f" % (linear.worst(list(times.values()) + list(times_dbl.values())) * 1e6))
 
     if c["name"] == "tt":
         import budget

@@ -28,6 +28,7 @@ switches to VPRE, and the measured leakage into VCTRL. PHOK: the held h within +
 pump's balance point, registered in REF's high half. Logic: benches/pll_ctrl_cosim.sv
 through d_cosim (Icarus).
 """
+import math
 import os
 import re
 import subprocess
@@ -87,6 +88,51 @@ def crystal_crossings(t_end, step=None, loss=None):
             break
         out.append((t, rising))
         k += 1
+    return out
+
+
+def release_pair(rel, k, dt):
+    """The doubler's pair error T1 - T2 (s) of the k-th pair (from 0) whose T1 starts dt >= 0
+    after DCC_HOLD's fall, from its loss bench's release (rel: "pairs_s", the first pairs;
+    "bins_s", the mean pair of successive bins of "bin_s" from the release). Past the last bin
+    the last bin's value decays with the time constant of the second half of the bins, where
+    they fall towards zero, and holds where they do not."""
+    pairs, bins, w = rel["pairs_s"], rel["bins_s"], rel["bin_s"]
+    if k < len(pairs):
+        return pairs[k]
+    j = int(dt // w)
+    if j < len(bins):
+        return bins[j]
+    m = len(bins) // 2 - 1
+    a, b = bins[m], bins[-1]
+    if a * b > 0 and abs(b) < abs(a):
+        tau = (len(bins) - 1 - m) * w / math.log(a / b)
+        return b * math.exp(-(dt - (len(bins) - 0.5) * w) / tau)
+    return b
+
+
+def doubler_crossings(xings, t_ret, t_rel, rel):
+    """Crystal crossings as the doubler's REF carries them after a return at t_ret: each falling
+    crossing, which ends T1 (T rises at the crystal's rising crossings, as from reset; a stop at a
+    peak or a trough loses no crossing), moves by half the pair error of the T1 that began at the
+    rising crossing before it: rel["hold_s"] while DCC_HOLD is high (its fall at t_rel), then
+    release_pair(). Crossings before the return, and those after it whose T1 began before it,
+    stay. An unknown field or a non-finite value in rel raises ValueError."""
+    vals = [rel["hold_s"], rel["bin_s"]] + list(rel["pairs_s"]) + list(rel["bins_s"])
+    if not rel["bins_s"] or not all(math.isfinite(v) for v in vals) or not rel["bin_s"] > 0:
+        raise ValueError("doubler release: missing or non-finite figures %r" % (rel,))
+    out = []
+    k = 0
+    for i, (t, rising) in enumerate(xings):
+        if not rising and i > 0 and xings[i - 1][1] and xings[i - 1][0] >= t_ret:
+            t0 = xings[i - 1][0]
+            if t0 < t_rel:
+                d = rel["hold_s"]
+            else:
+                d = release_pair(rel, k, t0 - t_rel)
+                k += 1
+            t += d / 2
+        out.append((t, rising))
     return out
 
 
@@ -375,10 +421,10 @@ def phases(raw, edges):
     return theta, ((0.5 - theta) % 1.0) / F_NOM
 
 
-def crossing_time(raw, name, vdd, after=0.0):
-    """First rising crossing of v(name) through VDD/2 after `after` (s), or None."""
+def crossing_time(raw, name, vdd, after=0.0, rising=True):
+    """First rising (or falling) crossing of v(name) through VDD/2 after `after` (s), or None."""
     t = raw["time"]
-    x = spicerun.crossings(t, raw["v(%s)" % name.lower()], vdd / 2)
+    x = spicerun.crossings(t, raw["v(%s)" % name.lower()], vdd / 2, rising=rising)
     x = x[x > after]
     return float(x[0]) if len(x) else None
 

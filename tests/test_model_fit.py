@@ -68,5 +68,27 @@ class TrimCode(unittest.TestCase):
             self.assertEqual(fit.trim_code(self.fits(kv)), g, msg="K_vco %g" % kv)
 
 
+
+class ReleaseFigures(unittest.TestCase):
+    """release_figures(): the loss bench's printed pairs into the model's release."""
+    V = dict({"dt_hold_ps": -3.7, "pair1_ps": -826.0, "pair2_ps": -1356.0, "pair3_ps": -1718.0,
+              "pair4_ps": -1919.0}, **{"bin%d_ps" % k: -100.0 * k for k in range(1, 9)})
+
+    def test_known_figures(self):
+        r = fit.release_figures(self.V)
+        self.assertAlmostEqual(r["hold_s"], -3.7e-12, delta=1e-20)
+        self.assertEqual([round(x * 1e12, 6) for x in r["pairs_s"]], [-826.0, -1356.0, -1718.0, -1919.0])
+        self.assertEqual([round(x * 1e12, 6) for x in r["bins_s"]], [-100.0 * k for k in range(1, 9)])
+        self.assertEqual(r["bin_s"], 50e-9)
+
+    def test_garbled_fails(self):
+        for name in ("dt_hold_ps", "pair3_ps", "bin8_ps"):
+            v = dict(self.V)
+            del v[name]
+            self.assertRaises(spicerun.SimError, fit.release_figures, v)
+            v[name] = float("nan")
+            self.assertRaises(spicerun.SimError, fit.release_figures, v)
+
+
 if __name__ == "__main__":
     unittest.main()

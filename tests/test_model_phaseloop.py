@@ -53,6 +53,63 @@ class ReferenceEvents(unittest.TestCase):
         self.assertEqual([e[0] for e in ev], sorted(e[0] for e in ev))
 
 
+class DoublerReference(unittest.TestCase):
+    """doubler_crossings(): the returning REF carries the doubler's hold and release pairs."""
+    REL = {"hold_s": 100e-12, "pairs_s": [1000e-12, 800e-12, 600e-12, 400e-12],
+           "bins_s": [900e-12, 700e-12, 640e-12, 320e-12, 160e-12, 80e-12, 40e-12, 20e-12],
+           "bin_s": 50e-9}
+
+    def setUp(self):
+        self.x = loop.crystal_crossings(1.5e-6, loss=(200e-9, 300e-9, 0.0))
+        self.t_ret = min(t for t, _ in self.x if t > 200e-9)
+        self.t_rel = self.t_ret + 600e-9
+
+    def pairs(self, out):
+        """(start, T1 - T2) of each pair that starts at a rising crossing after the return."""
+        got = []
+        for i in range(len(out) - 2):
+            if out[i][1] and out[i][0] >= self.t_ret:
+                got.append((out[i][0], (out[i + 1][0] - out[i][0]) - (out[i + 2][0] - out[i + 1][0])))
+        return got
+
+    def test_known_pairs(self):
+        out = loop.doubler_crossings(self.x, self.t_ret, self.t_rel, self.REL)
+        self.assertEqual([r for _, r in out], [r for _, r in self.x])
+        for (t, _), (u, _) in zip(self.x, out):
+            if t < self.t_ret:
+                self.assertEqual(t, u)                                  # before the return: as is
+        got = self.pairs(out)
+        hold = [d for t, d in got if t < self.t_rel]
+        rel = [d for t, d in got if t >= self.t_rel]
+        for d in hold:
+            self.assertAlmostEqual(d, 100e-12, delta=1e-16)
+        for d, want in zip(rel, [1000e-12, 800e-12, 600e-12, 400e-12]):
+            self.assertAlmostEqual(d, want, delta=1e-16)
+        self.assertAlmostEqual(rel[4], 700e-12, delta=1e-16)            # the 5th starts 80 ns in: bin 2
+
+    def test_release_decays_past_the_bins_either_sign(self):
+        for sign in (1, -1):
+            rel = dict(self.REL, bins_s=[sign * b for b in self.REL["bins_s"]])
+            # bins 4 to 8 halve every bin: from the last bin's middle, half a bin on, a half
+            self.assertAlmostEqual(loop.release_pair(rel, 30, 375e-9), sign * 20e-12, delta=1e-18)
+            self.assertAlmostEqual(loop.release_pair(rel, 31, 425e-9), sign * 10e-12, delta=1e-18)
+            self.assertAlmostEqual(loop.release_pair(rel, 36, 525e-9), sign * 2.5e-12, delta=1e-18)
+
+    def test_release_that_does_not_fall_holds(self):
+        for bins in ([100e-12] * 8, [10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12, 640e-12, 900e-12],
+                     [100e-12, 80e-12, 60e-12, 40e-12, 20e-12, 0.0, -20e-12, -40e-12]):
+            rel = dict(self.REL, bins_s=bins)
+            self.assertEqual(loop.release_pair(rel, 40, 900e-9), bins[-1])
+
+    def test_garbled_fails(self):
+        for bad in (dict(self.REL, hold_s=float("nan")), dict(self.REL, bins_s=[]),
+                    dict(self.REL, pairs_s=[1e-12, float("inf")]), dict(self.REL, bin_s=0.0)):
+            with self.assertRaises(ValueError):
+                loop.doubler_crossings(self.x, self.t_ret, self.t_rel, bad)
+        with self.assertRaises(KeyError):
+            loop.doubler_crossings(self.x, self.t_ret, self.t_rel, {"hold_s": 0.0})
+
+
 class SourceFile(unittest.TestCase):
     def write(self, events):
         with tempfile.TemporaryDirectory() as d:
