@@ -14,16 +14,16 @@ Vhold HOLD 0 {vdd}
 * the doubler's blocks wired as in top/doubler.spice, with the held nodes brought out
 xslc XTAL vc sw swb ibdbl REF VDD 0 dbl_slicer
 xtgl REF RSTN t tb sw swb MISS VDD 0 dbl_toggle
-xint t tb ibint HOLD 0 0 vc ep en VDD 0 dbl_integrator
-xcor ep en t HOLD VHALF vc VDD 0 dbl_corrector
+xint t tb ibint HOLD 0 0 vc ep en run VDD 0 dbl_integrator
+xcor ep en t HOLD run VHALF vc VDD 0 dbl_corrector
 * junctions: the blocks' fets carry no drain or source area (the kit's ad, as, pd, ps default to
 * 0), so the kit computes no junction leakage for them; the held nodes' diffusions stand here as
 * off fets with both terminals on the node, with the areas of a minimum layout (0.29 um of
 * diffusion beyond the gate)
-* VC: n+ of the transfer switch (W 3, one side) and of its dummy (W 1.5, both sides)
-Xjvn vc 0 vc 0 sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87e-12 as=0.87e-12 pd=6.9e-6 ps=6.9e-6
-* VC: p+ of the transfer switch (W 6, one side) and of its dummy (W 3, both sides), n-well at VDD
-Xjvp vc VDD vc VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 ad=1.74e-12 as=1.74e-12 pd=12.9e-6 ps=12.9e-6
+* VC: n+ of the transfer switch (W 5, one side) and of its dummy (W 2.5, both sides)
+Xjvn vc 0 vc 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45e-12 as=1.45e-12 pd=11.5e-6 ps=11.5e-6
+* VC: p+ of the transfer switch (W 10, one side) and of its dummy (W 5, both sides), n-well at VDD
+Xjvp vc VDD vc VDD sky130_fd_pr__pfet_01v8 W=10 L=0.35 ad=2.9e-12 as=2.9e-12 pd=21.5e-6 ps=21.5e-6
 * ---- each held node forced at its lock value: the source's current is the node's leakage (a
 * ---- droop well under 1 mV/ms is ~1e-6 V over a few us, below a transient's tolerances). fo - VC
 * ---- = VHALF + k (EP - EN) - VC = +40 mV (k = 1), a plate state that a run-on leaves

@@ -82,12 +82,16 @@ Cref REF 0 80f
 + v(xdbl.xint.vgk)={q30} v(xdbl.xint.ds)={q31} v(xdbl.xint.cta)={q32} v(xdbl.xint.ctb)={q33} v(xdbl.xint.enp)={q34}
 + v(xdbl.xint.gnq)={q35} v(xdbl.xint.gpx)={q36} v(xdbl.xint.gpy)={q37} v(xdbl.xint.enn)={q38} v(xdbl.xint.gpq)={q39}
 + v(xdbl.xint.gnx)={q40} v(xdbl.xint.gny)={q41} v(xdbl.xint.gpi)={q42} v(xdbl.xint.gni)={q43} v(xdbl.xint.gdx)={q44}
-+ v(xdbl.xint.gdy)={q45} v(xdbl.xint.holdb)={q46} v(xdbl.xint.hr)={q47} v(xdbl.xint.hrb)={q48} v(xdbl.xint.clrx)={q49}
++ v(xdbl.xint.gdy)={q45} v(xdbl.xint.holdb)={q46} v(xdbl.xint.wd)={q47} v(xdbl.xint.f1)={q48} v(xdbl.xint.clrx)={q49}
 + v(xdbl.xint.clrb)={q50} v(xdbl.xint.lpa)={q51} v(xdbl.xint.enpb)={q52} v(xdbl.xint.lpb)={q53} v(xdbl.xint.lna)={q54}
 + v(xdbl.xint.ennb)={q55} v(xdbl.xint.lnb)={q56} v(xdbl.xcor.nb)={q57} v(xdbl.xcor.ta)={q58} v(xdbl.xcor.tbx)={q59}
 + v(xdbl.xcor.ya)={q60} v(xdbl.xcor.xa)={q61} v(xdbl.xcor.phx)={q62} v(xdbl.xcor.ph)={q63} v(xdbl.xcor.phb)={q64}
-.param q65=0
-.ic v(vhalf)={q65}
+.param q65=0 q66=0 q67=0 q68=0 q69=0 q70=0 q71=0 q72=0 q73=0
+.ic v(xdbl.xint.f1b)={q65} v(xdbl.xint.f2)={q66} v(xdbl.xint.f2b)={q67} v(xdbl.xint.f1xb)={q68}
++ v(xdbl.xint.tp)={q69} v(xdbl.xint.tpb)={q70} v(xdbl.xcor.wc)={q71} v(xdbl.xcor.ru)={q72}
++ v(xdbl.xtgl.xm)={q73}
+.param qvh=0
+.ic v(vhalf)={qvh}
 .csparam vddc={vdd}
 .csparam vg0={vm}
 * trtol=1: finer steps on the fast edges only (with the default, REF edges read +-10 ps of numerical noise)
@@ -107,9 +111,10 @@ set nodes = ( $nodes xint.an xint.gn xint.ad xint.gd xint.ap2 xint.an2 xint.ad2 
 set nodes = ( $nodes xint.bp2 xint.bp xint.bn2 xint.bn xint.bd2 xint.bd xint.hp xint.k )
 set nodes = ( $nodes xint.hn xint.hd xint.vgk xint.ds xint.cta xint.ctb xint.enp xint.gnq )
 set nodes = ( $nodes xint.gpx xint.gpy xint.enn xint.gpq xint.gnx xint.gny xint.gpi xint.gni )
-set nodes = ( $nodes xint.gdx xint.gdy xint.holdb xint.hr xint.hrb xint.clrx xint.clrb xint.lpa )
+set nodes = ( $nodes xint.gdx xint.gdy xint.holdb xint.wd xint.f1 xint.clrx xint.clrb xint.lpa )
 set nodes = ( $nodes xint.enpb xint.lpb xint.lna xint.ennb xint.lnb xcor.nb xcor.ta xcor.tbx )
 set nodes = ( $nodes xcor.ya xcor.xa xcor.phx xcor.ph xcor.phb )
+set nodes = ( $nodes xint.f1b xint.f2 xint.f2b xint.f1xb xint.tp xint.tpb xcor.wc xcor.ru xtgl.xm )
 
 * ---- first values: an operating point with INT_RST high (plates at vcm, bridge in its dump),
 * ---- which gives the bias nodes, VHALF, the corrector's fo and its offset fo - VHALF - (EP - EN)
@@ -124,7 +129,19 @@ foreach nd $nodes
   let k = k + 1
 end
 let x = v(vhalf)
+alterparam qvh = $&x
+* the bridge and the corrector start running, as in the loop (the operating point holds the
+* integrator in its reset): the watchdog and MISS's ramp cleared, as an edge leaves them (else MISS
+* and HOLD start high), f1 low, both enables high and the corrector's warm-up done
+alterparam q47 = 0
+let x = vddc
 alterparam q65 = $&x
+alterparam q34 = $&x
+alterparam q38 = $&x
+alterparam q72 = $&x
+alterparam q52 = 0
+alterparam q55 = 0
+alterparam q73 = 0
 let x = v(xdbl.xcor.fo) - v(vhalf) - v(xdbl.ep) + v(xdbl.en)
 set foff = "$&x"
 let x = v(xdbl.xint.vcm)
@@ -233,7 +250,7 @@ repeat 6
     let k = k + 1
   end
   meas tran x find v(vhalf) at=$&tchk > /dev/null
-  alterparam q65 = $&x
+  alterparam qvh = $&x
   let ta = tchk - 80n
   let xd = v(xdbl.ep) - v(xdbl.en)
   meas tran xa find xd at=$&ta > /dev/null

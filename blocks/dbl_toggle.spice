@@ -73,9 +73,11 @@ XOB2p TB tbi VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 $ twin of XOA2
 XOB2n TB tbi VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 $ other half of the gate above
 Cw_tai tai VSS 2f $ * wire load
 Cw_tbi tbi VSS 2f $ * wire load
-* dummy inverter on TB: stands for the corrector's input inverter, which loads T alone
-XDTp tdum TB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1     $ same sizes as the corrector's NOR input on T
+* dummy gates on TB: stand for the corrector's inputs, which load T alone (its NOR3 and its
+* window's clear)
+XDTp tdum TB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1     $ same sizes as the corrector's NOR3 input on T
 XDTn tdum TB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1  $ other half of the gate above
+XDTw VSS TB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1  $ as the corrector's window clear on T
 Cw_tdum tdum VSS 2f $ * wire load
 
 * ---- swap delay: T -> inv -> RC (11 kOhm, 100 fF) -> 3 inv -> SW (T delayed ~1.5 ns);
@@ -107,15 +109,21 @@ Cw_db1 db1 VSS 2f $ * wire load
 Cw_db3 db3 VSS 2f $ * wire load
 Cw_db4 db4 VSS 2f $ * wire load
 
-* ---- MISS: xm is cleared while REF is high, then charges through 90 kOhm into 200 fF;
-* ---- it crosses the inverter's threshold ~12.5 ns after REF falls (~15 ns after it rose)
-XMD xm REF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1        $ clears 200 fF in ~0.2 ns
-XRM VDD xm VSS sky130_fd_pr__res_high_po W=0.35 L=97 $ ~90 kOhm
+* ---- MISS: xm is cleared for ~0.4 ns from each rising edge of REF (whatever level REF then
+* ---- stops at) and charges through 150 kOhm into 200 fF: MISS ~21 ns after the last edge,
+* ---- after the integrator's watchdog (~18 ns) has fired
+XRD1 rdb REF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 $ rdb = not REF, ~0.4 ns late: the pulse's width
+XRD2 rdb REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 $ other half of the gate above
+XMD xm REF xmx VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 $ clear while REF high and rdb still high
+XMD2 xmx rdb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 $ series nfet of the clear
+XRM VDD xm VSS sky130_fd_pr__res_high_po W=0.35 L=162 $ ~150 kOhm
 XCM xm VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ ~200 fF
 XMI1p xmb xm VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1     $ long L: the slow ramp draws little crowbar
 XMI1n xmb xm VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1  $ other half of the gate above
 XMI2p MISS xmb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1   $ drives the logic's input
 XMI2n MISS xmb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1  $ other half of the gate above
 Cw_xm xm VSS 2f $ * wire load
+Cw_xmx xmx VSS 1f $ * wire load
+Cw_rdb rdb VSS 2f $ * wire load
 Cw_xmb xmb VSS 2f $ * wire load
 .ends dbl_toggle

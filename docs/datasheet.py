@@ -583,10 +583,10 @@ def section_pins():
     inner = [
         ["BIAS_EN, PSEL[1:0]", "logic → bias", "bias enable; VPRE = VHALF + {0, −0.15, +0.15} V"],
         ["INT_RST, DCC_HOLD, DCC_REBASE", "logic → doubler",
-         "integrator reset; hold of integrator and corrector (OR'd with MISS); re-base before "
-         "a release"],
+         "integrator reset; hold of integrator and corrector (OR'd with MISS); DCC_REBASE, "
+         "which this cut's integrator does not use (section 6.2)"],
         ["MISS", "doubler → logic",
-         "REF low with no rising edge for 12-21 ns; a REF held high sets no MISS (section 6.2)"],
+         "no rising edge of REF for about 21 ns at tt, whatever level REF rests at (section 6.2)"],
         ["B[3:0], G[1:0]", "logic → vco, sspd_cp",
          "band (code 0 the highest), pump gain ×{0.75, 1, 1.25, 1.5}"],
         ["PRESET", "logic → lpf", "ties VCTRL to VPRE"],
@@ -619,14 +619,15 @@ def section_conditions(pll):
                "200 Ω into 2 pF of pad and wiring; phase noise −140 dBc/Hz at 10 kHz, −150 dBc/Hz "
                "at 100 kHz, −155 dBc/Hz floor. Output load 200 fF on each of CLKOUTP and CLKOUTN.",
                "",
-               "Reference loss is run in two forms. The doubler's loss bench (`dblloss`: MISS's "
-               "delay and row dcc_loss_release) freezes the crystal at a positive peak for "
-               "0.2 µs, where REF falls and MISS rises, and runs it on from that peak. The "
-               "model's relock (row relock) stops REF's edges and returns them ideal on the "
-               "crystal's grid, with MISS 15 ns after the last edge and no release error from "
-               "the doubler. A crystal frozen at its trough and a swing dying to its mean, which "
-               "leaves REF high, are run by no bench: the loss and relock figures hold for the "
-               "two forms above only.",
+               "Reference loss: the doubler's loss bench (`dblloss`) stops the crystal for "
+               "0.2 µs in three ways, frozen at a positive peak (duty 0.55), frozen at its "
+               "trough (duty 0.45), and its swing dying to its mean over 50 ns (duty 0.45), "
+               "which leaves the slicer at its threshold and REF high; the return and release "
+               "follow the logic's counts (rows dcc_loss_release, dcc_loss_release_trough, "
+               "dcc_loss_release_dying, miss_ref_held_high). The model's relock returns REF on "
+               "the crystal's grid carrying the doubler's pairs, during the hold and from "
+               "DCC_HOLD's fall, measured at the corner after a peak stop (rows relock and "
+               "relock_doubler_release).",
                ""])
 
 
@@ -696,26 +697,30 @@ def section_modes(pll):
         "### 6.2 Loss of reference and relock", "",
         "The loss detector runs on CKDIV: a crystal-domain toggle, synchronised by two CKDIV "
         "flip-flops, restarts a counter on each change; 8 CKDIV cycles without a change, or MISS "
-        "from the doubler, set LOSS. MISS rises when REF stays low with no rising edge for "
-        "12-21 ns (over the five corners). A REF held high, as when the crystal's swing dies to "
-        "its mean and leaves the slicer at its threshold, sets no MISS, so that loss is caught "
-        "only by the CKDIV-domain detector. The loss figures were run with the crystal frozen "
-        "at a positive peak (section 4). LOSS forces GATE, SS_EN, FLL_EN and "
+        "from the doubler, set LOSS. MISS rises when REF has had no rising edge for about "
+        "21 ns at tt (15-29 ns over the five corners), whatever level REF rests at. LOSS forces "
+        "GATE, SS_EN, FLL_EN and "
         "LOCK low and DCC_HOLD high at the outputs, without a clock, and sets LOL. B, G and VCTRL "
         "are kept: nothing pumps the filter. The sequence on the reference's return:", "",
-        "1. Hold: while the crystal is stopped, the corrector's transfers stop and VC stays on its "
-        "10 pF hold capacitor; the integrator's bridge is parked in its dump.",
+        "1. Hold: the integrator's watchdog fires about 18 ns after the last edge of T and runs "
+        "the bridge the other way for as long again, through its own drive and timed by the same "
+        "watchdog, so the plates come back to where that edge left them; then the bridge parks in "
+        "its dump. The corrector transfers only in the first 6 ns of T low, so the overrun never "
+        "reaches VC, which stays on its 10 pF hold capacitor.",
         "2. Return: once MISS has been low for 8 crystal cycles and the crystal toggles again, "
         "the sequencer releases LOSS's force on SS_EN (the sampling loop alone, from the kept "
         "codes: the divider's phase against REF is arbitrary, so the FLL stays off) and raises "
         "DCC_REBASE for 32 crystal cycles with DCC_HOLD still high.",
-        "3. Release: DCC_HOLD falls one crystal cycle after DCC_REBASE; the duty-cycle loop runs "
-        "again.",
+        "3. Release: DCC_HOLD falls one crystal cycle after DCC_REBASE; the integrator resumes "
+        "at the edge of T that begins the half after the one its park ended, and the corrector "
+        "about 100 ns (five pairs) later, once its amplifier follows the ramp again; VC held "
+        "meanwhile.",
         "4. Relock: LOCK after two good windows as in step 5 of the start-up, then GATE; no LOCK "
         "within 4 µs of the return falls back to the handover (step 4).", "",
-        "In this cut the integrator's re-base servo is withdrawn (see section 10): DCC_REBASE "
-        "is driven but the integrator does not act on it, and the release applies the state the "
-        "integrator reached while the crystal stopped (row dcc_loss_release, open).", "",
+        "DCC_REBASE is driven but this cut's integrator does not act on it: the replay keeps its "
+        "state. The swing dying to its mean is the case the replay does not cover: the bridge "
+        "integrates the decaying crystal's last half-periods, shortened as the input nears the "
+        "threshold, before the watchdog sees the stop (row dcc_loss_release_dying).", "",
         "### 6.3 Loss of lock", "",
         "In lock the windows keep running: two failing windows in a row drop LOCK and GATE, set "
         "LOL and relock from the kept codes as after a return.", ""]
@@ -780,10 +785,12 @@ def section_results(pll, cell, ident, rel_build, run_words):
           % pll.limits_file, ""]
     L += table(head, results_rows(pll, pll.rows))
     L += ["", "One row holds only under its bench's conditions:", "",
-          "- `relock`: the model returns ideal REF edges after the loss, so the figure leaves "
-          "out the doubler's release error of row `dcc_loss_release` (%s in this run). With "
-          "that error carried into the returning reference the relock fails its 5 µs."
-          % value_range(pll, "dcc_loss_release")]
+          "- `relock`: the model's returning reference carries the doubler's hold and release "
+          "after a peak stop at the corner (row `dcc_loss_release`, %s in this run); the "
+          "trough and dying stops' releases (rows `dcc_loss_release_trough`, %s, and "
+          "`dcc_loss_release_dying`, %s) are not carried into it."
+          % (value_range(pll, "dcc_loss_release"), value_range(pll, "dcc_loss_release_trough"),
+             value_range(pll, "dcc_loss_release_dying"))]
     L += ["", "### 7.4 Rows the project adds", "",
           "`signoff/pll.toml` adds these rows, which judge the same specification (the cases of "
           "the design review, the loop bench's count and correction sign, the lock flag):", ""]
@@ -1006,28 +1013,29 @@ def section_changes(pll, run_words):
              note("doubler-corrector-speed"), note("doubler-corrector-gain-nonlinear"))],
         ["Freeze on reference loss: hold",
          "not treated: the thesis's crystal never stops",
-         "MISS 12-21 ns after the last REF edge while REF stays low (a REF held high sets "
-         "none); DCC_HOLD (the logic's hold OR MISS) stops "
-         "the corrector's transfers, VC held on 10 pF, and parks the integrator's bridge in "
-         "its dump",
+         "MISS about 21 ns after REF's last rising edge, whatever level REF rests at; the "
+         "integrator's watchdog (about 18 ns after the last edge of T) runs the bridge the other "
+         "way for as long again and parks it; the corrector transfers only in the first 6 ns of "
+         "T low, VC held on 10 pF",
          "With T stuck the integrator ran on one way for about 36 ns (MISS 16 ns plus its own "
-         "wait) instead of a 10 ns half-period (`benches/dblloss.sp` at tt before any re-base, "
-         "failure note %s). VC's droop in a hold: −4.8e-6 mV/ms at ss_hot (`signoff sim "
+         "wait) instead of a 10 ns half-period, and a REF held high set no MISS (failure notes "
+         "%s, %s and %s). VC's droop in a hold: −4.8e-6 mV/ms at ss_hot (`signoff sim "
          "signoff/pll.toml dblhold --corner ss_hot`, session of 2026-12-21, on the kit's models "
-         "without junction area, "
-         "review finding R1). MISS came 11.8-21.2 ns after the last REF edge over the five "
-         "corners (`signoff sim signoff/pll.toml dblloss --corner C`, failure note %s)" % (
-             note("doubler-crystal-stop-release"), note("doubler-loss-release-attempt-3"))],
-        ["Freeze on reference loss: re-base and release",
+         "without junction area, review finding R1). MISS %s after the last REF edge with REF "
+         "held high in this run (row miss_ref_held_high)" % (
+             note("doubler-crystal-stop-release"), note("doubler-miss-ref-held-high"),
+             note("doubler-stop-overrun-replay"), rng("miss_ref_held_high"))],
+        ["Freeze on reference loss: release",
          "not treated",
-         "DCC_REBASE for 32 crystal cycles with DCC_HOLD high, then DCC_HOLD released one "
-         "crystal cycle later; the integrator's re-base servo is withdrawn from this cut",
-         "Without the servo the release applies the state integrated during the stop: %s in "
-         "this run (row dcc_loss_release, limit ±10 ps, %s). With the servo: 16, 22, 30, 13 "
-         "and 4 ps at tt, ss_hot, ff_cold, sf_hot, fs_cold (`signoff sim signoff/pll.toml "
-         "dblloss --corner C`, failure note %s), but it unsettled the doubler bench at tt and "
-         "the loop bench's preparation at ff_cold and fs_cold (failure note %s)" % (
-             rng("dcc_loss_release"), loss_state, note("doubler-loss-release-attempt-3"),
+         "DCC_REBASE for 32 crystal cycles with DCC_HOLD high (not used by this cut's "
+         "integrator), then DCC_HOLD released one crystal cycle later; the integrator resumes at "
+         "the half after the one its park ended, the corrector five pairs later",
+         "Largest pair within 0.4 µs of the release in this run: %s after a peak stop (row "
+         "dcc_loss_release, limit ±10 ps, %s), %s after a trough stop, %s after a swing dying "
+         "to its mean (failure note %s); the re-base servo tried before is withdrawn (failure "
+         "note %s)" % (
+             rng("dcc_loss_release"), loss_state, rng("dcc_loss_release_trough"),
+             rng("dcc_loss_release_dying"), note("doubler-stop-overrun-replay"),
              note("doubler-rebase-servo-withdrawn"))],
         ["Power",
          "a budget of about 4 mW for the doubler (section 1.2)",

@@ -536,15 +536,33 @@ def slicer(lp, workdir, log):
     return f, s1, s2
 
 
+def corrector_open(netlist_text):
+    """The corrector's subcircuit as dbl_corrector_open, its transfer window's clear held on
+    (XWK's gate on VDD), so that the switch is closed at DC with T low: a ValueError if the
+    cell or that device is not found."""
+    m = re.search(r"^\.subckt dbl_corrector .*?^\.ends dbl_corrector\b", netlist_text, re.M | re.S)
+    if not m:
+        raise ValueError("corrector: no dbl_corrector subcircuit")
+    cell, n = re.subn(r"^(XWK wc) T ", r"\1 VDD ", m.group(0), flags=re.M)
+    if n != 1:
+        raise ValueError("corrector: no window clear XWK on T")
+    return cell.replace(".subckt dbl_corrector ", ".subckt dbl_corrector_open ", 1).replace(
+        ".ends dbl_corrector", ".ends dbl_corrector_open", 1)
+
+
 def corrector(lp, workdir, log):
-    """Noise of VC (V^2/Hz), the corrector's adder with its transfer switch closed."""
+    """Noise of VC (V^2/Hz), the corrector's adder with its transfer switch closed (a copy of
+    the cell with its window held open: at DC with T low the window has shut)."""
     c = spicerun.corner()
     vh = c["vdd"] / 2
+    with open(c["netlist"]) as f:
+        cell = corrector_open(f.read())
     body = "\n".join([
+        cell,
         "V1 VDD 0 %g" % c["vdd"],
         "VH VHALF 0 dc %g ac 1" % vh, "VEP EP 0 dc %g" % vh, "VEN EN 0 dc %g" % vh,
-        "VT T 0 0", "VHO HOLD 0 0",
-        "XC EP EN T HOLD VHALF VC VDD 0 dbl_corrector"])
+        "VT T 0 0", "VHO HOLD 0 0", "VRU RUN 0 %g" % c["vdd"],
+        "XC EP EN T HOLD RUN VHALF VC VDD 0 dbl_corrector_open"])
     raw = _noise_plots(workdir, "noise_corr", body, [([], "v(VC)", "VH", "dec 10 1e2 1e10")])[0]
     s = raw["onoise_spectrum"] ** 2
     log("corrector: VC noise %.1f uV rms (100 Hz-10 GHz)"

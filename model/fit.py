@@ -154,9 +154,10 @@ RELEASE_BIN = 50e-9
 
 def release_figures(v):
     """The doubler's release for the model's reference (phaseloop.doubler_crossings) from the
-    loss bench's printed figures {name: value}: hold_s (dt_hold_ps), pairs_s, bins_s, bin_s.
-    A missing or non-finite figure raises SimError."""
-    names = (["dt_hold_ps"] + ["pair%d_ps" % k for k in range(1, RELEASE_PAIRS + 1)]
+    loss bench's printed figures {name: value}: hold_s (dt_hold_ps), pairs_s, bins_s, bin_s, and
+    worst_s (dt_worst_ps, the largest pair within 0.4 us of the release). A missing or
+    non-finite figure raises SimError."""
+    names = (["dt_hold_ps", "dt_worst_ps"] + ["pair%d_ps" % k for k in range(1, RELEASE_PAIRS + 1)]
              + ["bin%d_ps" % k for k in range(1, RELEASE_BINS + 1)])
     bad = [n for n in names if not (n in v and math.isfinite(v[n]))]
     if bad:
@@ -164,7 +165,7 @@ def release_figures(v):
     return {"hold_s": v["dt_hold_ps"] * 1e-12,
             "pairs_s": [v["pair%d_ps" % k] * 1e-12 for k in range(1, RELEASE_PAIRS + 1)],
             "bins_s": [v["bin%d_ps" % k] * 1e-12 for k in range(1, RELEASE_BINS + 1)],
-            "bin_s": RELEASE_BIN}
+            "bin_s": RELEASE_BIN, "worst_s": v["dt_worst_ps"] * 1e-12}
 
 
 def doubler_release(log, stop=1, duty=0.55):

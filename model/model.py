@@ -197,10 +197,12 @@ def main():
     # phases, k 33/256 of a reference period (the oscillator's phase steps 1/8 turn). Each
     # return twice: REF's edges ideal, and carrying the doubler's hold and release measured
     # at the corner (the loss bench's 0.2 us stop at a positive peak, duty 0.55: the integrator
-    # runs one way only until MISS holds it, 16 ns in, so a longer stop adds VC's droop alone).
+    # undoes its overrun and parks within ~40 ns, so a longer stop adds VC's droop alone).
     # relock_us, the specification's relock, is the worse of the two: the loop's reference is
     # the doubler's REF
     rel = fit.doubler_release(log)
+    # the same run is the loss bench's at a peak stop, duty 0.55 (row dcc_loss_release)
+    print("dbl_worst_ps = %.1f" % (rel["worst_s"] * 1e12))
     times, times_dbl = {}, {}
     for loss in (LOSS_SHORT, LOSS_LONG):
         for p in RETURN_PHASES:

@@ -45,7 +45,7 @@ T_REF = fit.T_REF
 F_NOM = fit.F_TARGET
 T_X = 2 * T_REF            # crystal period
 T_FIRST = 5e-9              # first crystal rising crossing
-T_MISS = 15e-9              # the doubler's MISS after this long with no REF edge
+T_MISS = 22.5e-9            # the doubler's MISS after this long with no REF rising edge (22.5 ns at tt)
 EDGE = 40e-12               # RPH's steps
 T_RAMP = 100e-12            # the ramps of the bridges that drive the detector's hold (REF)
                             # and the pump's window (PWIN); a marker bridge delayed by T_RAMP
@@ -143,7 +143,7 @@ def _pwl(points):
 def reference_events(xings, t_end, t_ps, t_pw):
     """The reference's digital signals, as (time, column, level) events: REF (high from each
     crossing until the pump's window closes: the detector tracks while it is low), CLK (the
-    crystal: high from a rising crossing to the next falling one), MISS (high from 15 ns after
+    crystal: high from a rising crossing to the next falling one), MISS (high from T_MISS after
     an edge until the next), and REF and PWIN (the pump's window, t_ps after REF's edge, t_pw
     long), for the bridges that drive the detector's hold and the pump, early by a gate's delay:
     REF's ramp ends on the edge (the hold), PWIN's ramps are centred on the window's times, and

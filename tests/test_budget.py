@@ -256,5 +256,27 @@ class Spectra(unittest.TestCase):
             budget.device_spectra(raw)
 
 
+class CorrectorOpen(unittest.TestCase):
+    CELL = (".subckt other A\nR1 A 0 1\n.ends other\n"
+            ".subckt dbl_corrector EP EN T HOLD RUN VHALF VC VDD VSS\n"
+            "XWK wc T VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1\n"
+            "XQ3 ph T VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1\n"
+            ".ends dbl_corrector\n")
+
+    def test_window_held_open(self):
+        out = budget.corrector_open(self.CELL)
+        self.assertTrue(out.startswith(".subckt dbl_corrector_open EP EN T HOLD"))
+        self.assertIn("XWK wc VDD VSS VSS", out)
+        self.assertIn("XQ3 ph T VSS VSS", out)
+        self.assertTrue(out.rstrip().endswith(".ends dbl_corrector_open"))
+        self.assertNotIn("other", out)
+
+    def test_garbled_fails(self):
+        with self.assertRaises(ValueError):
+            budget.corrector_open(".subckt other A\n.ends other\n")
+        with self.assertRaises(ValueError):
+            budget.corrector_open(self.CELL.replace("XWK wc T", "XWK wc X"))
+
+
 if __name__ == "__main__":
     unittest.main()

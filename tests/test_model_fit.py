@@ -71,7 +71,7 @@ class TrimCode(unittest.TestCase):
 
 class ReleaseFigures(unittest.TestCase):
     """release_figures(): the loss bench's printed pairs into the model's release."""
-    V = dict({"dt_hold_ps": -3.7, "pair1_ps": -826.0, "pair2_ps": -1356.0, "pair3_ps": -1718.0,
+    V = dict({"dt_hold_ps": -3.7, "dt_worst_ps": -1919.0, "pair1_ps": -826.0, "pair2_ps": -1356.0, "pair3_ps": -1718.0,
               "pair4_ps": -1919.0}, **{"bin%d_ps" % k: -100.0 * k for k in range(1, 9)})
 
     def test_known_figures(self):
@@ -80,9 +80,10 @@ class ReleaseFigures(unittest.TestCase):
         self.assertEqual([round(x * 1e12, 6) for x in r["pairs_s"]], [-826.0, -1356.0, -1718.0, -1919.0])
         self.assertEqual([round(x * 1e12, 6) for x in r["bins_s"]], [-100.0 * k for k in range(1, 9)])
         self.assertEqual(r["bin_s"], 50e-9)
+        self.assertAlmostEqual(r["worst_s"], -1919e-12, delta=1e-20)
 
     def test_garbled_fails(self):
-        for name in ("dt_hold_ps", "pair3_ps", "bin8_ps"):
+        for name in ("dt_hold_ps", "dt_worst_ps", "pair3_ps", "bin8_ps"):
             v = dict(self.V)
             del v[name]
             self.assertRaises(spicerun.SimError, fit.release_figures, v)

@@ -1,4 +1,4 @@
-# Doubler: after a crystal stop, the released loop threw REF's periods off by nanoseconds (open)
+# Doubler: after a crystal stop, the released loop threw REF's periods off by nanoseconds
 
 **Seen.** `benches/dblloss.sp` (tt, 50 % crystal, 0.2 us stop at a positive peak, HOLD = MISS
 OR the logic's loss state, released 1 ns after the 8th rising crossing after the return):
@@ -34,3 +34,6 @@ row stays open; the three attempts and what is left are in the notes "Doubler lo
 
 **Since.** The servo is withdrawn from this cut (note "doubler: the integrator's re-base servo
 withdrawn from this cut").
+
+The integrator now undoes its overrun itself (note "Doubler: a stopped crystal left the
+integrator's overrun on the plates"), and DCC_REBASE is unused.

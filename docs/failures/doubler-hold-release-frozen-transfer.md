@@ -20,3 +20,6 @@ DCC_HOLD (the release at LOCK after steps 3-4 included).
 
 **Since.** The re-base servo is withdrawn from this cut (note "doubler: the integrator's re-base
 servo withdrawn from this cut").
+
+The corrector now resumes about 100 ns after the integrator's n side does, with VC held
+meanwhile (note "Doubler: a stopped crystal left the integrator's overrun on the plates").
