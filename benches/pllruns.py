@@ -37,7 +37,8 @@ def bits(code):
 # ---------------------------------------------------------------------------------------------
 # doubler settled state
 
-DOUBLER_SETTLE_PERIODS = 6       # crystal periods of the run from reset (the fast nodes settle)
+DOUBLER_SETTLE_PERIODS = 12      # crystal periods of the run from reset: the fast nodes settle and
+                                 # the corrector, ~130 ns into its warm-up after the reset, transfers
 DOUBLER_STEP_PERIODS = 6         # crystal periods of each corrected run: T1 - T2 read over its last two
 DOUBLER_STEPS = 3                # corrected runs at most
 DOUBLER_DT_DONE = 5e-12          # s: |T1 - T2| that ends the corrections (a restart from .ic

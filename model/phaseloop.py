@@ -385,26 +385,28 @@ _REVERSAL = re.compile(r"^Error: time reversal .* in Icarus Shim VPI", re.M)
 _TRAN = re.compile(r"^(tran \S+ \S+ \S+ )(\S+)( uic)$", re.M)
 
 
-def run(path):
+def run(path, retries=3):
     """Run a model deck; returns its vectors (raw file beside the deck). A run whose log shows a
-    time reversal in the co-simulated logic is run once more at half its largest step."""
-    try:
-        spicerun.run(path)
-    except spicerun.SimError:
-        with open(path[:-3] + ".log", errors="replace") as f:
-            if not _REVERSAL.search(f.read()):
+    time reversal in the co-simulated logic is run again at half its largest step, up to
+    `retries` times; a reversal in the last fails, as any other error does."""
+    for k in range(retries + 1):
+        try:
+            spicerun.run(path)
+            break
+        except spicerun.SimError:
+            with open(path[:-3] + ".log", errors="replace") as f:
+                if k == retries or not _REVERSAL.search(f.read()):
+                    raise
+            with open(path) as f:
+                deck_text = f.read()
+            m = _TRAN.search(deck_text)
+            if not m:
                 raise
-        with open(path) as f:
-            deck_text = f.read()
-        m = _TRAN.search(deck_text)
-        if not m:
-            raise
-        tmax = float(m.group(2)) / 2
-        print("# %s: time reversal in the co-simulated logic; run again at a %.3g ns largest step"
-              % (os.path.basename(path), tmax * 1e9), flush=True)
-        with open(path, "w") as f:
-            f.write(_TRAN.sub(lambda k: "%s%.3e%s" % (k.group(1), tmax, k.group(3)), deck_text, 1))
-        spicerun.run(path)
+            tmax = float(m.group(2)) / 2
+            print("# %s: time reversal in the co-simulated logic; run again at a %.3g ns largest "
+                  "step" % (os.path.basename(path), tmax * 1e9), flush=True)
+            with open(path, "w") as f:
+                f.write(_TRAN.sub(lambda g: "%s%.3e%s" % (g.group(1), tmax, g.group(3)), deck_text, 1))
     return spicerun.read_raw(path[:-3] + ".raw")
 
 

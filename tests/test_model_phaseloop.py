@@ -176,9 +176,18 @@ class Rerun(unittest.TestCase):
         self.assertRaises(spicerun.SimError, loop.run, self.deck)
         self.assertEqual(len(self.calls), 1)
 
-    def test_second_reversal_fails(self):
+    def test_reversal_in_the_last_retry_fails(self):
         rev = "Error: time reversal (1e-05->0.9e-05) in Icarus Shim VPI!\n"
-        self.fake([rev, rev])
+        self.fake([rev] * 4)
         with contextlib.redirect_stdout(io.StringIO()):
             self.assertRaises(spicerun.SimError, loop.run, self.deck)
-        self.assertEqual(len(self.calls), 2)
+        self.assertEqual(len(self.calls), 4)
+        self.assertIn("tran 10p 1.250000e-04 0 2.500e-10 uic", self.calls[3])
+
+    def test_third_try_succeeds(self):
+        rev = "Error: time reversal (1e-05->0.9e-05) in Icarus Shim VPI!\n"
+        self.fake([rev, rev, "ok\n"])
+        with contextlib.redirect_stdout(io.StringIO()):
+            loop.run(self.deck)
+        self.assertEqual(len(self.calls), 3)
+        self.assertIn("tran 10p 1.250000e-04 0 5.000e-10 uic", self.calls[2])

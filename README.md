@@ -204,9 +204,11 @@ them in `build/venv`).
 - The sampling loop locks where VCOP − VCON falls through zero at the sampling instant;
   positive SP − SN pumps current into VCTRL, and the frequency rises with VCTRL.
 - A bank bit at 1 adds capacitance: code 0 is the highest band, 15 the lowest.
-- DCC_HOLD is the logic's hold state OR'd combinationally with MISS. DCC_REBASE is high for 32
+- DCC_HOLD is the logic's hold state OR'd combinationally with MISS, which rises about 21 ns
+  after REF's last rising edge (tt) whatever level REF rests at. DCC_REBASE is high for 32
   crystal cycles before every release of DCC_HOLD (after a return, and at LOCK after start-up);
-  after a return the sampling loop runs during the re-base.
+  this cut's integrator does not use it (its watchdog undoes a stopped crystal's overrun).
+  After a return the sampling loop runs during the re-base.
 - FLL_EN rises at the handover and falls at LOCK, or earlier after two lock windows in a row
   whose count is right while INDZ holds and PHOK fell (the dead-zone pump holding the phase off
   its lock point); a window whose count is off turns it on again.

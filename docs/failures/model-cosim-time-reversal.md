@@ -15,3 +15,8 @@ change of the fitted oscillator moved the rejection onto a logic event.
 **Fix.** model/phaseloop.py run(): a run whose log shows that time reversal is run once more at
 half its largest step (the cold run at 1 ns: LOCK at 109.9 us, no reversal; at 1.5 ns the same);
 a second reversal fails the bench, as any other error does.
+
+**Since.** At ff_cold a relock run carrying the doubler's release reversed again at the 1 ns
+step (`signoff sim signoff/pll.toml model --corner ff_cold`, session of 2026-12-23), which
+failed the bench: run() now halves the step up to three times, and a reversal in the last run
+fails.
