@@ -230,7 +230,7 @@ SHORT = 90                               # characters of a one-word reason's con
 # rows whose figure holds only under its bench's conditions: the words after the state, and
 # the section whose note gives them in full
 BOUNDS = {
-    "relock": "with an ideal reference after the return (section 7.3)",
+    "relock": "with the doubler's release after a peak stop (section 7.3)",
     "bandwidth": "on the kd fit's phase subsets (section 7.6)",
     "peaking": "on the kd fit's phase subsets (section 7.6)",
     "detector_gain": "on the kd fit's phase subsets (section 7.6)",

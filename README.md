@@ -41,25 +41,26 @@ changed from the dual-edge doubling thesis's 65 nm, 1.2 V doubler. `make datashe
 (`docs/datasheet.py`, with the plots of `docs/plots/bench_plots.py`) writes it from a sign-off
 run's `build/signoff/*/spec/values.csv` and `report.json`; `SIGNOFF_BUILD=<clone>/build/signoff`
 gives the CI run's, and a missing or garbled input stops it. The datasheet as committed comes
-from the CI run of commit 65c3e1c (`.ci/run` on a fresh clone, started 03:15 on 2026-12-23).
+from the CI run of commit 7fa49c9 (`.ci/run` on a fresh clone, started 07:26 on 2026-12-23).
 
 In that run `signoff/sspd_cp.toml` ended SIGNOFF PASS (detector_gain 3.183-4.206 uA/rad on the
-extraction) and `signoff/pll.toml` SIGNOFF OPEN, 33 of 35 spec items passed, the two failures on
-`signoff/pending`: adjacent_period_mismatch (3 sigma -25.4/+23.1 ps against +-10 ps) and
-dcc_loss_release (1705-2181 ps against +-10 ps). The loop's rows are judged on the blocks'
+extraction) and `signoff/pll.toml` SIGNOFF OPEN, 37 of 39 spec items passed, the two failures on
+`signoff/pending`: adjacent_period_mismatch (3 sigma -17.6/+16.4 ps against +-10 ps) and
+dcc_loss_release_dying (-42 to +8 ps against +-10 ps). The loop's rows are judged on the blocks'
 schematics, the drawn detector and pump included (pending sspd_cp-in-loop). Among its figures:
 lock 2.385 us at four corners and 3.185 us at fs_cold; model agreement 7.77-18.15 % (ss_hot the
-nearest the 20 % limit); in_lock 1.86-7.81 ps; adjacent_period -3.45 to +2.68 ps at 45-55 % duty (the doubler
-bench with the bias block); bandwidth 2.99-3.79 MHz, peaking at most
-1.00 dB; every band starting from rest (vco_start, least differential peak 0.41-0.91 V, 0.34 V
-at ss_hot run at -40 C); the gate on the oscillator's own tank (gate_pulse_tank, narrowest pulse
-46.26-49.01 % of a period, 44.78 % at ss_hot run at -40 C; gate_pulse on the output bench's ideal
-drive 46.45-48.93 %); relock 3.34-4.14 us (the model, whose reference is ideal after the return: the
-figure leaves out the doubler's release error of dcc_loss_release, and with that error the
-relock fails); jitter 0.466 ps at tt; power 20.44 mW at tt (with the logic's
-3.80 mW from its flow, 24.24 mW); spurs at most -83.4 dBc at 50 MHz and -65.1 dBc at 100 MHz;
-the logic's setup slack 1.452 ns (slow), hold slack 0.088 ns (fast), 0 DRC violations after
-routing. The figure of merit, 10 log10(jitter^2 x power / 1 mW), is -233.5 dB (goal fom_ps2_mw;
+nearest the 20 % limit); in_lock 2.09-10.09 ps; adjacent_period -4.45 to +4.81 ps at 45-55 % duty
+(the doubler bench with the bias block); bandwidth 2.99-3.79 MHz, peaking at most 1.00 dB; every
+band starting from rest (vco_start, least differential peak 0.41-0.91 V, 0.34 V at ss_hot run at
+-40 C); the gate on the oscillator's own tank (gate_pulse_tank, narrowest pulse 46.26-49.01 % of a
+period, 44.78 % at ss_hot run at -40 C; gate_pulse on the output bench's ideal drive
+46.45-48.93 %); relock 3.34-4.14 us with the doubler's release after a peak stop carried into the
+model's reference; the largest pair after the release -7 to +10 ps after a peak stop and -9 to
++10 ps after a trough stop; MISS 15.3-28.6 ns after REF's last edge with REF held high; jitter
+0.469 ps at tt; power 20.51 mW at tt (with the logic's 3.80 mW from its flow, 24.31 mW); spurs at
+most -79.9 dBc at 50 MHz and -64.0 dBc at 100 MHz; the logic's setup slack 1.452 ns (slow), hold
+slack 0.088 ns (fast), 0 DRC violations after routing. The figure of merit, 10 log10(jitter^2 x
+power / 1 mW), is -233.5 dB (goal fom_ps2_mw;
 signoff's formulas have no logarithm, pending fom-log10). Block figures, the review's findings
 and their runs are in `docs/review.md`; each design failure met is a note in `docs/failures/`.
 
@@ -228,22 +229,22 @@ from the CI run of commit 449f4db unless a line names another run.
 | vco | 23-33 s | 16 bands x 2 VCTRL and the K_vco band, slow nodes started settled |
 | vcostart | 330-348 s | 16 bands from rest, 200 ns each at 5 ps steps |
 | outtank | 109-136 s | the band search's 16 points at VDD/2 and the band's two ends, a 6 ns run for the period, then 48 ns of the gate sequence on the tank at 2 ps steps |
-| doubler | 41-87 s (wall time of each run, 8 at a time, CI run of commit 65c3e1c) | every integrator and corrector node set at a crystal trough, a periodic steady-state search on the plates' drift (4-6 trials of 4 crystal periods), then two 16-period windows; 15 corner runs and 40 mismatch samples in `make check` |
-| dblloss | about 400-460 s (100 ps largest step; 399 s at tt, `signoff sim`, session of 2026-12-21) | 2.0 us of settling from reset, a 0.2 us crystal stop, DCC_REBASE and the release |
-| loop | 493-679 s (CI run of commit 65c3e1c) | band choice, doubler preparation, the phase run, first lock run, lock run and the two offset runs |
+| doubler | 59-173 s (wall time of each run, 8 at a time, CI run of commit 7fa49c9; 41-87 s for commit 65c3e1c, before the integrator's watchdog and replay) | every integrator and corrector node set at a crystal trough, a periodic steady-state search on the plates' drift (4-6 trials of 4 crystal periods), then two 16-period windows; 15 corner runs and 40 mismatch samples in `make check` |
+| dblloss | 173-280 s (wall time of each run, 8 at a time, CI run of commit 7fa49c9) | the doubler bench's start and periodic search, 0.31 us, a 0.2 us crystal stop (at a peak, at a trough, or a swing dying to its mean), the logic's return counts, DCC_REBASE, the release and 0.43 us after it; the trough and dying stops at five corners (the peak stop is the model bench's run) |
+| loop | 572-759 s (CI run of commit 7fa49c9) | band choice, doubler preparation, the phase run, first lock run, lock run and the two offset runs |
 | settle | 719-1026 s | fit, calibration, then the lock run and the phase step side by side, at 30 ps steps |
-| model | 109-172 s (with, at tt, the cold start and the budget) | fits on transistors, step response, 16 relock runs; at tt the cold start and the budget |
+| model | 300-398 s (CI run of commit 7fa49c9; with, at tt, the cold start and the budget) | fits on transistors, step response, the loss deck at a peak stop (162-220 s), 16 relock returns each run twice (ideal REF, and carrying the doubler's pairs); at tt the cold start and the budget |
 | budget | 69 s (`make budget`, session of 2026-12-21) | noise decks and 24 charge kicks |
 | kd | 167-183 s extracted, 82-130 s schematic (`signoff run signoff/sspd_cp.toml`, session of 2026-12-21) | the oscillator's bands and curve for the swing, the bias point, the cal, turn and fine runs of the cell on the tank |
 | spurs | 140-183 s | two doubler runs, the fits, two calibration runs and the lock run of the tank with the cell |
 | flow | about 36 min of CPU on two threads, 22 min wall (session of 2026-12-21) | pll_ctrl through OpenROAD-flow-scripts; detailed routing about 17 min |
 | logic | 77 s | the logic bench and the Yosys mapping |
 
-The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit 65c3e1c,
-started 03:15 on 2026-12-23, 8 cores, nothing else running) took 44.5 minutes (2669 s) and
-ended with `signoff/sspd_cp.toml` SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN, exit 0: its
-spec stage took 2159 s, its three planted faults 491 s (3 of 3 caught). That is inside the
-45-minute budget (R17) by half a minute, on one run; the run of commit 449f4db, before the
-doubler bench took the bias block, took 42 minutes (spec 2071 s, faults 428 s). The faults,
-whose benches neither commit changed, took 63 s longer in this run, so part of the difference is
-the spread between runs; the same commit was not run twice.
+The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit 7fa49c9,
+started 07:26 on 2026-12-23, 8 cores, nothing else running) took 65.8 minutes (3949 s) and ended
+with `signoff/sspd_cp.toml` SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN, exit 0: its spec
+stage took 2661 s, its three planted faults 1242 s (3 of 3 caught). That is over the 45-minute
+budget (R17; pending ci-time), inside CI's 120 minutes. The run of commit 65c3e1c took 44.5
+minutes (spec 2159 s, faults 491 s): since then the model bench runs the loss deck at each corner
+for the relock it carries, and the fault that misses the bandwidth reruns the model bench at five
+corners; each doubler run also costs more with the integrator's watchdog and replay.
