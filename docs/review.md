@@ -38,7 +38,7 @@ CPU time matters.
 | R17 CI took 111 of 120 minutes | the CI run's wall time; each bench's CPU time | `.ci/run` on a clean clone; README | 65.8 minutes for commit 7fa49c9 (3949 s, started 07:26 on 2026-12-23; spec stage 2661 s, faults 1242 s: the model bench runs the loss deck at each corner, 162-220 s, and the fault that misses the bandwidth reruns it at five corners; doubler runs 59-173 s wall); 44.5 minutes for commit 65c3e1c (spec 2159 s, faults 491 s), 42 minutes for commit 449f4db, 115 minutes for commit c075fe4 with the locked rows in their earlier order. Five recorded attempts (settle's bypass and step, the loop's bypass and step, the doubler's bypass, dblloss's 100 ps step, which was kept) | missed (pending ci-time) |
 | R18 the drawn cell was the detector alone | sspd_cp drawn, extracted, in the loop | `make layout`; `signoff run signoff/sspd_cp.toml`; `signoff sim <copy of pll.toml with the layout key> lockdet --corner C` | layout/sspd_cp.py draws the detector and pump as one cell (3194 um2 after the pump's redraw; the SN half the SP half mirrored): DRC 0 in the kit's KLayout deck and in Magic's, LVS matched, PEX; a planted missing via under the hold capacitors fails LVS (`signoff run signoff/sspd_cp.toml`, session of 2026-12-21, 16:05). In the loop: with pll.toml's layout key (a run folder's copy) the model bench at tt meets its rows (bandwidth 3.366 MHz, relock 3.34 us) and the spur bench gives -92.8 / -57.6 dBc at tt, but lockdet's window misses the extracted cell's balance point at ss_hot and sf_hot (phok_window 0.064 and 0.054 rad, phok_reject 0.329 and 0.336 rad; session of 2026-12-21), so pll.toml keeps the schematic | drawn and extracted; not yet in the loop (pending sspd_cp-in-loop) |
 | R19 after a return LOCK could not see INDZ | PHOK from the held SP - SN; LOCK on counts and PHOK | `signoff sim ... lockdet --corner C`; `make logic-bench`; `signoff sim ... settle --corner C`; `signoff sim ... model --corner C` | the pump's balance point followed VCTRL (0.76 V over 0.4-1.4 V at tt), so at tt's lock VCTRL the held SP - SN sat at the window's edge; with cascoded steering it stays within ~50 mV over 0.4-1.1 V at every corner and lockdet's window (-0.20..+0.17 V at tt) is centred on it: lockdet rows met at five corners (the cell's own sampler holding SP - SN; nearer edge 0.104 (sf_hot)-0.194 rad, farther up to 0.289 rad at fs_cold), LOCK in the settle bench at five corners, relock 3.34-4.14 us in the model (CI run of commit c075fe4; docs/failures/sscp-balance-follows-vctrl.md); above VCTRL 1.15 V at the hot corners the balance still rises (three attempts on a copy, session of 2026-12-21) | shown; open above VCTRL 1.15 V at the hot corners (pending pump-balance-vctrl) |
-| R20 sampling loop alone must pull in after a return | relock at ss_hot, 1 ms, 8 phases | `signoff sim ... model --corner ss_hot` | lock-in range K_d R K_vco 1.27 MHz at tt, 1.67 MHz at ss_hot, against the 1 ms droop's 0.9 MHz; pull-in is one-sided (the pump's net -1.8 to -2.2 fC a cycle while the detector beats) (the runs of docs/failures/model-pull-in-ss-hot.md, before the pump's redraw); relock after 10 us and 1 ms losses at 8 return phases 3.34 us at ss_hot, 3.34-4.14 us over the corners (model bench, CI run of commit 7b561d1) | shown in the model, its returning reference carrying the doubler's release after a peak stop: worst relock 4.14 us at tt, 3.34 us at the other corners (CI run of commit 7fa49c9; docs/failures/model-pull-in-ss-hot.md) |
+| R20 sampling loop alone must pull in after a return | relock at ss_hot, 1 ms, 8 phases | `signoff sim ... model --corner ss_hot` | lock-in range K_d R K_vco 1.27 MHz at tt, 1.67 MHz at ss_hot, against the 1 ms droop's 0.9 MHz; pull-in is one-sided (the pump's net -1.8 to -2.2 fC a cycle while the detector beats) (the runs of docs/failures/model-pull-in-ss-hot.md, before the pump's redraw); relock after 10 us and 1 ms losses at 8 return phases 3.34 us at ss_hot, 3.34-4.14 us over the corners (model bench, CI run of commit 7b561d1) | shown in the model, its returning reference carrying the doubler's release after a peak stop: worst relock 4.14 us at tt and sf_hot (at sf_hot 3.34 us with ideal edges), 3.34 us at the other corners (CI run of commit 7fa49c9; docs/failures/model-pull-in-ss-hot.md) |
 | R21 pump sized on a gain the loop does not see | K_d of detector and pump together, driven through the tank's impedance at the swing, every load | `signoff sim signoff/sspd_cp.toml kd --corner C` (extracted; `--schematic` for the schematic) | the first drawn cell missed at -40 C (extracted ff_cold 2.391, fs_cold 1.703 uA/rad): the pair's sources, lifted by the tracked swing's peaks, came back on 10 uA tails too slowly. Redrawn with 20 uA tails, four-unit diode loads and a 2 x 32 um degeneration: extracted tt 3.929, ss_hot 3.232, ff_cold 4.206, sf_hot 3.183, fs_cold 3.584 uA/rad (`signoff run signoff/sspd_cp.toml`, CI run of commit 7b561d1; four attempts in docs/failures/sspd_cp-kd-cold-corners.md) | shown (met at every corner, extracted), on the kd fit's phase subsets (pending kd-fit-phase-subsets) |
 | R22 duty-cycle loop twice as fast as its values | step response against the linear model | `signoff sim ... dblstep --corner tt,ss_hot --at duty=0.45` | the factor was the corrector: its pair B had half pair A's tail current, so k climbed from 2.1 to 5.8 over the plates' range; now k = 1 (twin pairs), decay from reset 212 ns at tt (its own gains' model 258 ns, design values 341 ns), 253 ns at ss_hot; near the operating point 410 ns, about 0.39 MHz, below the sampling loop's 3 MHz; corrector noise 155 uV rms on VC at 45 % duty, 59 fs in the jitter budget | shown; the late part of the decay from reset is faster than its gains predict (126 against 159 ns), not explained |
 
