@@ -184,7 +184,7 @@ XWK1 wd ti wk1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 $ clear after ti rise
 XWK2 wk1 tbid VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 $ series nfet of the clear
 XWK3 wd tbi wk2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 $ clear after ti falls: tbi and tid both high
 XWK4 wk2 tid VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 $ series nfet of the clear
-XWR VDD wd VSS sky130_fd_pr__res_high_po W=0.35 L=113 $ ~105 kOhm: fire 18 ns after the last edge at tt
+XWR VDD wd VSS sky130_fd_pr__res_high_po W=0.35 L=113 $ ~105 kOhm: fire ~18 ns after the last edge at tt (scaled from 22.3 ns at 130 kOhm)
 XWC wd VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ ~200 fF
 XWI1 wdb wd VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 $ long L on the slow ramp
 XWI2 wdb wd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 $ other half of the gate above

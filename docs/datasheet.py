@@ -586,7 +586,7 @@ def section_pins():
          "integrator reset; hold of integrator and corrector (OR'd with MISS); DCC_REBASE, "
          "which this cut's integrator does not use (section 6.2)"],
         ["MISS", "doubler → logic",
-         "no rising edge of REF for about 21 ns at tt, whatever level REF rests at (section 6.2)"],
+         "no rising edge of REF for the time of an RC, whatever level REF rests at (section 6.2)"],
         ["B[3:0], G[1:0]", "logic → vco, sspd_cp",
          "band (code 0 the highest), pump gain ×{0.75, 1, 1.25, 1.5}"],
         ["PRESET", "logic → lpf", "ties VCTRL to VPRE"],
@@ -697,12 +697,16 @@ def section_modes(pll):
         "### 6.2 Loss of reference and relock", "",
         "The loss detector runs on CKDIV: a crystal-domain toggle, synchronised by two CKDIV "
         "flip-flops, restarts a counter on each change; 8 CKDIV cycles without a change, or MISS "
-        "from the doubler, set LOSS. MISS rises when REF has had no rising edge for about "
-        "21 ns at tt (15-29 ns over the five corners), whatever level REF rests at. LOSS forces "
+        "from the doubler, set LOSS. MISS rises when REF has had no rising edge for the time "
+        "of an RC (150 kOhm into 200 fF), whatever level REF rests at: %s after the last edge "
+        "with REF held high, over the five corners in this run (row miss_ref_held_high). "
+        "LOSS forces "
         "GATE, SS_EN, FLL_EN and "
         "LOCK low and DCC_HOLD high at the outputs, without a clock, and sets LOL. B, G and VCTRL "
-        "are kept: nothing pumps the filter. The sequence on the reference's return:", "",
-        "1. Hold: the integrator's watchdog fires about 18 ns after the last edge of T and runs "
+        "are kept: nothing pumps the filter. The sequence on the reference's return:"
+        % value_range(pll, "miss_ref_held_high"), "",
+        "1. Hold: the integrator's watchdog fires after the last edge of T (about 18 ns at tt by "
+        "its RC, before MISS) and runs "
         "the bridge the other way for as long again, through its own drive and timed by the same "
         "watchdog, so the plates come back to where that edge left them; then the bridge parks in "
         "its dump. The corrector transfers only in the first 6 ns of T low, so the overrun never "
@@ -1013,8 +1017,8 @@ def section_changes(pll, run_words):
              note("doubler-corrector-speed"), note("doubler-corrector-gain-nonlinear"))],
         ["Freeze on reference loss: hold",
          "not treated: the thesis's crystal never stops",
-         "MISS about 21 ns after REF's last rising edge, whatever level REF rests at; the "
-         "integrator's watchdog (about 18 ns after the last edge of T) runs the bridge the other "
+         "MISS an RC's time after REF's last rising edge, whatever level REF rests at; the "
+         "integrator's watchdog (about 18 ns at tt by its RC, after the last edge of T) runs the bridge the other "
          "way for as long again and parks it; the corrector transfers only in the first 6 ns of "
          "T low, VC held on 10 pF",
          "With T stuck the integrator ran on one way for about 36 ns (MISS 16 ns plus its own "

@@ -205,8 +205,9 @@ them in `build/venv`).
 - The sampling loop locks where VCOP − VCON falls through zero at the sampling instant;
   positive SP − SN pumps current into VCTRL, and the frequency rises with VCTRL.
 - A bank bit at 1 adds capacitance: code 0 is the highest band, 15 the lowest.
-- DCC_HOLD is the logic's hold state OR'd combinationally with MISS, which rises about 21 ns
-  after REF's last rising edge (tt) whatever level REF rests at. DCC_REBASE is high for 32
+- DCC_HOLD is the logic's hold state OR'd combinationally with MISS, which rises 15.3-28.6 ns
+  after REF's last rising edge over the corners, whatever level REF rests at (row
+  miss_ref_held_high, CI run of commit 7fa49c9). DCC_REBASE is high for 32
   crystal cycles before every release of DCC_HOLD (after a return, and at LOCK after start-up);
   this cut's integrator does not use it (its watchdog undoes a stopped crystal's overrun).
   After a return the sampling loop runs during the re-base.

@@ -62,7 +62,7 @@ The logic and the analog part meet at these internal nets:
 |---|---|---|
 | BIAS_EN, PSEL[1:0] | logic → bias | bias enable; VPRE = VHALF + {0, −0.15, +0.15} V |
 | INT_RST, DCC_HOLD, DCC_REBASE | logic → doubler | integrator reset; hold of integrator and corrector (OR'd with MISS); DCC_REBASE, which this cut's integrator does not use (section 6.2) |
-| MISS | doubler → logic | no rising edge of REF for about 21 ns at tt, whatever level REF rests at (section 6.2) |
+| MISS | doubler → logic | no rising edge of REF for the time of an RC, whatever level REF rests at (section 6.2) |
 | B[3:0], G[1:0] | logic → vco, sspd_cp | band (code 0 the highest), pump gain ×{0.75, 1, 1.25, 1.5} |
 | PRESET | logic → lpf | ties VCTRL to VPRE |
 | FLL_EN, SS_EN | logic → dzcp, sspd_cp | frequency-locked helper and sampling loop enables |
@@ -116,9 +116,9 @@ The sequencer runs on CLK_XTAL from reset (EN set). In the run of section 7 the 
 
 ### 6.2 Loss of reference and relock
 
-The loss detector runs on CKDIV: a crystal-domain toggle, synchronised by two CKDIV flip-flops, restarts a counter on each change; 8 CKDIV cycles without a change, or MISS from the doubler, set LOSS. MISS rises when REF has had no rising edge for about 21 ns at tt (15-29 ns over the five corners), whatever level REF rests at. LOSS forces GATE, SS_EN, FLL_EN and LOCK low and DCC_HOLD high at the outputs, without a clock, and sets LOL. B, G and VCTRL are kept: nothing pumps the filter. The sequence on the reference's return:
+The loss detector runs on CKDIV: a crystal-domain toggle, synchronised by two CKDIV flip-flops, restarts a counter on each change; 8 CKDIV cycles without a change, or MISS from the doubler, set LOSS. MISS rises when REF has had no rising edge for the time of an RC (150 kOhm into 200 fF), whatever level REF rests at: 15.276 to 28.573 ns after the last edge with REF held high, over the five corners in this run (row miss_ref_held_high). LOSS forces GATE, SS_EN, FLL_EN and LOCK low and DCC_HOLD high at the outputs, without a clock, and sets LOL. B, G and VCTRL are kept: nothing pumps the filter. The sequence on the reference's return:
 
-1. Hold: the integrator's watchdog fires about 18 ns after the last edge of T and runs the bridge the other way for as long again, through its own drive and timed by the same watchdog, so the plates come back to where that edge left them; then the bridge parks in its dump. The corrector transfers only in the first 6 ns of T low, so the overrun never reaches VC, which stays on its 10 pF hold capacitor.
+1. Hold: the integrator's watchdog fires after the last edge of T (about 18 ns at tt by its RC, before MISS) and runs the bridge the other way for as long again, through its own drive and timed by the same watchdog, so the plates come back to where that edge left them; then the bridge parks in its dump. The corrector transfers only in the first 6 ns of T low, so the overrun never reaches VC, which stays on its 10 pF hold capacitor.
 2. Return: once MISS has been low for 8 crystal cycles and the crystal toggles again, the sequencer releases LOSS's force on SS_EN (the sampling loop alone, from the kept codes: the divider's phase against REF is arbitrary, so the FLL stays off) and raises DCC_REBASE for 32 crystal cycles with DCC_HOLD still high.
 3. Release: DCC_HOLD falls one crystal cycle after DCC_REBASE; the integrator resumes at the edge of T that begins the half after the one its park ended, and the corrector about 100 ns (five pairs) later, once its amplifier follows the ramp again; VC held meanwhile.
 4. Relock: LOCK after two good windows as in step 5 of the start-up, then GATE; no LOCK within 4 µs of the return falls back to the handover (step 4).
@@ -320,7 +320,7 @@ The reference doubler follows the dual-edge doubling thesis (R. Oortgiesen, "Fea
 | Chopper | the crystal and VC swapped at the pair's gates (section 3.3, Fig. 3.8) | the pair's outputs swapped at the second stage's inputs; crystal and VC stay on their gates | At the gates the swap dumped about 120 fC a crystal period into VC, which stepped +10/−4 mV at each swap (development deck at tt, 45 %, failure note "Doubler: the input chopper pumped charge into VC") |
 | Integrator | one current source and one capacitor in a bridge, the capacitor flipped between the source and a fixed return; its leak R_eq leaves a steady-state error (section 3.4, Fig. 3.12; section 4.1) | one 20 µA source and a sink steered between the two plates of a floating 8.8 pF capacitor, both plates moving, two cascodes on each branch | A flipped capacitor with 20 fF of stray leaks as 0.5 MΩ (about 10 V of I·R_eq against 1.6 kV: a DC loop gain near 50), worked out on paper (failure note "Doubler: the flipped integrating capacitor leaks in proportion to its own voltage"). The floating capacitor's balance moves 4.6 ps at tt and 7.7 ps at sf_hot over ±80 mV of EP − EN (I·R_eq about 0.35 and 0.21 kV at 23.1 µA, the bias block's current at sf_hot; ideal T and TB, a scratch deck of the session of 2026-12-23; on `signoff/pending` as integrator-leak since commit 44dd63b, after this run): the plate-side cascodes keep 0.19-0.23 V at 1.71 V and 105 C (failure note "Doubler: adjacent-period error at sf_hot once the bias block feeds the integrator") |
 | Corrector | a switched-capacitor adder of half the supply and the detector's differential output (section 3.5, Fig. 3.14), 10 pF and 1 pF holds (section 4.2.2) | a differential-difference amplifier VC = VHALF + k (EP − EN), k = 1 from twin pairs (0.99-1.04 over ±0.1 V), with a T-clocked switch into a 10 pF MIM hold and a half-size dummy switch | With the adder (2 pF flying, 10 pF hold) behind source followers the loop took more than 4 µs to settle at 45 %; without them the flying capacitor pumps its strays' charge into the integrator, 20 aC a period being 1 ps (development deck at tt, failure note "Doubler: the switched-capacitor corrector made the loop too slow, its successor rang"). With the amplifier the loop's T1 − T2 decays from reset with 212 ns at tt and 253 ns at ss_hot, and with about 410 ns (0.39 MHz) near its operating point (`signoff sim signoff/pll.toml dblstep --corner tt,ss_hot --at duty=0.45`, review finding R22; failure note "Doubler: the DCC loop ran twice as fast as its design values, because the corrector's gain was not 2") |
-| Freeze on reference loss: hold | not treated: the thesis's crystal never stops | MISS about 21 ns after REF's last rising edge, whatever level REF rests at; the integrator's watchdog (about 18 ns after the last edge of T) runs the bridge the other way for as long again and parks it; the corrector transfers only in the first 6 ns of T low, VC held on 10 pF | With T stuck the integrator ran on one way for about 36 ns (MISS 16 ns plus its own wait) instead of a 10 ns half-period, and a REF held high set no MISS (failure notes "Doubler: after a crystal stop, the released loop threw REF's periods off by nanoseconds", "Doubler: MISS never rose while REF stayed high" and "Doubler: a stopped crystal left the integrator's overrun on the plates"). VC's droop in a hold: −4.8e-6 mV/ms at ss_hot (`signoff sim signoff/pll.toml dblhold --corner ss_hot`, session of 2026-12-21, on the kit's models without junction area, review finding R1). MISS 15.276 to 28.573 ns after the last REF edge with REF held high in this run (row miss_ref_held_high) |
+| Freeze on reference loss: hold | not treated: the thesis's crystal never stops | MISS an RC's time after REF's last rising edge, whatever level REF rests at; the integrator's watchdog (about 18 ns at tt by its RC, after the last edge of T) runs the bridge the other way for as long again and parks it; the corrector transfers only in the first 6 ns of T low, VC held on 10 pF | With T stuck the integrator ran on one way for about 36 ns (MISS 16 ns plus its own wait) instead of a 10 ns half-period, and a REF held high set no MISS (failure notes "Doubler: after a crystal stop, the released loop threw REF's periods off by nanoseconds", "Doubler: MISS never rose while REF stayed high" and "Doubler: a stopped crystal left the integrator's overrun on the plates"). VC's droop in a hold: −4.8e-6 mV/ms at ss_hot (`signoff sim signoff/pll.toml dblhold --corner ss_hot`, session of 2026-12-21, on the kit's models without junction area, review finding R1). MISS 15.276 to 28.573 ns after the last REF edge with REF held high in this run (row miss_ref_held_high) |
 | Freeze on reference loss: release | not treated | DCC_REBASE for 32 crystal cycles with DCC_HOLD high (not used by this cut's integrator), then DCC_HOLD released one crystal cycle later; the integrator resumes at the half after the one its park ended, the corrector five pairs later | Largest pair within 0.4 µs of the release in this run: -7 to 10 ps after a peak stop (row dcc_loss_release, limit ±10 ps, met), -9 to 10 ps after a trough stop, -42 to 8 ps after a swing dying to its mean (failure note "Doubler: a stopped crystal left the integrator's overrun on the plates"); the re-base servo tried before is withdrawn (failure note "doubler: the integrator's re-base servo withdrawn from this cut") |
 | Power | a budget of about 4 mW for the doubler (section 1.2) | 2.123 mW at tt, duty 0.5, bias currents included (doubler bench of the CI run of commit 7fa49c9) | The thesis spent its budget on the crystal buffer's noise floor (a 1 mA first stage, section 5.3, Table 5.1); here the slicer's noise counts in the loop's integrated jitter (section 9.3), 0.4687 ps in this run at tt against 1.5 ps (row jitter) |
 
