@@ -184,6 +184,19 @@ XWK1 wd ti wk1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 $ clear after ti rise
 XWK2 wk1 tbid VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 $ series nfet of the clear
 XWK3 wd tbi wk2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 $ clear after ti falls: tbi and tid both high
 XWK4 wk2 tid VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 $ series nfet of the clear
+XWK5 wd arm VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ held clear from RST until the first edge after it
+* arm: set by RST, cleared by the first edge of ti after it (the clear's own two conditions).
+* Until then the bridge has integrated nothing and there is no overrun to replay, so a static
+* T after the reset fires no watchdog, whichever of INT_RST and RSTN is released first
+XAR1 arm rstb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 $ RST sets arm
+XAR2 arm ti ar1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ ti and tbid high: ti rose
+XAR3 ar1 tbid VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ series nfet
+XAR4 arm tbi ar2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ tbi and tid high: ti fell; the twin load on tbi
+XAR5 ar2 tid VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ series nfet
+XAR6 armb arm VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 $ armb = not arm
+XAR7 armb arm VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ other half of the gate above
+XAR8 arm armb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 $ weak keeper
+XAR9 arm armb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 $ other half of the gate above
 XWR VDD wd VSS sky130_fd_pr__res_high_po W=0.35 L=113 $ ~105 kOhm: fire ~18 ns after the last edge at tt (scaled from 22.3 ns at 130 kOhm)
 XWC wd VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ ~200 fF
 XWI1 wdb wd VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 $ long L on the slow ramp
@@ -196,6 +209,8 @@ Cw_tid tid VSS 2f $ * wire load
 Cw_tbid tbid VSS 2f $ * wire load
 Cw_wdb wdb VSS 2f $ * wire load
 Cw_fire fire VSS 2f $ * wire load
+Cw_arm arm VSS 2f $ * wire load
+Cw_armb armb VSS 1f $ * wire load
 
 * ---- replay: the first fire sets f1, which swaps ti and tbi (through f1m, late by as much as
 * ---- the park's path): the bridge runs the other way through its own drive, and the watchdog,
@@ -279,11 +294,15 @@ XTL7 tpb tp VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 $ weak keeper
 XTL8 tpb tp VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 $ other half of the gate above
 XTD5 VDD tbi VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 $ dummy gates on tbi: tp's data loads ti alone
 XTD6 VSS tbi VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ other half of the dummy above
+XTL14 tpb rstb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 $ RST sets tp low: the enables come back p first
+XTL15 rstb RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 $ rstb = not RST
+XTL16 rstb RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ other half of the gate above
 XTL12 tpn tp VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 $ tpn = not tp, for the pass gates
 XTL13 tpn tp VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ other half of the gate above
 Cw_tp tp VSS 2f $ * wire load
 Cw_tpb tpb VSS 2f $ * wire load
 Cw_tpn tpn VSS 2f $ * wire load
+Cw_rstb rstb VSS 2f $ * wire load
 Cw_runa runa VSS 2f $ * wire load
 
 * ---- the latches' data through pass gates: dp = tp ? enn : holdb, dn = tp ? holdb : enp

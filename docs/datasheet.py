@@ -678,8 +678,11 @@ def section_modes(pll):
         "phase-domain model with the logic, at %s, reaches LOCK from reset %s, most of it in "
         "the bias, duty-cycle and band-search steps:" % (tt, cold), "",
         "1. Bias: BIAS_EN, VCTRL parked at VPRE; 256 crystal cycles.",
-        "2. Duty-cycle loop: INT_RST for 4 cycles, then the loop runs for WIN_DCC × 16 cycles "
-        "(512 by default) and DCC_HOLD holds the corrector.",
+        "2. Duty-cycle loop: INT_RST for 4 cycles clears the integrator's plates, enables, "
+        "watchdog and replay latches; on one crystal edge INT_RST falls and DCC_RUN (RSTN) "
+        "rises, the loop runs for WIN_DCC × 16 cycles (512 by default) and DCC_HOLD holds the "
+        "corrector. From that release T1 − T2 over 2.8-3.0 µs reads %s (row "
+        "adjacent_period_start)." % value_range(pll, "adjacent_period_start"),
         "3. Band search: PRESET with VPRE = VHALF; a binary search over B[3:0] counting CKDIV "
         "edges over WIN_BAND × 16 crystal cycles against twice that, then the neighbouring "
         "band, keeping the nearer. Trim: counts at VPRE = VHALF − 0.15 V and + 0.15 V give "
@@ -709,7 +712,8 @@ def section_modes(pll):
         "its RC, before MISS) and runs "
         "the bridge the other way for as long again, through its own drive and timed by the same "
         "watchdog, so the plates come back to where that edge left them; then the bridge parks in "
-        "its dump. The corrector transfers only in the first 6 ns of T low, so the overrun never "
+        "its dump (edges that come back during the replay do not restart its watchdog, and the "
+        "first edge after the park resumes the bridge). The corrector transfers only in the first 6 ns of T low, so the overrun never "
         "reaches VC, which stays on its 10 pF hold capacitor.",
         "2. Return: once MISS has been low for 8 crystal cycles and the crystal toggles again, "
         "the sequencer releases LOSS's force on SS_EN (the sampling loop alone, from the kept "
