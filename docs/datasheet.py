@@ -678,8 +678,9 @@ def section_modes(pll):
         "phase-domain model with the logic, at %s, reaches LOCK from reset %s, most of it in "
         "the bias, duty-cycle and band-search steps:" % (tt, cold), "",
         "1. Bias: BIAS_EN, VCTRL parked at VPRE; 256 crystal cycles.",
-        "2. Duty-cycle loop: INT_RST for 4 cycles clears the integrator's plates, enables, "
-        "watchdog and replay latches; on one crystal edge INT_RST falls and DCC_RUN (RSTN) "
+        "2. Duty-cycle loop: INT_RST for 4 cycles clears the integrator's plates, enables and "
+        "replay latches, and holds its watchdog clear until T's first edge after the reset; on "
+        "one crystal edge INT_RST falls and DCC_RUN (RSTN) "
         "rises, the loop runs for WIN_DCC × 16 cycles (512 by default) and DCC_HOLD holds the "
         "corrector. From that release T1 − T2 over 2.8-3.0 µs reads %s (row "
         "adjacent_period_start)." % value_range(pll, "adjacent_period_start"),

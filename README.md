@@ -235,6 +235,7 @@ from the CI run of commit 449f4db unless a line names another run.
 | vcostart | 330-348 s | 16 bands from rest, 200 ns each at 5 ps steps |
 | outtank | 109-136 s | the band search's 16 points at VDD/2 and the band's two ends, a 6 ns run for the period, then 48 ns of the gate sequence on the tank at 2 ps steps |
 | doubler | 59-173 s (wall time of each run, 8 at a time, CI run of commit 7fa49c9; 41-87 s for commit 65c3e1c, before the integrator's watchdog and replay) | every integrator and corrector node set at a crystal trough, a periodic steady-state search on the plates' drift (4-6 trials of 4 crystal periods), then two 16-period windows; 15 corner runs and 40 mismatch samples in `make check` |
+| dblstart | 723-860 s (wall time of each run, 8 at a time, CI run of commit 61a9eea) | the bias step's last 5 crystal cycles, INT_RST for 4, the release, and 3 us from reset at 20 ps steps; 15 corner and duty runs |
 | dblloss | 173-280 s (wall time of each run, 8 at a time, CI run of commit 7fa49c9) | the doubler bench's start and periodic search, 0.31 us, a 0.2 us crystal stop (at a peak, at a trough, or a swing dying to its mean), the logic's return counts, DCC_REBASE, the release and 0.43 us after it; the trough and dying stops at five corners (the peak stop is the model bench's run) |
 | loop | 572-759 s (CI run of commit 7fa49c9) | band choice, doubler preparation, the phase run, first lock run, lock run and the two offset runs |
 | settle | 719-1026 s | fit, calibration, then the lock run and the phase step side by side, at 30 ps steps |
@@ -245,11 +246,11 @@ from the CI run of commit 449f4db unless a line names another run.
 | flow | about 36 min of CPU on two threads, 22 min wall (session of 2026-12-21) | pll_ctrl through OpenROAD-flow-scripts; detailed routing about 17 min |
 | logic | 77 s | the logic bench and the Yosys mapping |
 
-The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit 7fa49c9,
-started 07:26 on 2026-12-23, 8 cores, nothing else running) took 65.8 minutes (3949 s) and ended
-with `signoff/sspd_cp.toml` SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN, exit 0: its spec
-stage took 2661 s, its three planted faults 1242 s (3 of 3 caught). That is over the 45-minute
-budget (R17; pending ci-time), inside CI's 120 minutes. The run of commit 65c3e1c took 44.5
-minutes (spec 2159 s, faults 491 s): since then the model bench runs the loss deck at each corner
-for the relock it carries, and the fault that misses the bandwidth reruns the model bench at five
-corners; each doubler run also costs more with the integrator's watchdog and replay.
+The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit 61a9eea,
+started 23:22 on 2026-12-23, 8 cores, nothing else running) took 104.9 minutes (6295 s) and
+ended with `signoff/sspd_cp.toml` SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN, exit 0: its
+spec stage took 4755 s, its three planted faults 1515 s (3 of 3 caught). That is over the
+45-minute budget (R17; pending ci-time) and close to CI's 120 minutes. The run of commit 7fa49c9
+took 65.8 minutes (spec 2661 s, faults 1242 s): since then the start-up bench `dblstart` runs 15
+cases of 723-860 s each, and they began about 43 minutes into the spec stage, after the locked
+rows' benches.
