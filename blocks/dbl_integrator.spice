@@ -184,12 +184,12 @@ XWK1 wd ti wk1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 $ clear after ti rise
 XWK2 wk1 tbid VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 $ series nfet of the clear
 XWK3 wd tbi wk2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 $ clear after ti falls: tbi and tid both high
 XWK4 wk2 tid VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 $ series nfet of the clear
-XWK5 wd arm VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ held clear from RST until the first edge after it
+XWK5 wd arm VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ held clear from RST until the first edge after it; W=1 sinks the 105 kOhm's 17 uA at a few mV
 * arm: set by RST, cleared by the first edge of ti after it (the clear's own two conditions).
 * Until then the bridge has integrated nothing and there is no overrun to replay, so a static
 * T after the reset fires no watchdog, whichever of INT_RST and RSTN is released first
-XAR1 arm rstb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 $ RST sets arm
-XAR2 arm ti ar1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ ti and tbid high: ti rose
+XAR1 arm rstb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 $ RST sets arm; W=1 overrides the L=1 keeper at once
+XAR2 arm ti ar1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ ti and tbid high: ti rose; W=1 pairs pull arm past the keeper within the ~0.4 ns clear
 XAR3 ar1 tbid VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ series nfet
 XAR4 arm tbi ar2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ tbi and tid high: ti fell; the twin load on tbi
 XAR5 ar2 tid VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ series nfet
