@@ -15,15 +15,17 @@ Vhold HOLD 0 {vdd}
 xslc XTAL vc sw swb ibdbl REF VDD 0 dbl_slicer
 xtgl REF RSTN t tb sw swb MISS VDD 0 dbl_toggle
 xint t tb ibint HOLD 0 0 vc ep en run VDD 0 dbl_integrator
-xcor ep en t HOLD run VHALF vc VDD 0 dbl_corrector
+xcor ep en t HOLD 0 run VHALF vc VDD 0 dbl_corrector
 * junctions: the blocks' fets carry no drain or source area (the kit's ad, as, pd, ps default to
 * 0), so the kit computes no junction leakage for them; the held nodes' diffusions stand here as
 * off fets with both terminals on the node, with the areas of a minimum layout (0.29 um of
 * diffusion beyond the gate)
-* VC: n+ of the transfer switch (W 5, one side) and of its dummy (W 2.5, both sides)
-Xjvn vc 0 vc 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45e-12 as=1.45e-12 pd=11.5e-6 ps=11.5e-6
-* VC: p+ of the transfer switch (W 10, one side) and of its dummy (W 5, both sides), n-well at VDD
-Xjvp vc VDD vc VDD sky130_fd_pr__pfet_01v8 W=10 L=0.35 ad=2.9e-12 as=2.9e-12 pd=21.5e-6 ps=21.5e-6
+* VC: n+ of the transfer switch (W 5, one side), the reset switch (W 10, one side) and the dummy
+* (W 2.5, both sides)
+Xjvn vc 0 vc 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9e-12 as=2.9e-12 pd=23e-6 ps=23e-6
+* VC: p+ of the transfer switch (W 10, one side), the reset switch (W 20, one side) and the dummy
+* (W 5, both sides), n-well at VDD
+Xjvp vc VDD vc VDD sky130_fd_pr__pfet_01v8 W=20 L=0.35 ad=5.8e-12 as=5.8e-12 pd=43e-6 ps=43e-6
 * ---- each held node forced at its lock value: the source's current is the node's leakage (a
 * ---- droop well under 1 mV/ms is ~1e-6 V over a few us, below a transient's tolerances). fo - VC
 * ---- = VHALF + k (EP - EN) - VC = +40 mV (k = 1), a plate state that a run-on leaves

@@ -1,6 +1,6 @@
-dblstart: the doubler from the reset release as the logic drives it
+dblstart: the doubler from a discharged hold capacitor, reset and released as the logic drives it
 * ------------------------------------------------------------------------------------------
-* dblstart.sp -- doubler: start-up reset, release, correction
+* dblstart.sp -- doubler: discharged hold, start-up reset, release, correction
 * ------------------------------------------------------------------------------------------
 .include $ROOT/top/doubler.spice
 
@@ -24,26 +24,41 @@ Vrf ibfll 0 0.7
 * ---- the logic's start (rtl/pll_ctrl.sv), on CLK_XTAL's rising edges 1.5 ns after the source's
 * ---- rising crossings (the 200 Ohm / 2 pF pole, the crystal buffer and a flip-flop): the bias
 * ---- step's last five cycles with RSTN and INT_RST low (INT_RST high only in the operating
-* ---- point), then INT_RST for T_INTRST = 4 cycles, and on one edge INT_RST falls and RSTN rises;
-* ---- DCC_HOLD is MISS through the logic's OR (hold_q and the loss state low)
+* ---- point and the first 0.1 ns), then INT_RST for T_INTRST = 4 cycles, and on one edge INT_RST
+* ---- falls and RSTN rises; DCC_HOLD is MISS through the logic's OR (hold_q and the loss state low)
 .param tc1 = 6.5n
 .param tir = {tc1 + 5*20n}
 .param trl = {tir + 4*20n}
 .csparam trlc={trl}
-Vir INT_RST 0 PWL(0 {vdd} {tc1} {vdd} {tc1 + 0.1n} 0 {tir} 0 {tir + 0.1n} {vdd} {trl} {vdd} {trl + 0.1n} 0)
+Vir INT_RST 0 PWL(0 {vdd} 0.1n 0 {tir} 0 {tir + 0.1n} {vdd} {trl} {vdd} {trl + 0.1n} 0)
 Vrst RSTN 0 PWL(0 0 {trl} 0 {trl + 0.1n} {vdd})
 Xor 0 MISS 0 0 VDD VDD HOLD sky130_fd_sc_hd__or2_1
 xdbl XTAL RSTN HOLD INT_RST 0 ibdbl ibint VHALF REF MISS VDD 0 doubler
 * REF's load: sspd_cp and pfd inputs and a 30 fF route
 Cref REF 0 80f
+* ---- the hold capacitor discharged, as a power-up leaves it: VC at 0 V in the operating point
+.ic v(xdbl.vc)=0
 .csparam vddc={vdd}
-* trtol=1 and 20 ps steps: REF's edges resolved at ff_cold (50 ps steps leave -15 to -35 ps there)
+* trtol=1 and 20 ps steps: 50 ps steps leave -15 to -35 ps at ff_cold; 20 ps steps leave up to
+* -8 ps there (duty 0.50), where 10 ps steps read 0
 .option method=trap trtol=1
 
 .control
 set num_threads=1
 save v(ref) v(xdbl.t) v(xdbl.vc) v(vhalf) v(miss) i(v1)
 tran 20p 3.03u 0 20p
+
+* ---- VC at 1 ns (the operating point's .ic held), and VC - VHALF 5 ns after the release
+meas tran vc0 find v(xdbl.vc) at=1n > /dev/null
+if vc0 gt 0.05
+  echo "Error: VC starts at $&vc0 V, not discharged"
+  quit 2
+end
+let trv = trlc + 5n
+meas tran vcr find v(xdbl.vc) at=$&trv > /dev/null
+meas tran vhr find v(vhalf) at=$&trv > /dev/null
+let vc_release_mv = (vcr - vhr)*1e3
+echo "vc_release_mv = $&vc_release_mv"
 
 * ---- REF's rising edges from 2.6 us to the run's end (about 40 periods: 2.6-2.8 and 2.8-3.0 us,
 * ---- fewer where the doubling is lost), and T's level 2 ns after each; the first edge past the

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------
 * dbl_corrector.spice -- doubler corrector: VC from the plates, T-clocked hold
 * ------------------------------------------------------------------------------------------
-.subckt dbl_corrector EP EN T HOLD RUN VHALF VC VDD VSS
+.subckt dbl_corrector EP EN T HOLD RST RUN VHALF VC VDD VSS
 
 * ---- bias: (VDD - Vgs)/47 kOhm ~ 20 uA into a diode; tails 20 uA each, second stage 120 uA
 XRB VDD nb VSS sky130_fd_pr__res_high_po W=0.35 L=50 $ ~47 kOhm
@@ -79,6 +79,13 @@ XSWN fo ph VC VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1  $ nfet half of the tr
 XSWP fo phb VC VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1  $ other half of the gate above
 XDUN VC phb VC VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1      $ dummy: source and drain on VC, gate in antiphase
 XDUP VC ph VC VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 nf=1  $ other half of the gate above
+* ---- reset: RST (INT_RST) closes a second switch fo -> VC, so that VC leaves the reset at fo
+* ---- (VHALF and the offset, the plates cleared to vcm), from the 0 V a power-up leaves on the 10 pF
+XRS1 rstb RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 $ rstb = not RST
+XRS2 rstb RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ other half of the gate above
+XRSN fo RST VC VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 $ twice the transfer switch: at the transfer's size VC still lagged fo by 10 mV at the end of INT_RST's 80 ns at ss_hot
+XRSP fo rstb VC VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=1 $ other half of the gate above
+Cw_rstb rstb VSS 2f $ * wire load
 * ---- hold capacitor
 XCHC VC VSS sky130_fd_pr__cap_mim_m3_1 W=71 L=71 $ 10 pF (R1: >= 10 pF)
 Cw_vc VC VSS 10f $ * wire load

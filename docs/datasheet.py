@@ -679,11 +679,14 @@ def section_modes(pll):
         "the bias, duty-cycle and band-search steps:" % (tt, cold), "",
         "1. Bias: BIAS_EN, VCTRL parked at VPRE; 256 crystal cycles.",
         "2. Duty-cycle loop: INT_RST for 4 cycles clears the integrator's plates, enables and "
-        "replay latches, and holds its watchdog clear until T's first edge after the reset; on "
-        "one crystal edge INT_RST falls and DCC_RUN (RSTN) "
-        "rises, the loop runs for WIN_DCC × 16 cycles (512 by default) and DCC_HOLD holds the "
-        "corrector. From that release T1 − T2 over 2.8-3.0 µs reads %s (row "
-        "adjacent_period_start)." % value_range(pll, "adjacent_period_start"),
+        "replay latches, holds its watchdog clear until T's first edge after the reset, and "
+        "closes the corrector's reset switch, so that VC follows the corrector's output, VHALF "
+        "plus its offset with the plates cleared; on one crystal edge INT_RST "
+        "falls and DCC_RUN (RSTN) rises, the loop runs for WIN_DCC × 16 cycles (512 by default) "
+        "and DCC_HOLD holds the corrector. From a discharged hold capacitor (VC at 0 V) VC − "
+        "VHALF reads %s 5 ns after the release (row dcc_start_vc), and T1 − T2 over "
+        "2.8-3.0 µs %s (row adjacent_period_start)."
+        % (value_range(pll, "dcc_start_vc"), value_range(pll, "adjacent_period_start")),
         "3. Band search: PRESET with VPRE = VHALF; a binary search over B[3:0] counting CKDIV "
         "edges over WIN_BAND × 16 crystal cycles against twice that, then the neighbouring "
         "band, keeping the nearer. Trim: counts at VPRE = VHALF − 0.15 V and + 0.15 V give "
@@ -1028,9 +1031,9 @@ def section_changes(pll, run_words):
          "T low, VC held on 10 pF",
          "With T stuck the integrator ran on one way for about 36 ns (MISS 16 ns plus its own "
          "wait) instead of a 10 ns half-period, and a REF held high set no MISS (failure notes "
-         "%s, %s and %s). VC's droop in a hold: −4.8e-6 mV/ms at ss_hot (`signoff sim "
-         "signoff/pll.toml dblhold --corner ss_hot`, session of 2026-12-21, on the kit's models "
-         "without junction area, review finding R1). MISS %s after the last REF edge with REF "
+         "%s, %s and %s). VC's droop in a hold: +3.0e-5 mV/ms at ss_hot (`signoff sim "
+         "signoff/pll.toml dblhold --corner ss_hot`, session of 2026-12-24, on the kit's models, "
+         "which carry no junction area, with the deck's stand-in junctions, review finding R1). MISS %s after the last REF edge with REF "
          "held high in this run (row miss_ref_held_high)" % (
              note("doubler-crystal-stop-release"), note("doubler-miss-ref-held-high"),
              note("doubler-stop-overrun-replay"), rng("miss_ref_held_high"))],

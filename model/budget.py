@@ -562,7 +562,7 @@ def corrector(lp, workdir, log):
         "V1 VDD 0 %g" % c["vdd"],
         "VH VHALF 0 dc %g ac 1" % vh, "VEP EP 0 dc %g" % vh, "VEN EN 0 dc %g" % vh,
         "VT T 0 0", "VHO HOLD 0 0", "VRU RUN 0 %g" % c["vdd"],
-        "XC EP EN T HOLD RUN VHALF VC VDD 0 dbl_corrector_open"])
+        "XC EP EN T HOLD 0 RUN VHALF VC VDD 0 dbl_corrector_open"])
     raw = _noise_plots(workdir, "noise_corr", body, [([], "v(VC)", "VH", "dec 10 1e2 1e10")])[0]
     s = raw["onoise_spectrum"] ** 2
     log("corrector: VC noise %.1f uV rms (100 Hz-10 GHz)"

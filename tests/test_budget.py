@@ -258,7 +258,7 @@ class Spectra(unittest.TestCase):
 
 class CorrectorOpen(unittest.TestCase):
     CELL = (".subckt other A\nR1 A 0 1\n.ends other\n"
-            ".subckt dbl_corrector EP EN T HOLD RUN VHALF VC VDD VSS\n"
+            ".subckt dbl_corrector EP EN T HOLD RST RUN VHALF VC VDD VSS\n"
             "XWK wc T VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1\n"
             "XQ3 ph T VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1\n"
             ".ends dbl_corrector\n")

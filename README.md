@@ -133,10 +133,11 @@ corners).
   block; GATE high for 4 ns, then opened and closed 20 times at phases 0.05 of a period apart;
   every output pulse from 5 ns on is judged, a runt or an open window short of pulses reading 0
   (rows gate_pulse_tank at the five corners, gate_pulse_tank_cold at ss_hot run at -40 C).
-- `dblstart`: the doubler with the bias block from the start-up reset as the logic drives it
-  (the bias step's last cycles, INT_RST for 4 crystal cycles, then INT_RST's fall and RSTN's
-  rise on one CLK_XTAL edge), 3 us at 20 ps steps, T1 - T2 the mean over 2.8-3.0 us (row
-  adjacent_period_start at the five corners and three duties).
+- `dblstart`: the doubler with the bias block from a discharged hold capacitor (VC at 0 V in
+  the operating point) through the start-up reset as the logic drives it (the bias step's last
+  cycles, INT_RST for 4 crystal cycles, then INT_RST's fall and RSTN's rise on one CLK_XTAL
+  edge), 3 us at 20 ps steps: VC - VHALF 5 ns after the release (row dcc_start_vc) and T1 - T2
+  the mean over 2.8-3.0 us (row adjacent_period_start), at the five corners and three duties.
 - `doubler`, `dblloss`, `dblhold`, `dblstep`, `vco`, `sspd`, `sscp`, `fll`, `fll_div32`,
   `bias`, `outbuf`, `lockdet`: the block benches, plain ngspice decks (`sspd` and `sscp` measure
   the detector's and the pump's sides of `sspd_cp`); `pullin` runs the model's pull-in pieces

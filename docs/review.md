@@ -14,7 +14,7 @@ CPU time matters.
 
 | finding | what must be shown | test or run | figure now | state |
 |---|---|---|---|---|
-| R1 corrector drift in lock | VC droop over a long hold at ss_hot; DCC_HOLD released at LOCK | `signoff sim ... dblhold --corner ss_hot` (an operating point reading each held node's leakage as a current); `make logic-bench` | VC droops -4.8e-6 mV/ms at ss_hot, the plates' difference 0.0064 mV/ms: a 200 us hold costs 2.5e-5 ps of T1 - T2 (`signoff sim ... dblhold --corner ss_hot`, session of 2026-12-21, after the withdrawn servo's learning node left the deck; with it, 0.014 ps); the logic releases DCC_HOLD after LOCK, after a 32-cycle re-base (logic bench check "DCC_REBASE after LOCK, before DCC_HOLD falls") | shown on the kit's models, which carry no junction area on the devices (the deck adds stand-in junctions); extraction may differ |
+| R1 corrector drift in lock | VC droop over a long hold at ss_hot; DCC_HOLD released at LOCK | `signoff sim ... dblhold --corner ss_hot` (an operating point reading each held node's leakage as a current); `make logic-bench` | VC droops +3.0e-5 mV/ms at ss_hot with the reset switch's junctions, the plates' difference 0.0063 mV/ms: a 200 us hold costs 1.5e-4 ps of T1 - T2 (`signoff sim ... dblhold --corner ss_hot`, session of 2026-12-24); the logic releases DCC_HOLD after LOCK, after a 32-cycle re-base (logic bench check "DCC_REBASE after LOCK, before DCC_HOLD falls") | shown on the kit's models, which carry no junction area on the devices (the deck adds stand-in junctions); extraction may differ |
 | R2 band search lands short | overlap at every corner; nearest-band landing | `signoff sim ... vco --corner C` (band_overlap); `make logic-bench` | overlap met at every corner (vco bench, now read with the slow nodes settled); the logic keeps the band nearest 3.2 GHz over ten shifts of the band table by a tenth of a step (logic bench, 10 of 10) | shown |
 | R3 FLL strength, INDZ handover | lock from handover, FLL then sampling loop | `signoff sim ... fll --corner C` (indz_covers_dead_zone); model (`make model`) | indz_silent_low_cycles 0 at every corner and at four extra corners (docs/corners-extra.md); in the model the FLL measures t_dz 600 ps and I_dz 438-455 uA at tt | shown |
 | R4 loss drains VCTRL, relock fights the divider | relock from kept codes after 10 us and 1 ms losses | `make logic-bench`; `signoff sim ... model --corner C` (relock_us) | logic bench: B, G kept, SS_EN alone back 0.39 us after the return, FLL_EN off, LOCK 1.99-2.79 us after 10 us losses at 8 phases; leakage into VCTRL 0.016 nA at tt (model fit) | shown in the logic bench; the model's relock row: see R19 |
@@ -54,7 +54,8 @@ CPU time matters.
 
 | row | what must be shown | run | figure | state |
 |---|---|---|---|---|
-| adjacent_period_start | T1 - T2 from the logic's reset release, five corners, three duties | `signoff sim ... dblstart --corner C --at duty=D` | -3.91 to +4.00 ps (CI run of commit 61a9eea); before the fix -9164 to +6768 ps or REF stopped | shown |
+| adjacent_period_start | T1 - T2 from a discharged hold capacitor through the logic's reset release, five corners, three duties | `signoff sim ... dblstart --corner C --at duty=D` | -8 to +4 ps (session of 2026-12-24; ff_cold's -8 reads 0 at 10 ps steps); before the fixes -9164 to +6768 ps, or no REF edge | shown |
+| dcc_start_vc | VC at the start-up release, hold capacitor discharged, five corners, three duties | `signoff sim ... dblstart --corner C --at duty=D` | 6.9 to 22.6 mV (session of 2026-12-24); before the fix -947 to -855 mV, no REF edge | shown |
 | vco_start, vco_start_cold | every band starts from rest, five corners and ss_hot at -40 C | `signoff sim ... vcostart --corner C` | least peak 0.342-0.910 V; 0 before the fix (session of 2026-12-22) | shown |
 | adjacent_period_bias_block | T1 - T2 with the bias block's currents, sf_hot, duty 0.45 | `signoff sim ... doubler --corner sf_hot --at duty=0.45` | -3.45 ps (CI run of commit 65c3e1c); -11.25 before the fix | shown |
 | dcc_loss_release_trough, dcc_loss_release_dying, miss_ref_held_high, relock_doubler_release | stops at the trough and as a swing dying to its mean; relock carrying the release | `signoff sim ... dblloss`, `... model --corner C` | trough -9..+10 ps; dying -42..+8 ps; MISS 15.3-28.6 ns; relock 3.34-4.14 us (CI run of commit 7fa49c9) | shown; dying missed |
