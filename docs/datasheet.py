@@ -1013,8 +1013,9 @@ def section_changes(pll, run_words):
          "a switched-capacitor adder of half the supply and the detector's differential output "
          "(section 3.5, Fig. 3.14), 10 pF and 1 pF holds (section 4.2.2)",
          "a differential-difference amplifier VC = VHALF + k (EP − EN), k = 1 from twin pairs "
-         "(0.99-1.04 over ±0.1 V), with a T-clocked switch into a 10 pF MIM hold and a "
-         "half-size dummy switch",
+         "(0.99-1.04 over ±0.1 V), with a T-clocked switch into a 10 pF MIM hold, a "
+         "half-size dummy switch, and a reset switch that INT_RST closes from the amplifier "
+         "to the hold",
          "With the adder (2 pF flying, 10 pF hold) behind source followers the loop took more "
          "than 4 µs to settle at 45 %%; without them the flying capacitor pumps its strays' "
          "charge into the integrator, 20 aC a period being 1 ps (development deck at tt, "

@@ -41,24 +41,27 @@ changed from the dual-edge doubling thesis's 65 nm, 1.2 V doubler. `make datashe
 (`docs/datasheet.py`, with the plots of `docs/plots/bench_plots.py`) writes it from a sign-off
 run's `build/signoff/*/spec/values.csv` and `report.json`; `SIGNOFF_BUILD=<clone>/build/signoff`
 gives the CI run's, and a missing or garbled input stops it. The datasheet as committed comes
-from the CI run of commit 7fa49c9 (`.ci/run` on a fresh clone, started 07:26 on 2026-12-23).
+from the CI run of commit cc71331 (`.ci/run` on a fresh clone, started 07:35 on 2026-12-24).
 
 In that run `signoff/sspd_cp.toml` ended SIGNOFF PASS (detector_gain 3.183-4.206 uA/rad on the
-extraction) and `signoff/pll.toml` SIGNOFF OPEN, 37 of 39 spec items passed, the two failures on
-`signoff/pending`: adjacent_period_mismatch (3 sigma -17.6/+16.4 ps against +-10 ps) and
-dcc_loss_release_dying (-42 to +8 ps against +-10 ps). The loop's rows are judged on the blocks'
+extraction) and `signoff/pll.toml` SIGNOFF OPEN, 39 of 41 spec items passed, the two failures on
+`signoff/pending`: adjacent_period_mismatch (one sample of 40 stopped at the bench's settled
+check, so the row has no value; the other samples' sigma 5.84 and 5.54 ps) and
+dcc_loss_release_dying (-46 to +5 ps against +-10 ps). The loop's rows are judged on the blocks'
 schematics, the drawn detector and pump included (pending sspd_cp-in-loop). Among its figures:
 lock 2.385 us at four corners and 3.185 us at fs_cold; model agreement 7.77-18.15 % (ss_hot the
-nearest the 20 % limit); in_lock 2.09-10.09 ps; adjacent_period -4.45 to +4.81 ps at 45-55 % duty
-(the doubler bench with the bias block); bandwidth 2.99-3.79 MHz, peaking at most 1.00 dB; every
+nearest the 20 % limit); in_lock 2.77-9.86 ps; adjacent_period -4.51 to +4.32 ps at 45-55 % duty
+(the doubler bench with the bias block); from a discharged hold capacitor through the logic's
+start-up reset, VC 6.9-22.6 mV from VHALF at the release (dcc_start_vc) and T1 - T2 -8 to +4 ps
+over 2.8-3.0 us (adjacent_period_start); bandwidth 2.99-3.79 MHz, peaking at most 1.00 dB; every
 band starting from rest (vco_start, least differential peak 0.41-0.91 V, 0.34 V at ss_hot run at
 -40 C); the gate on the oscillator's own tank (gate_pulse_tank, narrowest pulse 46.26-49.01 % of a
 period, 44.78 % at ss_hot run at -40 C; gate_pulse on the output bench's ideal drive
 46.45-48.93 %); relock 3.34-4.14 us with the doubler's release after a peak stop carried into the
-model's reference; the largest pair after the release -7 to +10 ps after a peak stop and -9 to
+model's reference; the largest pair after the release -6 to +10 ps after a peak stop and -10 to
 +10 ps after a trough stop; MISS 15.3-28.6 ns after REF's last edge with REF held high; jitter
 0.469 ps at tt; power 20.51 mW at tt (with the logic's 3.80 mW from its flow, 24.31 mW); spurs at
-most -79.9 dBc at 50 MHz and -64.0 dBc at 100 MHz; the logic's setup slack 1.452 ns (slow), hold
+most -77.6 dBc at 50 MHz and -64.0 dBc at 100 MHz; the logic's setup slack 1.452 ns (slow), hold
 slack 0.088 ns (fast), 0 DRC violations after routing. The figure of merit, 10 log10(jitter^2 x
 power / 1 mW), is -233.5 dB (goal fom_ps2_mw;
 signoff's formulas have no logarithm, pending fom-log10). Block figures, the review's findings
@@ -236,7 +239,7 @@ from the CI run of commit 449f4db unless a line names another run.
 | vcostart | 330-348 s | 16 bands from rest, 200 ns each at 5 ps steps |
 | outtank | 109-136 s | the band search's 16 points at VDD/2 and the band's two ends, a 6 ns run for the period, then 48 ns of the gate sequence on the tank at 2 ps steps |
 | doubler | 59-173 s (wall time of each run, 8 at a time, CI run of commit 7fa49c9; 41-87 s for commit 65c3e1c, before the integrator's watchdog and replay) | every integrator and corrector node set at a crystal trough, a periodic steady-state search on the plates' drift (4-6 trials of 4 crystal periods), then two 16-period windows; 15 corner runs and 40 mismatch samples in `make check` |
-| dblstart | 723-860 s (wall time of each run, 8 at a time, CI run of commit 61a9eea) | the bias step's last 5 crystal cycles, INT_RST for 4, the release, and 3 us from reset at 20 ps steps; 15 corner and duty runs |
+| dblstart | 556-697 s (wall time of each run, 8 at a time, from its run folder's files, CI run of commit cc71331) | VC held at 0 V in the operating point, the bias step's last 5 crystal cycles, INT_RST for 4, the release, and 3 us from reset at 20 ps steps; 15 corner and duty runs |
 | dblloss | 173-280 s (wall time of each run, 8 at a time, CI run of commit 7fa49c9) | the doubler bench's start and periodic search, 0.31 us, a 0.2 us crystal stop (at a peak, at a trough, or a swing dying to its mean), the logic's return counts, DCC_REBASE, the release and 0.43 us after it; the trough and dying stops at five corners (the peak stop is the model bench's run) |
 | loop | 572-759 s (CI run of commit 7fa49c9) | band choice, doubler preparation, the phase run, first lock run, lock run and the two offset runs |
 | settle | 719-1026 s | fit, calibration, then the lock run and the phase step side by side, at 30 ps steps |
@@ -247,11 +250,10 @@ from the CI run of commit 449f4db unless a line names another run.
 | flow | about 36 min of CPU on two threads, 22 min wall (session of 2026-12-21) | pll_ctrl through OpenROAD-flow-scripts; detailed routing about 17 min |
 | logic | 77 s | the logic bench and the Yosys mapping |
 
-The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit 61a9eea,
-started 23:22 on 2026-12-23, 8 cores, nothing else running) took 104.9 minutes (6295 s) and
-ended with `signoff/sspd_cp.toml` SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN, exit 0: its
-spec stage took 4755 s, its three planted faults 1515 s (3 of 3 caught). That is over the
-45-minute budget (R17; pending ci-time) and close to CI's 120 minutes. The run of commit 7fa49c9
-took 65.8 minutes (spec 2661 s, faults 1242 s): since then the start-up bench `dblstart` runs 15
-cases of 723-860 s each, and they began about 43 minutes into the spec stage, after the locked
-rows' benches.
+The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit cc71331,
+started 07:35 on 2026-12-24, 8 cores, nothing else running) took 89.7 minutes (5380 s) and ended
+with `signoff/sspd_cp.toml` SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN, exit 0: its spec
+stage took 4071 s, its three planted faults 1287 s (3 of 3 caught). That is over the 45-minute
+budget (R17; pending ci-time). The run of commit 7fa49c9 took 65.8 minutes (spec 2661 s, faults
+1242 s): since then the start-up bench `dblstart` runs 15 cases, 556-697 s each in this run
+(723-860 s in the run of commit 61a9eea), after the locked rows' benches.

@@ -33,8 +33,8 @@ transfer switch does, so a hold adds only its junctions.
    the logic, so it was not taken.
 3. The switch at twice that size (nfet W 10, pfet W 20): 22.5 mV at ss_hot. This cut was kept.
 
-**Now** (`signoff sim ... dblstart --corner C --at duty=D`, session of 2026-12-24), at duty
-0.45 / 0.50 / 0.55:
+**Now** (`signoff sim ... dblstart --corner C --at duty=D`, session of 2026-12-24, and the same
+figures in the CI run of commit cc71331), at duty 0.45 / 0.50 / 0.55:
 - VC - VHALF 5 ns after the release: 7.8 mV at tt, 22.5-22.6 at ss_hot, 13.0 at ff_cold, 7.1 at
   sf_hot, 6.9 at fs_cold.
 - T1 - T2 over 2.8-3.0 us, in ps:
