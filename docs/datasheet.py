@@ -716,9 +716,14 @@ def section_modes(pll):
         "its RC, before MISS) and runs "
         "the bridge the other way for as long again, through its own drive and timed by the same "
         "watchdog, so the plates come back to where that edge left them; then the bridge parks in "
-        "its dump (edges that come back during the replay do not restart its watchdog, and the "
-        "first edge after the park resumes the bridge). The corrector transfers only in the first 6 ns of T low, so the overrun never "
-        "reaches VC, which stays on its 10 pF hold capacitor.",
+        "its dump, and the first edge after the park resumes the bridge. The corrector transfers "
+        "only in the first 6 ns of T low, so the overrun never reaches VC, which stays on its "
+        "10 pF hold capacitor. A stop short enough for T's edges to come back during the replay "
+        "(18-36 ns at tt, by the watchdog's RC) fails: those edges restart the watchdog, so its "
+        "second fire and the park never come, T and TB stay exchanged in the bridge after the "
+        "release, the duty-cycle loop runs away with its sign inverted, REF loses its doubling, "
+        "and the PLL does not relock until the sequencer is restarted (pending "
+        "integrator-replay-short-stop).",
         "2. Return: once MISS has been low for 8 crystal cycles and the crystal toggles again, "
         "the sequencer releases LOSS's force on SS_EN (the sampling loop alone, from the kept "
         "codes: the divider's phase against REF is arbitrary, so the FLL stays off) and raises "
@@ -730,7 +735,7 @@ def section_modes(pll):
         "4. Relock: LOCK after two good windows as in step 5 of the start-up, then GATE; no LOCK "
         "within 4 µs of the return falls back to the handover (step 4).", "",
         "DCC_REBASE is driven but this cut's integrator does not act on it: the replay keeps its "
-        "state. The swing dying to its mean is the case the replay does not cover: the bridge "
+        "state. The swing dying to its mean is the other case the replay does not cover: the bridge "
         "integrates the decaying crystal's last half-periods, shortened as the input nears the "
         "threshold, before the watchdog sees the stop (row dcc_loss_release_dying).", "",
         "### 6.3 Loss of lock", "",

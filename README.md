@@ -217,7 +217,9 @@ them in `build/venv`).
   after REF's last rising edge over the corners, whatever level REF rests at (row
   miss_ref_held_high, CI run of commit 7fa49c9). DCC_REBASE is high for 32
   crystal cycles before every release of DCC_HOLD (after a return, and at LOCK after start-up);
-  this cut's integrator does not use it (its watchdog undoes a stopped crystal's overrun).
+  this cut's integrator does not use it (its watchdog undoes a stopped crystal's overrun; a
+  stop of 18-36 ns at tt, whose edges come back during the undo, fails: pending
+  integrator-replay-short-stop).
   After a return the sampling loop runs during the re-base.
 - FLL_EN rises at the handover and falls at LOCK, or earlier after two lock windows in a row
   whose count is right while INDZ holds and PHOK fell (the dead-zone pump holding the phase off

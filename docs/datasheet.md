@@ -118,12 +118,12 @@ The sequencer runs on CLK_XTAL from reset (EN set). In the run of section 7 the 
 
 The loss detector runs on CKDIV: a crystal-domain toggle, synchronised by two CKDIV flip-flops, restarts a counter on each change; 8 CKDIV cycles without a change, or MISS from the doubler, set LOSS. MISS rises when REF has had no rising edge for the time of an RC (150 kOhm into 200 fF), whatever level REF rests at: 15.275 to 28.573 ns after the last edge with REF held high, over the five corners in this run (row miss_ref_held_high). LOSS forces GATE, SS_EN, FLL_EN and LOCK low and DCC_HOLD high at the outputs, without a clock, and sets LOL. B, G and VCTRL are kept: nothing pumps the filter. The sequence on the reference's return:
 
-1. Hold: the integrator's watchdog fires after the last edge of T (about 18 ns at tt by its RC, before MISS) and runs the bridge the other way for as long again, through its own drive and timed by the same watchdog, so the plates come back to where that edge left them; then the bridge parks in its dump (edges that come back during the replay do not restart its watchdog, and the first edge after the park resumes the bridge). The corrector transfers only in the first 6 ns of T low, so the overrun never reaches VC, which stays on its 10 pF hold capacitor.
+1. Hold: the integrator's watchdog fires after the last edge of T (about 18 ns at tt by its RC, before MISS) and runs the bridge the other way for as long again, through its own drive and timed by the same watchdog, so the plates come back to where that edge left them; then the bridge parks in its dump, and the first edge after the park resumes the bridge. The corrector transfers only in the first 6 ns of T low, so the overrun never reaches VC, which stays on its 10 pF hold capacitor. A stop short enough for T's edges to come back during the replay (18-36 ns at tt, by the watchdog's RC) fails: those edges restart the watchdog, so its second fire and the park never come, T and TB stay exchanged in the bridge after the release, the duty-cycle loop runs away with its sign inverted, REF loses its doubling, and the PLL does not relock until the sequencer is restarted (pending integrator-replay-short-stop).
 2. Return: once MISS has been low for 8 crystal cycles and the crystal toggles again, the sequencer releases LOSS's force on SS_EN (the sampling loop alone, from the kept codes: the divider's phase against REF is arbitrary, so the FLL stays off) and raises DCC_REBASE for 32 crystal cycles with DCC_HOLD still high.
 3. Release: DCC_HOLD falls one crystal cycle after DCC_REBASE; the integrator resumes at the edge of T that begins the half after the one its park ended, and the corrector about 100 ns (five pairs) later, once its amplifier follows the ramp again; VC held meanwhile.
 4. Relock: LOCK after two good windows as in step 5 of the start-up, then GATE; no LOCK within 4 µs of the return falls back to the handover (step 4).
 
-DCC_REBASE is driven but this cut's integrator does not act on it: the replay keeps its state. The swing dying to its mean is the case the replay does not cover: the bridge integrates the decaying crystal's last half-periods, shortened as the input nears the threshold, before the watchdog sees the stop (row dcc_loss_release_dying).
+DCC_REBASE is driven but this cut's integrator does not act on it: the replay keeps its state. The swing dying to its mean is the other case the replay does not cover: the bridge integrates the decaying crystal's last half-periods, shortened as the input nears the threshold, before the watchdog sees the stop (row dcc_loss_release_dying).
 
 ### 6.3 Loss of lock
 

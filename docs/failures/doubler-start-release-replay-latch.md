@@ -30,7 +30,7 @@
 3. tid and tbid as NOR gates with the gate's output, the clears' path untouched: +9 and -13 ps.
 4. The same, its gate NOR(f1xb, rpb), so the resuming edge's clear is not cut short at the park's end: +9 and -12 ps.
 
-A stop of 18-36 ns, with T's edges back during the replay, still leaves f1 high (pending integrator-replay-short-stop).
+A stop of 18-36 ns at tt, with T's edges back during the replay, still leaves f1 high: after the release T and TB stay exchanged, the duty-cycle loop runs away and REF loses its doubling until the sequencer is restarted (pending integrator-replay-short-stop).
 
 **Now** (`signoff sim signoff/pll.toml BENCH --corner C --at ...`, session of 2026-12-23):
 - dblstart, T1 - T2 over 2.8-3.0 us (`.ci/run`, CI run of commit 61a9eea), in ps at duty 0.45 / 0.50 / 0.55:
