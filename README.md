@@ -41,7 +41,8 @@ changed from the dual-edge doubling thesis's 65 nm, 1.2 V doubler. `make datashe
 (`docs/datasheet.py`, with the plots of `docs/plots/bench_plots.py`) writes it from a sign-off
 run's `build/signoff/*/spec/values.csv` and `report.json`; `SIGNOFF_BUILD=<clone>/build/signoff`
 gives the CI run's, and a missing or garbled input stops it. The datasheet as committed comes
-from the CI run of commit cc71331 (`.ci/run` on a fresh clone, started 07:35 on 2026-12-24).
+from the CI run of commit 59431cc (`.ci/run` on a fresh clone, started 14:43 on 2026-12-24),
+whose datasheet figures equal those of the CI run of commit cc71331.
 
 In that run `signoff/sspd_cp.toml` ended SIGNOFF PASS (detector_gain 3.183-4.206 uA/rad on the
 extraction) and `signoff/pll.toml` SIGNOFF OPEN, 39 of 41 spec items passed, the two failures on
@@ -252,10 +253,14 @@ from the CI run of commit 449f4db unless a line names another run.
 | flow | about 36 min of CPU on two threads, 22 min wall (session of 2026-12-21) | pll_ctrl through OpenROAD-flow-scripts; detailed routing about 17 min |
 | logic | 77 s | the logic bench and the Yosys mapping |
 
-The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit cc71331,
-started 07:35 on 2026-12-24, 8 cores, nothing else running) took 89.7 minutes (5380 s) and ended
+The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit 59431cc, started
+14:43 on 2026-12-24, 8 cores, no other run of this project) took 107.8 minutes (6467 s; spec
+4900 s, faults 1523 s, 3 of 3 caught) and ended as the run of commit cc71331 did, the datasheet's
+figures unchanged. Its circuits and benches are those of cc71331, yet its runs took longer
+(dblstart 718-872 s wall against 556-697 s); why was not looked into. The run of commit cc71331
+(started 07:35 on 2026-12-24, 8 cores, nothing else running) took 89.7 minutes (5380 s) and ended
 with `signoff/sspd_cp.toml` SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN, exit 0: its spec
 stage took 4071 s, its three planted faults 1287 s (3 of 3 caught). That is over the 45-minute
 budget (R17; pending ci-time). The run of commit 7fa49c9 took 65.8 minutes (spec 2661 s, faults
-1242 s): since then the start-up bench `dblstart` runs 15 cases, 556-697 s each in this run
-(723-860 s in the run of commit 61a9eea), after the locked rows' benches.
+1242 s): since then the start-up bench `dblstart` runs 15 cases, 556-697 s each in the run of
+commit cc71331 (723-860 s in the run of commit 61a9eea), after the locked rows' benches.
