@@ -523,8 +523,9 @@ for x1, x2, y2 in ((0.3, 9.1, TOPD + 0.125), (9.1, 25.9, 10.225 - N.base),
 rail(P, "nsdm", 0.3, XR)
 P.box("psdm", 0.3, -0.2, XR, TOPD + 0.125)
 P.box("nwell", 0.1, -1.1, XR + 0.2, TOPD + 0.3)
+# npc along the gate bars, 0.1 past each gate contact's licon
 for row, x1, x2 in ((N, 0.3, 8.9), (N, 25.8, XR), (P, 0.3, XR)):
-    row.box("npc", x1, BAR - 0.015, x2, BAR + 0.345)
+    row.box("npc", x1, BAR - 0.02, x2, BAR + 0.35)
 
 # ---- pins into the channel: NMOS pins up to the lower tracks, PMOS pins down to the upper
 span = {}

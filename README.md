@@ -77,9 +77,12 @@ half drawn mirrored about the pair's axis, the hold and dummy capacitors over th
 the cascode-bias capacitors over the poly resistors. The pump's pair runs on 20 uA tails into
 four-unit diode loads with a 2 x 32 um degeneration, so that its sources recover after the
 tracked swing's peaks at -40 C (docs/failures/sspd_cp-kd-cold-corners.md). `signoff run
-signoff/sspd_cp.toml` (CI run of commit 449f4db): DRC 0 errors in the kit's KLayout deck and
-in Magic's full rules, LVS matched, PEX (capacitance); the planted missing via under the hold
-capacitors fails LVS. Its row, detector_gain, judged on the extraction: 3.929 uA/rad at tt,
+signoff/sspd_cp.toml` (CI run of commit 449f4db): DRC 0 errors in the kit's manufacturing-rule
+KLayout deck and in Magic's full rules, LVS matched, PEX (capacitance); the planted missing via
+under the hold capacitors fails LVS. The kit's other KLayout deck, with its front-end rules on
+(run once in the session of 2026-12-26, not part of CI), finds npc 0.1 um past every gate contact
+(licon.15) and marks capm.10 (201), licon.7 (14), licon.1 (8) and m3.3ab (3), not yet looked into.
+Its row, detector_gain, judged on the extraction: 3.929 uA/rad at tt,
 3.232 ss_hot, 4.206 ff_cold, 3.183 sf_hot, 3.584 fs_cold. The corner figures depend on the kd fit, which takes each G code on a different subset of
 phases (up to 43 % apart at fs_cold, pending kd-fit-phase-subsets); the model's bandwidth and
 peaking use the same fit. The benches of `signoff/pll.toml` simulate the cell's schematic (pending
