@@ -256,14 +256,16 @@ from the CI run of commit 449f4db unless a line names another run.
 | flow | about 36 min of CPU on two threads, 22 min wall (session of 2026-12-21) | pll_ctrl through OpenROAD-flow-scripts; detailed routing about 17 min |
 | logic | 77 s | the logic bench and the Yosys mapping |
 
-The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit 6bced54, started
-03:48 on 2026-12-26, 8 cores) took 131.1 minutes (7865 s; spec 6116 s, faults 1719 s, 3 of 3
-caught): over CI's 120 minutes and the 45-minute budget (R17; pending ci-time). It ended with
-`signoff/sspd_cp.toml` SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN (39 of 41 rows), exit 0.
-Nothing else ran beside its spec stage; solver trials of about 170 s of one core ran beside its
-faults stage. Its circuits and benches are those of commit cc71331 but for sspd_cp's drawn npc,
-yet its runs took longer again (dblstart 825-1135 s wall, against 718-872 s in the run of commit
-59431cc and 556-697 s in the run of commit cc71331); why was not looked into. The run of commit
+The whole of `.ci/run` on a clean clone (../ci-check, ../shared beside it, commit 5ea141f, started
+06:13 on 2026-12-26, 8 cores, nothing else running) took 118.2 minutes (7089 s; spec 5602 s,
+faults 1454 s, 3 of 3 caught): 1.8 minutes inside CI's 120, and over the 45-minute budget (R17;
+pending ci-time). It ended with `signoff/sspd_cp.toml` SIGNOFF PASS and `signoff/pll.toml`
+SIGNOFF OPEN (39 of 41 rows), exit 0. The run of commit 6bced54 (started 03:48 on 2026-12-26,
+8 cores; solver trials of about 170 s of one core beside its faults stage) ended the same way in
+131.1 minutes (7865 s; spec 6116 s, faults 1719 s). Both have the circuits and benches of commit
+cc71331 but for sspd_cp's drawn npc, yet their runs took longer (dblstart 825-1135 s wall in the
+run of commit 6bced54, against 718-872 s in the run of commit 59431cc and 556-697 s in the run of
+commit cc71331); why was not looked into. The run of commit
 59431cc (started 14:43 on 2026-12-24) took 107.8 minutes (6467 s; spec 4900 s, faults 1523 s),
 the run of commit cc71331 (started 07:35 on 2026-12-24, nothing else running) 89.7 minutes
 (5380 s; spec 4071 s, faults 1287 s). The run of commit 7fa49c9 took 65.8 minutes (spec 2661 s,
