@@ -265,9 +265,8 @@ SIGNOFF OPEN (39 of 41 rows), exit 0. The run of commit 6bced54 (started 03:48 o
 131.1 minutes (7865 s; spec 6116 s, faults 1719 s). Both have the circuits and benches of commit
 cc71331 but for sspd_cp's drawn npc, yet their runs took longer (dblstart 825-1135 s wall in the
 run of commit 6bced54, against 718-872 s in the run of commit 59431cc and 556-697 s in the run of
-commit cc71331); why was not looked into. The run of commit
-59431cc (started 14:43 on 2026-12-24) took 107.8 minutes (6467 s; spec 4900 s, faults 1523 s),
-the run of commit cc71331 (started 07:35 on 2026-12-24, nothing else running) 89.7 minutes
-(5380 s; spec 4071 s, faults 1287 s). The run of commit 7fa49c9 took 65.8 minutes (spec 2661 s,
-faults 1242 s): since then the start-up bench `dblstart` runs 15 cases after the locked rows'
-benches.
+commit cc71331); why was not looked into. The run of commit 59431cc (started 14:43 on 2026-12-24)
+took 107.8 minutes (6467 s; spec 4900 s, faults 1523 s), the run of commit cc71331 (started 07:35
+on 2026-12-24, nothing else running) 89.7 minutes (5380 s; spec 4071 s, faults 1287 s). The run
+of commit 7fa49c9 took 65.8 minutes (spec 2661 s, faults 1242 s): since then the start-up bench
+`dblstart` runs 15 cases after the locked rows' benches.

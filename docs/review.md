@@ -35,7 +35,7 @@ CPU time matters.
 | R14 toggle's keeper-driven edge carries the mismatch | 20 samples at duty 0.45 and 0.55 | `signoff sim ... doubler --corner tt --at duty=0.45 --samples 20` | no keeper left in the timing path; single-device runs put the integrator's first sink and source cascodes (XKP1 9.1, XCP1 5.5 ps per sigma) and NAND3 pfets (XGP1 6.4) on top; widened (2.1, 1.8, 1.4): 20 samples at tt, duty 0.45, sigma 6.74 ps (3 sigma -20.4/+20.0 ps), 10 at 0.55 sigma 6.93 ps, against 22.0 and 21.2 ps in the CI run of commit 1b8e6d0 (session of 2026-12-21); with the bias block in the bench, sigma 8.08 and 7.26 ps (CI run of commit 65c3e1c) | missed (pending adjacent_period_mismatch; next: chop the bridge's sense) |
 | R15 bandwidth near the top of its window | bandwidth and peaking at every corner | `signoff sim ... model --corner C` | K_d 3.87 uA/rad at G = 01 in the loop's conditions at tt (sspd_cp's schematic, the redrawn pump): bandwidth 3.282 MHz, peaking 0.785 dB at tt, 2.988-3.792 MHz and at most 1.003 dB over the corners (CI run of commit 7b561d1) | shown (centred near 3.4 MHz) |
 | R16 integrator state after a loss | dblloss at every corner | `signoff sim ... dblloss --corner C --at stop=S --at duty=D` | the replay keeps the plates' state and the corrector resumes five pairs after the integrator: dt_worst_ps after a peak stop (duty 0.55) -6 tt, -4 ss_hot, +10 ff_cold, +7 sf_hot, -4 fs_cold; after a trough stop (0.45) +8, +10, -10, -4, +8; after a swing dying to its mean (0.45) -30, +4, -46, -16, +5 (CI run of commit cc71331; before, -1757 to -2412 after a peak stop); DCC_REBASE unused; docs/failures/doubler-stop-overrun-replay.md | shown at a peak and a trough stop; missed for the dying swing (pending dcc_loss_release_dying); fails for a stop of 18-36 ns at tt whose edges come back during the replay, which no bench runs (pending integrator-replay-short-stop) |
-| R17 CI took 111 of 120 minutes | the CI run's wall time; each bench's CPU time | `.ci/run` on a clean clone; README | 118.2 minutes for commit 5ea141f (7089 s, started 06:13 on 2026-12-26; spec 5602 s, faults 1454 s); 131.1 minutes for commit 6bced54 (7865 s, started 03:48 on 2026-12-26; spec 6116 s, faults 1719 s; over CI's 120 minutes; the circuits and benches of cc71331 but for sspd_cp's drawn npc, dblstart 825-1135 s wall, cause not looked into); 107.8 minutes for commit 59431cc (6467 s, started 14:43 on 2026-12-24; spec 4900 s, faults 1523 s; the circuits and benches of cc71331, its runs slower, dblstart 718-872 s wall against 556-697 s, cause not looked into); 89.7 minutes for commit cc71331 (5380 s, started 07:35 on 2026-12-24; spec 4071 s, faults 1287 s; dblstart's runs 556-697 s wall); 104.9 minutes for commit 61a9eea (6295 s, started 23:22 on 2026-12-23; spec 4755 s, faults 1515 s: dblstart's 15 runs of 723-860 s began 43 minutes in); 65.8 minutes for commit 7fa49c9 (3949 s, started 07:26 on 2026-12-23; spec stage 2661 s, faults 1242 s: the model bench runs the loss deck at each corner, 162-220 s, and the fault that misses the bandwidth reruns it at five corners; doubler runs 59-173 s wall); 44.5 minutes for commit 65c3e1c (spec 2159 s, faults 491 s), 42 minutes for commit 449f4db, 115 minutes for commit c075fe4 with the locked rows in their earlier order. Six recorded attempts (settle's bypass and step, the loop's bypass and step, the doubler's bypass, dblloss's 100 ps step, which was kept; KLU for the sparse solver in the doubler's decks, session of 2026-12-26: 26 % less time on 0.3 us of dblstart at tt, but at tt the doubler bench read 0.24 and -0.29 ps against -1.2 and -0.79 ps at duty 0.45 and 0.5 and failed its settled check at 0.55, dblloss read 9 and -28 ps against 8 and -30 ps, dblstart 0, -2 and -1.64 ps against 0, -2 and -1.09 ps, beside rows that sit at their limits at other corners: dropped) | missed (pending ci-time) |
+| R17 CI took 111 of 120 minutes | the CI run's wall time; each bench's CPU time | `.ci/run` on a clean clone; README | 118.2 minutes for commit 5ea141f (7089 s, started 06:13 on 2026-12-26; spec 5602 s, faults 1454 s); 131.1 minutes for commit 6bced54 (7865 s, started 03:48 on 2026-12-26; spec 6116 s, faults 1719 s; over CI's 120 minutes; the circuits and benches of cc71331 but for sspd_cp's drawn npc, dblstart 825-1135 s wall, cause not looked into); 107.8 minutes for commit 59431cc (6467 s, started 14:43 on 2026-12-24; spec 4900 s, faults 1523 s; the circuits and benches of cc71331, its runs slower, dblstart 718-872 s wall against 556-697 s, cause not looked into); 89.7 minutes for commit cc71331 (5380 s, started 07:35 on 2026-12-24; spec 4071 s, faults 1287 s; dblstart's runs 556-697 s wall); 104.9 minutes for commit 61a9eea (6295 s, started 23:22 on 2026-12-23; spec 4755 s, faults 1515 s: dblstart's 15 runs of 723-860 s began 43 minutes in); 65.8 minutes for commit 7fa49c9 (3949 s, started 07:26 on 2026-12-23; spec stage 2661 s, faults 1242 s: the model bench runs the loss deck at each corner, 162-220 s, and the fault that misses the bandwidth reruns it at five corners; doubler runs 59-173 s wall); 44.5 minutes for commit 65c3e1c (spec 2159 s, faults 491 s), 42 minutes for commit 449f4db, 115 minutes for commit c075fe4 with the locked rows in their earlier order. Six recorded attempts (settle's bypass and step, the loop's bypass and step, the doubler's bypass, dblloss's 100 ps step, which was kept; KLU for the sparse solver in the doubler's decks, session of 2026-12-26: 26 % less time on 0.3 us of dblstart at tt, but at tt the doubler bench read 0.24 and -0.29 ps against -1.2 and -0.79 ps at duty 0.45 and 0.5 and failed its settled check at 0.55, dblloss read 9 and -28 ps against 8 and -30 ps, dblstart 0, -2 and -1.64 ps against 0, -2 and -1.09 ps, beside rows that sit at their limits at other corners: dropped, docs/failures/ci-time-doubler-klu.md) | missed (pending ci-time) |
 | R18 the drawn cell was the detector alone | sspd_cp drawn, extracted, in the loop | `make layout`; `signoff run signoff/sspd_cp.toml`; `signoff sim <copy of pll.toml with the layout key> lockdet --corner C` | layout/sspd_cp.py draws the detector and pump as one cell (3194 um2 after the pump's redraw; the SN half the SP half mirrored): DRC 0 in the kit's manufacturing-rule KLayout deck and in Magic's, LVS matched, PEX; a planted missing via under the hold capacitors fails LVS (`signoff run signoff/sspd_cp.toml`, session of 2026-12-21, 16:05). In the loop: with pll.toml's layout key (a run folder's copy) the model bench at tt meets its rows (bandwidth 3.366 MHz, relock 3.34 us) and the spur bench gives -92.8 / -57.6 dBc at tt, but lockdet's window misses the extracted cell's balance point at ss_hot and sf_hot (phok_window 0.064 and 0.054 rad, phok_reject 0.329 and 0.336 rad; session of 2026-12-21), so pll.toml keeps the schematic | drawn and extracted; not yet in the loop (pending sspd_cp-in-loop) |
 | R19 after a return LOCK could not see INDZ | PHOK from the held SP - SN; LOCK on counts and PHOK | `signoff sim ... lockdet --corner C`; `make logic-bench`; `signoff sim ... settle --corner C`; `signoff sim ... model --corner C` | the pump's balance point followed VCTRL (0.76 V over 0.4-1.4 V at tt), so at tt's lock VCTRL the held SP - SN sat at the window's edge; with cascoded steering it stays within ~50 mV over 0.4-1.1 V at every corner and lockdet's window (-0.20..+0.17 V at tt) is centred on it: lockdet rows met at five corners (the cell's own sampler holding SP - SN; nearer edge 0.104 (sf_hot)-0.194 rad, farther up to 0.289 rad at fs_cold), LOCK in the settle bench at five corners, relock 3.34-4.14 us in the model (CI run of commit c075fe4; docs/failures/sscp-balance-follows-vctrl.md); above VCTRL 1.15 V at the hot corners the balance still rises (three attempts on a copy, session of 2026-12-21) | shown; open above VCTRL 1.15 V at the hot corners (pending pump-balance-vctrl) |
 | R20 sampling loop alone must pull in after a return | relock at ss_hot, 1 ms, 8 phases | `signoff sim ... model --corner ss_hot` | lock-in range K_d R K_vco 1.27 MHz at tt, 1.67 MHz at ss_hot, against the 1 ms droop's 0.9 MHz; pull-in is one-sided (the pump's net -1.8 to -2.2 fC a cycle while the detector beats) (the runs of docs/failures/model-pull-in-ss-hot.md, before the pump's redraw); relock after 10 us and 1 ms losses at 8 return phases 3.34 us at ss_hot, 3.34-4.14 us over the corners (model bench, CI run of commit 7b561d1) | shown in the model, its returning reference carrying the doubler's release after a peak stop: worst relock 4.14 us at tt and sf_hot (at sf_hot 3.34 us with ideal edges), 3.34 us at the other corners (CI run of commit 7fa49c9; docs/failures/model-pull-in-ss-hot.md) |
